@@ -1,0 +1,87 @@
+Design review
+=============
+
+This table answers the findings of the design review of the plan and the cases of its second review. Each row names the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+
+The second review's cases were found by reading the plan. Nothing in them was simulated by that review, and the parts they concern are not built yet, so no case has been run here.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Halving PD at beta 2 leaves every read SNM row of the specification met, so the fault pd_half_width is caught by no locked row.
+     - high
+     - The selector is to write the project's own rows read_snm_guarantee_tt to read_snm_guarantee_fs, and the fault is to be held to the fs row. Not built yet, since the selector does not exist.
+     - pending row mold:fault:pd_half_width
+   * - 2
+     - Under a planted layout fault signoff probes only nets labelled in the top cell, and the snm bench forces Q and QB.
+     - high
+     - Q and QB are labelled on Metal1 in sram6t_bitcell. The snm bench forces and reads them on the extracted netlist.
+     - tests/leaf.test leaf-labels; the snm rows of ``signoff run`` on the layout netlist
+   * - 3
+     - The published tables hold one value per beta, so a selector that swaps min and max still gives the published sets.
+     - high
+     - Tables with several conditions per beta, in both row orders, are to be written with the selector. Not built yet.
+     - pending rows mold:command:select and mold:fault:select_min_max
+   * - 4
+     - A selected beta other than that of a hand-written schematic makes LVS fail on every cell.
+     - high
+     - ``mold leaf`` writes cells/sram6t_bitcell.spice from the same sizing with its own writer (mold/schematic.tcl). The committed file is the LVS reference and is compared with the rebuilt one.
+     - the rebuilt and lvs checks of ``signoff run``; tests/leaf.test leaf-schematic-sizes
+   * - 5
+     - With the machine's default PDK=sky130A the kit's .spiceinit loads the wrong OSDI files and every run fails.
+     - medium
+     - mold sets PDK_ROOT and PDK=ihp-sg13g2 for every ngspice it starts and checks the OSDI files first. The Makefile and .ci/run export both.
+     - tests/ngspice.test ngspice-pdk-default, which runs the snm bench with PDK=sky130A
+   * - 6
+     - The bitline differential is taken with a fixed sign and checked by a hand calculation that is off by 2 to 4 times.
+     - medium
+     - The column bench is to report the side storing 1 less the side storing 0 for both data values and compare the time to 100 mV. Not built yet.
+     - pending row sram6t:spec:bitline_differential
+   * - 7
+     - A reversed Qcrit source never flips the cell, and the bisection reports its top bracket as a pass.
+     - medium
+     - The qcrit bench is to require no flip at the lower bracket and a flip at the upper one. Not built yet.
+     - pending row mold:bench:qcrit
+   * - 8
+     - A node set on a missing node leaves a symmetric cell at Q = QB, and the write trip is found at BL = VDD.
+     - medium
+     - The write_trip bench is to require the start and end states and one sign change. mold::ngspice treats a warning about a missing node as an error now.
+     - tests/ngspice.test ngspice-missing-node; pending row sram6t:spec:write_trip
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - Rule for the part when it is built
+     - State
+   * - 1
+     - The user's Qcrit, write time and write power constraints are checked only against the locked limits, which are looser, and only at 1.08 V.
+     - ``mold select`` writes project rows for Qcrit, write time and write power with the user's constraints as limits, at the swept conditions, beside the unchanged locked rows.
+     - not built yet, pending row mold:review:constraint_rows
+   * - 2
+     - The selector groups rows by beta alone, so the drawn cell can differ from the sized one in pu or PG width.
+     - A candidate is a full sizing (beta, pu, PG width, length). The worst is taken over corner, VDD and temperature only, and chosen.tcl holds the full sizing that ``mold leaf`` reads.
+     - not built yet, pending row mold:review:full_sizing
+   * - 3
+     - After a result of none, ``mold leaf`` draws the previously chosen cell and sign-off passes it.
+     - On none, ``mold select`` marks chosen.tcl as having no solution and exits non-zero, and ``mold leaf`` without ``-beta`` refuses that file.
+     - not built yet, pending row mold:review:select_none
+   * - 4
+     - A 5/50 ps pulse overstates Qcrit against a 2/20 ps pulse (3.6 against 2.7 fC in the plan's budget), so a cell that upsets below 3 fC passes.
+     - The qcrit bench and the sweep measure Qcrit with both pulses and report the smaller. The 3 fC limit stays, and a miss is listed.
+     - not built yet, pending row mold:review:qcrit_pulse

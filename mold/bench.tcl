@@ -1,0 +1,15 @@
+namespace eval mold::bench {}
+
+# Run the snm bench on a netlist at one condition, in its own folder, and
+# measure both butterflies with the code that the sign-off post script uses.
+proc mold::bench::snm {netlist corner vdd temp folder} {
+    file mkdir $folder
+    set deck [file join $folder snm.sp]
+    set bench [file join $mold::root benches snm.sp]
+    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
+    foreach name {hold_forward hold_reverse read_forward read_reverse} {
+        file delete [file join $folder $name.dat]
+    }
+    mold::ngspice::run $folder $deck
+    return [mold::snm::figures $folder]
+}

@@ -1,0 +1,127 @@
+namespace eval mold::leaf {
+    variable kits {ihp-sg13g2}
+    variable minimum_width 0.15
+    variable minimum_length 0.13
+}
+
+# Options of the form -name value, each checked against the known names.
+proc mold::options {command defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$command: options come in pairs, as in -beta 2"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "$command: unknown option $name; known are [join [dict keys $defaults] {, }]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+proc mold::leaf::chosen_beta {} {
+    set path [file join $mold::root sizing chosen.tcl]
+    if {![file isfile $path]} {
+        error "no -beta given and $path is missing; run mold select or give -beta"
+    }
+    set chosen [namespace eval ::mold::chosen [list source $path]]
+    if {![info exists ::mold::chosen::beta]} {
+        error "$path sets no beta"
+    }
+    return $::mold::chosen::beta
+}
+
+# The sizing from the ratios, with every width snapped to the 5 nm grid.
+proc mold::leaf::sizing {options} {
+    variable kits
+    variable minimum_width
+    variable minimum_length
+    set kit [dict get $options -kit]
+    if {$kit ni $kits} {
+        error "-kit: '$kit' is not a kit that mold draws for; it draws for [join $kits {, }]"
+    }
+    set beta [dict get $options -beta]
+    if {$beta eq ""} {
+        set beta [chosen_beta]
+    }
+    set beta [mold::units::ratio -beta $beta]
+    set ratio_pu [mold::units::ratio -pu [dict get $options -pu]]
+    set wpg [expr {[mold::units::parse -wpg [dict get $options -wpg] m 0.15um] * 1e6}]
+    set length [expr {[mold::units::parse -l [dict get $options -l] m 0.13um] * 1e6}]
+    if {$wpg <= 0} {
+        error "-wpg: [dict get $options -wpg] is not a positive width"
+    }
+    if {$length < $minimum_length - 1e-9} {
+        error "-l: [dict get $options -l] is shorter than the kit's $minimum_length um"
+    }
+    set size [dict create beta $beta ratio_pu $ratio_pu length [mold::units::snap $length]]
+    foreach {name ratio} [list pg 1 pd $beta pu $ratio_pu] {
+        set width [mold::units::snap [expr {$ratio * $wpg}]]
+        if {$width < $minimum_width - 1e-9} {
+            error "-wpg: the $name width [mold::units::format_um $width] um is below the kit's $minimum_width um"
+        }
+        dict set size $name $width
+    }
+    return $size
+}
+
+proc mold::leaf::defaults {} {
+    return {-beta "" -pu 1 -wpg 0.15um -l 0.13um -kit ihp-sg13g2 -build build}
+}
+
+proc mold::leaf {args} {
+    set options [mold::options "mold leaf" [mold::leaf::defaults] $args]
+    set size [mold::leaf::sizing $options]
+    set build [file normalize [dict get $options -build]]
+    set root [mold::ngspice::kit_root]
+    foreach folder {mag gds cells} {
+        file mkdir [file join $build $folder]
+    }
+
+    # schematic from its own writer
+    mold::ngspice::write_file [file join $build cells sram6t_bitcell.spice] [mold::schematic::bitcell $size]
+
+    # layout in magic
+    set script [file join $build mag draw.tcl]
+    mold::ngspice::write_file $script [mold::leaf::magic_script $size $build]
+    set log [file join $build mag draw.log]
+    set here [pwd]
+    cd [file join $build mag]
+    set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
+    cd $here
+    set text [mold::ngspice::read_file $log]
+    if {![regexp {leaf drawn ([0-9.]+) ([0-9.]+) errors ([0-9]+)} $text -> width height errors]} {
+        error "magic did not finish drawing sram6t_bitcell; see $log"
+    }
+    if {$errors != 0} {
+        error "sram6t_bitcell has $errors errors in magic's rule check; see $log"
+    }
+    foreach view {mag/sram6t_bitcell.mag gds/sram6t_bitcell.gds} {
+        if {![file isfile [file join $build $view]]} {
+            error "magic wrote no [file join $build $view]; see $log"
+        }
+    }
+    puts "sram6t_bitcell: beta [dict get $size beta], pg [dict get $size pg] um, pd [dict get $size pd] um, pu [dict get $size pu] um, l [dict get $size length] um, $width x $height um"
+    return $size
+}
+
+proc mold::leaf::magic_script {size build} {
+    set library [file join $mold::root mold magic]
+    return [join [list \
+        "source [file join $library common.tcl]" \
+        "source [file join $library bitcell.tcl]" \
+        "drc off" \
+        "cellname rename (UNNAMED) sram6t_bitcell" \
+        "edit" \
+        "set extent \[draw_bitcell [list [dict filter $size key pg pd pu length]]\]" \
+        "drc on" \
+        "drc check" \
+        "drc catchup" \
+        "set errors \[drc list count total\]" \
+        "if {\$errors eq {}} {set errors 0}" \
+        "puts \[drc listall why\]" \
+        "save sram6t_bitcell" \
+        "gds write [file join $build gds sram6t_bitcell.gds]" \
+        "puts \"leaf drawn \[lindex \$extent 0\] \[lindex \$extent 1\] errors \$errors\"" \
+        "quit -noprompt"] \n]\n
+}

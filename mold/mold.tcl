@@ -1,0 +1,16 @@
+package require Tcl 8.6
+
+namespace eval mold {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {units snm ngspice bench schematic leaf} {
+    source [file join $mold::library $part.tcl]
+}
+
+namespace eval mold {
+    namespace ensemble create -subcommands {leaf}
+}
+
+package provide mold 0.1

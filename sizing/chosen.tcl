@@ -1,0 +1,1 @@
+set beta 2

@@ -1,0 +1,114 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+set scratch [file join $root build tests leaf]
+file delete -force $scratch
+file mkdir $scratch
+
+proc size_of {args} {
+    return [mold::leaf::sizing [dict merge [mold::leaf::defaults] $args]]
+}
+
+# options
+test leaf-kit-unknown {a kit that mold does not draw for is refused} -body {
+    mold leaf -kit nokit -build $scratch/nokit
+} -returnCodes error -match glob -result {-kit: 'nokit' is not a kit*}
+
+test leaf-width-unitless {a width without its unit is refused} -body {
+    mold leaf -wpg 0.15 -build $scratch/unitless
+} -returnCodes error -match glob -result {-wpg: '0.15' has no unit*}
+
+test leaf-length-unitless {a length without its unit is refused} -body {
+    mold leaf -l 130 -build $scratch/unitless
+} -returnCodes error -match glob -result {-l: '130' has no unit*}
+
+test leaf-width-wrong-unit {a width in another unit is refused} -body {
+    mold leaf -wpg 0.15uF -build $scratch/farad
+} -returnCodes error -match glob -result {-wpg: '0.15uF' is not in m*}
+
+test leaf-width-garbled {a garbled width is refused} -body {
+    mold leaf -wpg 0.1.5um -build $scratch/garbled
+} -returnCodes error -match glob -result {-wpg: '0.1.5um' is not a number*}
+
+test leaf-width-negative {a negative width is refused} -body {
+    mold leaf -wpg -0.15um -build $scratch/negative
+} -returnCodes error -match glob -result {-wpg: -0.15um is not a positive width}
+
+test leaf-beta-zero {a ratio of zero is refused} -body {
+    mold leaf -beta 0 -build $scratch/zero
+} -returnCodes error -result {-beta: '0' is not a positive number}
+
+test leaf-option-unknown {an unknown option is named} -body {
+    mold leaf -width 1 -build $scratch/unknown
+} -returnCodes error -match glob -result {mold leaf: unknown option -width*}
+
+test leaf-option-odd {an option without a value is refused} -body {
+    mold leaf -beta
+} -returnCodes error -match glob -result {mold leaf: options come in pairs*}
+
+# limits of the kit
+test leaf-width-below {a pass gate 5 nm under the kit's minimum is refused} -body {
+    size_of -beta 2 -wpg 0.145um
+} -returnCodes error -match glob -result {-wpg: the pg width 0.145 um is below*}
+
+test leaf-width-at {a pass gate at the kit's minimum is drawn} -body {
+    dict get [size_of -beta 2 -wpg 0.15um] pg
+} -result 0.15
+
+test leaf-pull-up-below {a pull-up ratio that takes the pull-up under the minimum is refused} -body {
+    size_of -beta 2 -pu 0.9
+} -returnCodes error -match glob -result {-wpg: the pu width 0.135 um is below*}
+
+test leaf-length-below {a length 5 nm under the minimum is refused} -body {
+    size_of -beta 2 -l 0.125um
+} -returnCodes error -match glob -result {-l: 0.125um is shorter*}
+
+test leaf-length-at {the minimum length is accepted} -body {
+    dict get [size_of -beta 2 -l 130nm] length
+} -result 0.13
+
+# sizing
+test leaf-snap {widths are snapped to the 5 nm grid and reported snapped} -body {
+    set size [size_of -beta 2.13 -pu 1.5]
+    list [dict get $size pd] [dict get $size pu] [dict get $size pg]
+} -result {0.32 0.225 0.15}
+
+test leaf-chosen {without -beta the chosen sizing is read} -body {
+    namespace eval ::mold::chosen {source [file join $::root sizing chosen.tcl]}
+    expr {[dict get [size_of] beta] == $::mold::chosen::beta}
+} -result 1
+
+test leaf-schematic-sizes {the schematic writer gives the sizing's widths} -body {
+    set text [mold::schematic::bitcell [size_of -beta 3 -pu 1.5]]
+    lsort [regexp -all -inline {X\w+ \S+ \S+ \S+ \S+ \S+ w=\S+} $text]
+} -result {{XPDL Q QB VSS VSS sg13_lv_nmos w=0.45u} {XPDR QB Q VSS VSS sg13_lv_nmos w=0.45u} {XPGL Q WL BL VSS sg13_lv_nmos w=0.15u} {XPGR QB WL BLB VSS sg13_lv_nmos w=0.15u} {XPUL Q QB VDD VDD sg13_lv_pmos w=0.225u} {XPUR QB Q VDD VDD sg13_lv_pmos w=0.225u}}
+
+# drawing
+test leaf-draws {the leaf is drawn clean in magic's rule check at beta 3} -body {
+    mold leaf -beta 3 -build $scratch/beta3
+    list [file isfile $scratch/beta3/gds/sram6t_bitcell.gds] [file isfile $scratch/beta3/cells/sram6t_bitcell.spice]
+} -output {*beta 3*} -match glob -result {1 1}
+
+test leaf-labels {pins and the storage nodes are labelled on metal in the top cell} -body {
+    set channel [open $scratch/beta3/mag/sram6t_bitcell.mag]
+    set text [read $channel]
+    close $channel
+    lsort [lmap {all layer name} [regexp -all -inline -line {^rlabel (metal\d) .* (\S+)$} $text] {list $name $layer}]
+} -result {{BL metal2} {BLB metal2} {Q metal1} {QB metal1} {VDD metal1} {VSS metal2} {WL metal3}}
+
+test leaf-ports {only the five pins are ports} -body {
+    set channel [open $scratch/beta3/mag/sram6t_bitcell.mag]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    foreach {all name} [regexp -all -inline -line {^rlabel \S+ .* (\S+)\nport } $text] {
+        lappend ports $name
+    }
+    lsort $ports
+} -result {BL BLB VDD VSS WL}
+
+cleanupTests
