@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
 
-.PHONY: all leaf views test unit signoff pending clean
+.PHONY: all leaf views sweep sweep-timing test unit signoff pending clean
 
 all: leaf
 
@@ -15,6 +15,16 @@ leaf:
 # sizing; signoff's rebuilt check compares the two.
 views: leaf
 	cp build/cells/sram6t_bitcell.spice cells/sram6t_bitcell.spice
+
+sweep:
+	$(MOLD) sweep
+
+# Both runs of the default sweep, one ngspice at a time and one per core.
+sweep-timing:
+	@start=$$(date +%s); $(MOLD) sweep -jobs 1 -build build/timing/serial > /dev/null; \
+	middle=$$(date +%s); $(MOLD) sweep -build build/timing/parallel > /dev/null; \
+	end=$$(date +%s); \
+	echo "jobs 1: $$((middle - start)) s, jobs $$(nproc): $$((end - middle)) s"
 
 test: unit signoff
 

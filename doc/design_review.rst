@@ -3,7 +3,7 @@ Design review
 
 This table answers the findings of the design review of the plan and the cases of its second review. Each row names the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
-The second review's cases were found by reading the plan. Nothing in them was simulated by that review, and the parts they concern are not built yet, so no case has been run here.
+The second review's cases were found by reading the plan. Nothing in them was simulated by that review, and the parts they concern are not built yet, so no case has been run here. Each case's rule is recorded below for the part that it concerns.
 
 Findings of the design review
 -----------------------------
@@ -55,8 +55,8 @@ Findings of the design review
    * - 8
      - A node set on a missing node leaves a symmetric cell at Q = QB, and the write trip is found at BL = VDD.
      - medium
-     - The write_trip bench is to require the start and end states and one sign change. mold::ngspice treats a warning about a missing node as an error now.
-     - tests/ngspice.test ngspice-missing-node; pending row sram6t:spec:write_trip
+     - The write trip and the N-curve are accepted only when the sweep starts with the stored node at least VDD/2 above the other, ends at least VDD/2 below it and changes sign once (mold/trip.tcl, used by the write_trip post script and the sweep). mold::ngspice treats a warning about a node set or initial condition on a missing node as an error.
+     - tests/ngspice.test ngspice-missing-node; tests/trip.test trip-start-* and ncurve-start-equal; tests/sweep.test sweep-guard-nodeset and sweep-guard-equal, which run the write_trip bench with a node set on a missing node and from Q = QB
 
 Cases of the second review
 --------------------------
@@ -76,7 +76,7 @@ Cases of the second review
    * - 2
      - The selector groups rows by beta alone, so the drawn cell can differ from the sized one in pu or PG width.
      - A candidate is a full sizing (beta, pu, PG width, length). The worst is taken over corner, VDD and temperature only, and chosen.tcl holds the full sizing that ``mold leaf`` reads.
-     - not built yet, pending row mold:review:full_sizing
+     - partly built: ``mold sweep`` writes beta, pu, the PG, PD and PU widths and the length of every point to its results. The selector is not built yet, pending row mold:review:full_sizing
    * - 3
      - After a result of none, ``mold leaf`` draws the previously chosen cell and sign-off passes it.
      - On none, ``mold select`` marks chosen.tcl as having no solution and exits non-zero, and ``mold leaf`` without ``-beta`` refuses that file.

@@ -13,3 +13,16 @@ proc mold::bench::snm {netlist corner vdd temp folder} {
     mold::ngspice::run $folder $deck
     return [mold::snm::figures $folder]
 }
+
+# Run the write_trip bench on a netlist at one condition and take the trip
+# with the code that its post script uses, in V.
+proc mold::bench::write_trip {netlist corner vdd temp folder} {
+    file mkdir $folder
+    set deck [file join $folder write_trip.sp]
+    set bench [file join $mold::root benches write_trip.sp]
+    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
+    file delete [file join $folder write_trip.dat]
+    mold::ngspice::run $folder $deck
+    set rows [mold::table::read [file join $folder write_trip.dat] 3]
+    return [mold::trip::write_trip $rows $vdd]
+}

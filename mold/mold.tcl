@@ -5,12 +5,12 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {units snm ngspice bench schematic leaf} {
+foreach part {units table snm trip ngspice bench schematic leaf sweep} {
     source [file join $mold::library $part.tcl]
 }
 
 namespace eval mold {
-    namespace ensemble create -subcommands {leaf}
+    namespace ensemble create -subcommands {leaf sweep}
 }
 
 package provide mold 0.1

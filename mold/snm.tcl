@@ -225,12 +225,13 @@ proc mold::snm::margin {forward reverse} {
     return [tcl::mathfunc::min {*}[lobes $forward $reverse]]
 }
 
-# Both margins, in mV, from the four curve files that the snm bench writes.
-proc mold::snm::figures {folder} {
+# Both margins, in mV, from the four curve files that the snm bench writes,
+# or that the sweep writes with a prefix for each point.
+proc mold::snm::figures {folder {prefix ""}} {
     set figures {}
     foreach mode {hold read} {
-        set forward [read_curve [file join $folder ${mode}_forward.dat]]
-        set reverse [read_curve [file join $folder ${mode}_reverse.dat]]
+        set forward [read_curve [file join $folder ${prefix}${mode}_forward.dat]]
+        set reverse [read_curve [file join $folder ${prefix}${mode}_reverse.dat]]
         dict set figures ${mode}_snm_mv [expr {1000.0 * [margin $forward $reverse]}]
     }
     return $figures

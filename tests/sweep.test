@@ -1,0 +1,267 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set scratch [file join $root build tests sweep]
+file delete -force $scratch
+file mkdir $scratch
+set cases [file join $root tests cases]
+set mold [file join $root bin mold]
+
+# Run bin/mold in its own process and return its exit status and output.
+proc mold_run {args} {
+    set status [catch {exec tclsh $::mold {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+proc results {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $header value [split $line ,] {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return [list $header $rows]
+}
+
+proc point {rows corner beta vdd temp} {
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row beta] == $beta
+            && [dict get $row vdd_v] == $vdd && [dict get $row temp_c] == $temp} {
+            return $row
+        }
+    }
+    error "no row for $corner beta $beta $vdd V $temp C"
+}
+
+proc netlist {beta path} {
+    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] [list -beta $beta]]]
+    mold::ngspice::write_file $path [mold::schematic::bitcell $size]
+    return $path
+}
+
+# options, each refused before any simulation
+foreach {name arguments message} {
+    corner {-corners {mos_tt nokit}} {-corners: corner 'nokit' is not one of*}
+    vdd-garbled {-vdd {1.08 high}} {-vdd: 'high' is not a positive number of volts*}
+    vdd-negative {-vdd -1.08} {-vdd: '-1.08' is not a positive number of volts*}
+    temp-garbled {-temp {27 hot}} {-temp: 'hot' is not a number of degrees Celsius*}
+    width-no-number {-wpg um} {-wpg: 'um' is not a number with its unit*}
+    width-unitless {-wpg 0.15} {-wpg: '0.15' has no unit*}
+    width-negative {-wpg -0.15um} {-wpg: -0.15um is not a positive width*}
+    beta-empty {-beta {}} {-beta: the list is empty*}
+    corners-empty {-corners {}} {-corners: the list is empty*}
+    beta-garbled {-beta {1 two}} {-beta: 'two' is not a positive number*}
+    jobs-zero {-jobs 0} {-jobs: '0' is not a positive whole number*}
+    option-unknown {-vdds 1.2} {mold sweep: unknown option -vdds*}
+} {
+    test sweep-option-$name "mold sweep refuses $arguments before simulating" -body {
+        set build [file join $scratch option-$name]
+        lassign [mold_run sweep {*}$arguments -build $build] status output
+        list $status [string match $message [string map {"mold: " ""} $output]] [file exists $build]
+    } -result {1 1 0}
+}
+
+# failures of points, with a stand-in ngspice first on PATH
+set fake [file join $cases sweep fake]
+foreach {mode message} {
+    error {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): Error: planted failure; log */mos_tt/sweep.log*}
+    exit {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 125 C (point 2): ngspice exited with an error*; log */mos_tt/sweep.log*}
+    curves {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): curve file */p1_hold_forward.dat does not exist; log */mos_tt/sweep.log*}
+} {
+    test sweep-fails-$mode "a sweep whose ngspice fails ($mode) names the corner and log and ends non-zero" -body {
+        set build [file join $scratch fake-$mode]
+        set saved $::env(PATH)
+        set ::env(PATH) $fake:$saved
+        set ::env(MOLD_FAKE_MODE) $mode
+        try {
+            lassign [mold_run sweep -beta 1 -corners mos_tt -vdd 1.08 -temp {27 125} -build $build] status output
+        } finally {
+            set ::env(PATH) $saved
+            unset ::env(MOLD_FAKE_MODE)
+        }
+        list $status [string match $message $output] \
+            [file exists [file join $build sweep results.csv]] \
+            [file exists [file join $build sweep results.partial.csv]]
+    } -result {1 1 0 1}
+}
+
+# the reduced sweep that CI runs
+set reduced [file join $scratch reduced]
+lassign [mold_run sweep -beta {1 3} -corners {mos_tt mos_fs} -vdd 1.08 -temp {27 125} -jobs 2 -build $reduced] \
+    reduced_status reduced_output
+puts $reduced_output
+set reduced_csv [file join $reduced sweep results.csv]
+
+test sweep-reduced-runs {the reduced sweep ends with every point} -body {
+    list $reduced_status [regexp -all -line {^\[\d+/8\] } $reduced_output]
+} -result {0 8}
+
+test sweep-reduced-header {the results name every figure with its unit} -body {
+    lindex [results $reduced_csv] 0
+} -result {corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c read_snm_mv hold_snm_mv write_trip_mv svnm_mv sinm_ua wtv_mv wti_ua current_ratio}
+
+test sweep-reduced-rows {the results hold one row per point with its snapped sizing} -body {
+    set rows [lindex [results $reduced_csv] 1]
+    list [llength $rows] [dict get [point $rows mos_fs 3 1.08 125] wpd_um]
+} -result {8 0.45}
+
+# N-curve against the read butterfly and the write trip. The N-curve's zeros
+# are where Q, forced, and QB, read from its inverter, also satisfy Q's
+# inverter, so B is the crossing of the two read curves. The square of the
+# read SNM sits in the lobe from A to B, so it can be no wider than SVNM.
+# The DC write must pull Q through the pass gate down past the point where
+# QB's inverter takes over; with PU no wider than PG this needs BL below the
+# read metastable point B = VDD - WTV. That is not a bound for every sizing,
+# but it held at all 225 points of the default sweep, by 62 mV or more.
+proc crossing_of_read_curves {folder prefix} {
+    set forward [mold::snm::read_curve [file join $folder ${prefix}_read_forward.dat]]
+    set reverse [mold::snm::read_curve [file join $folder ${prefix}_read_reverse.dat]]
+    set previous {}
+    set found {}
+    foreach point $forward {
+        lassign $point q qb
+        set back [mold::snm::resample $reverse [list $qb]]
+        set g [expr {[lindex $back 0] - $q}]
+        if {$previous ne "" && $q > 0.2 && $q < 0.9 && $g * [lindex $previous 1] < 0} {
+            lassign $previous q0 g0
+            lappend found [expr {$q0 + ($q - $q0) * $g0 / ($g0 - $g)}]
+        }
+        set previous [list $q $g]
+    }
+    if {[llength $found] != 1} {
+        error "the read curves cross [llength $found] times between 0.2 and 0.9 V"
+    }
+    return [lindex $found 0]
+}
+
+test sweep-ncurve-butterfly {B of the N-curve is the crossing of the read curves within 5 mV} -body {
+    set folder [file join $reduced sweep mos_tt]
+    set metastable [expr {1000 * [crossing_of_read_curves $folder p3]}]
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set b [expr {1080 - [dict get $row wtv_mv]}]
+    expr {abs($b - $metastable) < 5 ? "ok" : "B $b mV, read curves cross at $metastable mV"}
+} -result ok
+
+test sweep-ncurve-trip {the write trip lies below VDD less WTV} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    expr {[dict get $row write_trip_mv] < 1080 - [dict get $row wtv_mv]}
+} -result 1
+
+test sweep-svnm-sign {SVNM is positive and no smaller than the read SNM} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    list [expr {[dict get $row svnm_mv] > 0}] [expr {[dict get $row read_snm_mv] <= [dict get $row svnm_mv]}]
+} -result {1 1}
+
+test sweep-svnm-beta {a stronger pull-down gives a larger SVNM} -body {
+    set rows [lindex [results $reduced_csv] 1]
+    expr {[dict get [point $rows mos_tt 3 1.08 27] svnm_mv] > [dict get [point $rows mos_tt 1 1.08 27] svnm_mv]}
+} -result 1
+
+# current ratio against an operating point of the two devices alone
+test sweep-current-ratio {the effective ratio is PD over PG from a separate operating point} -body {
+    set folder [file join $scratch ratio]
+    mold::ngspice::prepare $folder
+    set kit [mold::ngspice::kit_root]
+    mold::ngspice::write_file [file join $folder ratio.sp] [join [list \
+        "saturation currents of PD and PG at beta 3" \
+        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
+        "vpd pd 0 1.08" "vpg pg 0 1.08" \
+        "xpd pd pd 0 0 sg13_lv_nmos w=0.45u l=0.13u" \
+        "xpg pg pg 0 0 sg13_lv_nmos w=0.15u l=0.13u" \
+        ".control" "op" "print i(vpd) / i(vpg)" ".endc" ".end"] \n]\n
+    set log [mold::ngspice::run $folder [file join $folder ratio.sp]]
+    regexp {i\(vpd\) / i\(vpg\) = (\S+)} $log -> expected
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set ratio [dict get $row current_ratio]
+    expr {abs($ratio - $expected) < 0.001 * $expected ? "ok" : "sweep $ratio, operating point $expected"}
+} -result ok
+
+# write trip against a transient write
+proc transient {netlist level folder} {
+    set bench [file join $::cases trip write_transient.sp]
+    set deck [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
+    set deck [string map [list "\n.end\n" "\n.param bl_level=$level\n.end\n"] $deck]
+    mold::ngspice::write_file [file join $folder transient.sp] $deck
+    set log [mold::ngspice::run $folder [file join $folder transient.sp]]
+    if {![regexp -line {^q_end\s*=\s*(\S+)} $log -> q] || ![regexp -line {^qb_end\s*=\s*(\S+)} $log -> qb]} {
+        error "the transient printed no end state; see $folder"
+    }
+    set difference [expr {$q - $qb}]
+    if {$difference >= 0.54} {
+        return held
+    } elseif {$difference <= -0.54} {
+        return flipped
+    }
+    return "undecided at [format %.3f $difference] V"
+}
+
+test sweep-trip-transient {BL 20 mV above the trip holds the cell and 20 mV below flips it} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set trip [expr {[dict get $row write_trip_mv] / 1000.0}]
+    set netlist [netlist 3 [file join $scratch transient beta3.spice]]
+    list [transient $netlist [expr {$trip + 0.02}] [file join $scratch transient above]] \
+        [transient $netlist [expr {$trip - 0.02}] [file join $scratch transient below]]
+} -result {held flipped}
+
+test sweep-trip-bench {the write_trip bench gives the sweep's trip within 1 mV} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set netlist [netlist 3 [file join $scratch bench beta3.spice]]
+    set trip [expr {1000 * [mold::bench::write_trip $netlist mos_tt 1.08 27 [file join $scratch bench run]]}]
+    expr {abs($trip - [dict get $row write_trip_mv]) < 1 ? "ok" : "bench $trip mV, sweep [dict get $row write_trip_mv] mV"}
+} -result ok
+
+# the start-state guard on real decks
+proc trip_deck {name} {
+    set folder [file join $::scratch guard $name]
+    file mkdir $folder
+    set netlist [netlist 2 [file join $folder cell.spice]]
+    set bench [file join $::cases trip $name.sp]
+    mold::ngspice::write_file [file join $folder $name.sp] [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
+    mold::ngspice::run $folder [file join $folder $name.sp]
+    mold::trip::write_trip [mold::table::read [file join $folder write_trip.dat] 3] 1.08
+}
+
+test sweep-guard-nodeset {a node set on a missing node fails the run} -body {
+    trip_deck nodeset_missing
+} -returnCodes error -match glob -result {ngspice failed in *: Warning : Nodeset on non-existent node - xdut.qstore*}
+
+test sweep-guard-equal {a sweep that starts at Q = QB reports no trip} -body {
+    trip_deck start_equal
+} -returnCodes error -match glob -result {write trip: the sweep does not start in the stored state*}
+
+# the sweep against signoff's snm bench on the committed schematic
+test sweep-signoff-snm {a sweep of the committed sizing gives signoff's schematic SNM within 2 mV} -body {
+    set channel [open [file join $root cells sram6t_bitcell.spice] r]
+    set text [read $channel]
+    close $channel
+    regexp {beta (\S+), pu (\S+),} $text -> beta pu
+    set build [file join $scratch committed]
+    lassign [mold_run sweep -beta $beta -pu $pu -corners mos_tt -vdd 1.08 -temp 27 -jobs 1 -build $build] status output
+    if {$status} {
+        error $output
+    }
+    set row [lindex [results [file join $build sweep results.csv]] 1 0]
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff sim signoff/sram6t.toml snm --schematic --corner tt_1v08 --samples 0 2>@1} output]
+    cd $here
+    if {![regexp -line {^snm tt_1v08 temp=27: hold_snm_mv=(\S+), read_snm_mv=(\S+)$} $output -> hold read]} {
+        error "signoff sim printed no figures at 27 C: $output"
+    }
+    list [expr {abs($read - [dict get $row read_snm_mv]) < 2}] [expr {abs($hold - [dict get $row hold_snm_mv]) < 2}]
+} -result {1 1}
+
+cleanupTests

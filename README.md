@@ -20,8 +20,31 @@ Two commands run the project from a clean clone.
 | command | what it does | output |
 | --- | --- | --- |
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
+| `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 
 Without `-beta` the beta of sizing/chosen.tcl is drawn. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
+
+## Sweep
+
+`mold sweep` takes every option as a list, and every combination of beta, pu, PG width and length is sized by the rules of `mold leaf`. Corners are the process corners of cornerMOSlv.lib, VDD is in volts and temperature in degrees Celsius, both as plain numbers. `-jobs` is the number of ngspice runs at a time and defaults to the core count. All options are checked before the first simulation.
+
+One deck is written for each corner in build/sweep/CORNER/, where it runs with the kit's .spiceinit and one ngspice thread. Its control script visits every point with `alterparam` and `reset`, and its output is kept in sweep.log in the same folder. Each finished point prints one progress line, and the end of the sweep prints the worst figures of each sizing. A point fails when ngspice prints an error, exits with an error, runs an analysis at another temperature or leaves a curve out, or when a sweep does not start and end in its intended states. Each failure is printed with its corner and log, the rows that did finish go to results.partial.csv, and the command exits non-zero.
+
+| column | unit | content |
+| --- | --- | --- |
+| corner | | process corner |
+| beta, pu | | ratios of the sizing |
+| wpg_um, wpd_um, wpu_um, l_um | um | snapped widths of PG, PD and PU, and the length |
+| vdd_v, temp_c | V, C | supply and temperature |
+| read_snm_mv, hold_snm_mv | mV | SNM of the read and hold butterflies, smaller lobe |
+| write_trip_mv | mV | BL voltage at which Q and QB cross, BL swept down from VDD with the wordline on |
+| svnm_mv, wtv_mv | mV | N-curve voltages from A to B and from B to C |
+| sinm_ua, wti_ua | uA | N-curve peak currents between A and B and between B and C, as magnitudes |
+| current_ratio | | saturation current of PD over that of PG, both at VGS = VDS = VDD |
+
+The N-curve is the current into Q while Q is swept from 0 to VDD with the wordline on and both bit lines at VDD. A and C are its stable zeros and B the metastable one. C is the end of the sweep when the current stays negative up to VDD. `make sweep` runs the default sweep.
+
+## Views
 
 After a change of sizing, `make views` copies the generated schematic over cells/sram6t_bitcell.spice, which is the LVS reference. The rebuilt check of `signoff run` fails while the two differ.
 
@@ -29,7 +52,7 @@ After a change of sizing, `make views` copies the generated schematic over cells
 
 | path | contents |
 | --- | --- |
-| mold/ | the Tcl package: units, ngspice runner, SNM measurement, schematic writer, leaf command |
+| mold/ | the Tcl package: units, ngspice runner, data files, SNM, write trip and N-curve measurement, schematic writer, leaf and sweep commands |
 | mold/magic/ | the Magic Tcl that draws the leaves |
 | bin/mold | shell entry point |
 | cells/ | generated schematics of the leaves |
@@ -37,6 +60,6 @@ After a change of sizing, `make views` copies the generated schematic over cells
 | signoff/ | sram6t.toml, the copied limits and the pending list |
 | sizing/ | chosen.tcl, the beta that `mold leaf` draws by default |
 | tests/ | tcltest suites, with inputs in tests/cases/ |
-| doc/ | the review table |
+| doc/ | the review table and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
