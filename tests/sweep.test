@@ -74,6 +74,15 @@ foreach {name arguments message} {
     } -result {1 1 0}
 }
 
+# The summary gives the smallest figure of each sizing, whatever the order.
+set hot {mos_fs 2 1 0.15 0.3 0.15 0.13 1.08 125 150.0 380.0 270.0 350.0 40.0 550.0 9.0 1.40}
+set cold {mos_tt 2 1 0.15 0.3 0.15 0.13 1.08 -40 220.0 460.0 250.0 420.0 60.0 540.0 11.0 1.30}
+foreach {name rows} [list hot-first [list $hot $cold] cold-first [list $cold $hot]] {
+    test sweep-summary-$name "the summary takes the worst of each column ($name)" -body {
+        lindex [split [mold::sweep::summary $mold::sweep::columns $rows] \n] 1
+    } -result {2      1     0.15     0.13        150.0      380.0      250.0      350.0  1.30..1.40 }
+}
+
 # failures of points, with a stand-in ngspice first on PATH
 set fake [file join $cases sweep fake]
 foreach {mode message} {
@@ -169,6 +178,43 @@ test sweep-svnm-beta {a stronger pull-down gives a larger SVNM} -body {
     set rows [lindex [results $reduced_csv] 1]
     expr {[dict get [point $rows mos_tt 3 1.08 27] svnm_mv] > [dict get [point $rows mos_tt 1 1.08 27] svnm_mv]}
 } -result 1
+
+# N-curve peak currents against operating points of the cell with Q held at
+# the voltage of each peak, taken from the point's own N-curve file
+test sweep-ncurve-currents {SINM and WTI are the currents of operating points at their peaks} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set rows [mold::table::read [file join $reduced sweep mos_tt p3_ncurve.dat] 3]
+    set b [expr {(1080 - [dict get $row wtv_mv]) / 1000.0}]
+    set low {0 0}
+    set high {0 0}
+    foreach data $rows {
+        lassign $data v i
+        if {$v < $b && -$i > [lindex $low 1]} {
+            set low [list $v [expr {-$i}]]
+        }
+        if {$v > $b && $i > [lindex $high 1]} {
+            set high [list $v $i]
+        }
+    }
+    set folder [file join $scratch peaks]
+    mold::ngspice::prepare $folder
+    set kit [mold::ngspice::kit_root]
+    set lines [list "N-curve peaks of beta 3" \
+        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
+        ".include [netlist 3 [file join $folder beta3.spice]]" \
+        "vdd vdd 0 1.08" "vhigh high 0 1.08" \
+        "xlow high high vdd vdd 0 sram6t_bitcell" "vlow xlow.q 0 [lindex $low 0]" \
+        "xhigh high high vdd vdd 0 sram6t_bitcell" "vhigh_q xhigh.q 0 [lindex $high 0]" \
+        ".control" "op" "print i(vlow) i(vhigh_q)" ".endc" ".end"]
+    mold::ngspice::write_file [file join $folder peaks.sp] [join $lines \n]\n
+    set log [mold::ngspice::run $folder [file join $folder peaks.sp]]
+    regexp -line {^i\(vlow\) = (\S+)} $log -> ilow
+    regexp -line {^i\(vhigh_q\) = (\S+)} $log -> ihigh
+    set sinm [expr {-1e6 * $ilow}]
+    set wti [expr {1e6 * $ihigh}]
+    list [expr {abs($sinm - [dict get $row sinm_ua]) < 0.005 * $sinm ? "ok" : "SINM $sinm uA against [dict get $row sinm_ua]"}] \
+        [expr {abs($wti - [dict get $row wti_ua]) < 0.005 * $wti ? "ok" : "WTI $wti uA against [dict get $row wti_ua]"}]
+} -result {ok ok}
 
 # current ratio against an operating point of the two devices alone
 test sweep-current-ratio {the effective ratio is PD over PG from a separate operating point} -body {
