@@ -50,8 +50,8 @@ Findings of the design review
    * - 7
      - A reversed Qcrit source never flips the cell, and the bisection reports its top bracket as a pass.
      - medium
-     - The qcrit bench is to require no flip at the lower bracket and a flip at the upper one. Not built yet.
-     - pending row mold:bench:qcrit
+     - The qcrit bench and the sweep accept a search only when the cell holds at the lower bracket and flips at the upper one, every step ends at least VDD/2 one way or the other, and the steps halve the bracket as the flips before them say (mold/measure.tcl).
+     - tests/measure.test qcrit-lower-flips, qcrit-wrong-sense and qcrit-undecided; tests/benches.test qcrit-wrong-sense, which runs the bench with the source turned round
    * - 8
      - A node set on a missing node leaves a symmetric cell at Q = QB, and the write trip is found at BL = VDD.
      - medium
@@ -84,4 +84,4 @@ Cases of the second review
    * - 4
      - A 5/50 ps pulse overstates Qcrit against a 2/20 ps pulse (3.6 against 2.7 fC in the plan's budget), so a cell that upsets below 3 fC passes.
      - The qcrit bench and the sweep measure Qcrit with both pulses and report the smaller. The 3 fC limit stays, and a miss is listed.
-     - not built yet, pending row mold:review:qcrit_pulse
+     - fixed: benches/qcrit.sp searches the 2/20 ps and 5/50 ps pulses and reports the smaller charge, and ``mold sweep`` takes the pulses from -rise and -fall, by default the same two. tests/measure.test qcrit-smaller-* check the pick in both orders. The case held on the schematic: at ss, 1.08 V, 125 C the beta 2 cell gives 2.77 fC with 2/20 ps against 3.68 fC with 5/50 ps. On the extracted cell the qcrit row is met, its smallest value 3.55 fC at fs, 1.08 V, 125 C.

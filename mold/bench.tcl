@@ -1,28 +1,26 @@
 namespace eval mold::bench {}
 
-# Run the snm bench on a netlist at one condition, in its own folder, and
-# measure both butterflies with the code that the sign-off post script uses.
-proc mold::bench::snm {netlist corner vdd temp folder} {
-    file mkdir $folder
-    set deck [file join $folder snm.sp]
-    set bench [file join $mold::root benches snm.sp]
-    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
-    foreach name {hold_forward hold_reverse read_forward read_reverse} {
-        file delete [file join $folder $name.dat]
+# Run a bench of benches/ on a netlist at one condition, in its own folder
+# laid out as signoff lays out a run (run.sp, run.log), and take its figures
+# with the code that the post script uses.
+proc mold::bench::run {name netlist corner vdd temp folder} {
+    set bench [file join $mold::root benches $name.sp]
+    if {![file isfile $bench]} {
+        error "no bench $bench"
     }
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
     mold::ngspice::run $folder $deck
-    return [mold::snm::figures $folder]
+    return [mold::measure::bench $name $folder $vdd]
 }
 
-# Run the write_trip bench on a netlist at one condition and take the trip
-# with the code that its post script uses, in V.
+proc mold::bench::snm {netlist corner vdd temp folder} {
+    return [run snm $netlist $corner $vdd $temp $folder]
+}
+
+# The write trip in V.
 proc mold::bench::write_trip {netlist corner vdd temp folder} {
-    file mkdir $folder
-    set deck [file join $folder write_trip.sp]
-    set bench [file join $mold::root benches write_trip.sp]
-    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
-    file delete [file join $folder write_trip.dat]
-    mold::ngspice::run $folder $deck
-    set rows [mold::table::read [file join $folder write_trip.dat] 3]
-    return [mold::trip::write_trip $rows $vdd]
+    return [expr {[dict get [run write_trip $netlist $corner $vdd $temp $folder] write_trip_mv] / 1000.0}]
 }

@@ -125,3 +125,62 @@ proc mold::leaf::magic_script {size build} {
         "puts \"leaf drawn \[lindex \$extent 0\] \[lindex \$extent 1\] errors \$errors\"" \
         "quit -noprompt"] \n]\n
 }
+
+# The drawn leaf extracted with its wiring capacitances into
+# build/ext/sram6t_bitcell.spice, for benches that need the layout's loads
+# outside signoff.
+proc mold::leaf::extract {build} {
+    set build [file normalize $build]
+    set root [mold::ngspice::kit_root]
+    set magic [file join $build mag sram6t_bitcell.mag]
+    if {![file isfile $magic]} {
+        error "$magic does not exist; run mold leaf first"
+    }
+    set folder [file join $build ext]
+    file mkdir $folder
+    set netlist [file join $folder sram6t_bitcell.spice]
+    file delete $netlist
+    set script [file join $folder extract.tcl]
+    mold::ngspice::write_file $script [join [list \
+        "path search [file join $build mag]" \
+        "load sram6t_bitcell" \
+        "select top cell" \
+        "extract no resistance" \
+        "extract all" \
+        "ext2spice lvs" \
+        "ext2spice cthresh 0" \
+        "ext2spice subcircuit top on" \
+        "ext2spice -o $netlist" \
+        "puts \"extraction done\"" \
+        "quit -noprompt"] \n]\n
+    set log [file join $folder extract.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
+    cd $here
+    if {![regexp {extraction done} [mold::ngspice::read_file $log]] || ![file isfile $netlist]} {
+        error "magic did not extract sram6t_bitcell; see $log"
+    }
+
+    # Magic orders the ports as it finds them; the benches connect them in
+    # the schematic's order, so the ports are put in that order by name.
+    set text [mold::ngspice::read_file $netlist]
+    set header {.subckt sram6t_bitcell BL BLB WL VDD VSS}
+    if {![regexp -line {^\.subckt sram6t_bitcell (.*)$} $text line ports]
+        || [lsort [string toupper $ports]] ne [lsort [lrange $header 2 end]]} {
+        error "the extracted sram6t_bitcell has other ports than [lrange $header 2 end]; see $netlist"
+    }
+    set text [string map [list $line $header] $text]
+
+    # The kit's models add estimated wiring capacitance unless pre_layout is
+    # 0, which would count it twice beside the extracted capacitors.
+    set lines {}
+    foreach device [split $text \n] {
+        if {[regexp {^X\S+ .* sg13_lv_[np]mos } $device]} {
+            append device " pre_layout=0"
+        }
+        lappend lines $device
+    }
+    mold::ngspice::write_file $netlist [join $lines \n]
+    return $netlist
+}

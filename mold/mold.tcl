@@ -5,7 +5,7 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {units table snm trip ngspice bench schematic leaf sweep} {
+foreach part {units table snm trip measure ngspice bench schematic leaf sweep} {
     source [file join $mold::library $part.tcl]
 }
 

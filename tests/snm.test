@@ -73,17 +73,18 @@ proc steep_curve {trip} {
 
 proc run_post {folder} {
     global env root
-    set saved [array get env SIGNOFF_DIR]
+    set saved [array get env SIGNOFF_*]
     unset -nocomplain env(SIGNOFF_DIR)
+    set env(SIGNOFF_VDD) 1.08
     if {$folder ne ""} {
         set env(SIGNOFF_DIR) $folder
     }
     lassign [chan pipe] reader writer
-    set code [catch {exec tclsh [file join $root benches snm_post.tcl] 2>@ $writer} stdout options]
+    set code [catch {exec tclsh [file join $root benches post.tcl] snm 2>@ $writer} stdout options]
     close $writer
     set stderr [read $reader]
     close $reader
-    unset -nocomplain env(SIGNOFF_DIR)
+    unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_VDD)
     array set env $saved
 
     # only an exit status of the script counts; a failure to start it does not
@@ -269,20 +270,20 @@ tcltest::test snm-post-1 {good run folder prints both figures, matching margin} 
 tcltest::test snm-post-2 {run folder with a file missing exits non-zero and prints no figure} -body {
     set outcome [run_post [case_file run_missing]]
     list [dict get $outcome status] [string match *_snm_mv\ =* [dict get $outcome stdout]] \
-            [string match {snm_post: *read_reverse.dat does not exist*} [dict get $outcome stderr]]
+            [string match {post: *read_reverse.dat does not exist*} [dict get $outcome stderr]]
 } -result {1 0 1}
 
 tcltest::test snm-post-3 {run folder with a garbled file exits non-zero and prints no figure} -body {
     set outcome [run_post [case_file run_garbled]]
     list [dict get $outcome status] [string match *_snm_mv\ =* [dict get $outcome stdout]] \
-            [string match {snm_post: *read_reverse.dat line 4:*} [dict get $outcome stderr]]
+            [string match {post: *read_reverse.dat line 4:*} [dict get $outcome stderr]]
 } -result {1 0 1}
 
 tcltest::test snm-post-4 {SIGNOFF_DIR unset exits non-zero and prints no figure} -body {
     set outcome [run_post ""]
     list [dict get $outcome status] [string match *_snm_mv\ =* [dict get $outcome stdout]] \
             [dict get $outcome stderr]
-} -result {1 0 {snm_post: SIGNOFF_DIR is not set
+} -result {1 0 {post: SIGNOFF_DIR is not set
 }}
 
 # butterflies from the bench

@@ -65,6 +65,9 @@ foreach {name arguments message} {
     corners-empty {-corners {}} {-corners: the list is empty*}
     beta-garbled {-beta {1 two}} {-beta: 'two' is not a positive number*}
     jobs-zero {-jobs 0} {-jobs: '0' is not a positive whole number*}
+    rise-unitless {-rise {2 5ps}} {-rise: '2' has no unit*}
+    pulse-unpaired {-rise {2ps 5ps} -fall 50ps} {-rise and -fall: each pulse needs one rise and one fall time*}
+    pulse-reversed {-rise 50ps -fall 5ps} {-rise and -fall: the pulse 50ps/5ps needs a positive rise shorter than its fall*}
     option-unknown {-vdds 1.2} {mold sweep: unknown option -vdds*}
 } {
     test sweep-option-$name "mold sweep refuses $arguments before simulating" -body {
@@ -75,12 +78,12 @@ foreach {name arguments message} {
 }
 
 # The summary gives the smallest figure of each sizing, whatever the order.
-set hot {mos_fs 2 1 0.15 0.3 0.15 0.13 1.08 125 150.0 380.0 270.0 350.0 40.0 550.0 9.0 1.40}
-set cold {mos_tt 2 1 0.15 0.3 0.15 0.13 1.08 -40 220.0 460.0 250.0 420.0 60.0 540.0 11.0 1.30}
+set hot {mos_fs 2 1 0.15 0.3 0.15 0.13 1.08 125 150.0 380.0 270.0 350.0 40.0 550.0 9.0 1.40 2.5 2 20 90.0 1.5 30.0 150.0}
+set cold {mos_tt 2 1 0.15 0.3 0.15 0.13 1.08 -40 220.0 460.0 250.0 420.0 60.0 540.0 11.0 1.30 3.0 2 20 80.0 1.8 3.0 90.0}
 foreach {name rows} [list hot-first [list $hot $cold] cold-first [list $cold $hot]] {
     test sweep-summary-$name "the summary takes the worst of each column ($name)" -body {
         lindex [split [mold::sweep::summary $mold::sweep::columns $rows] \n] 1
-    } -result {2      1     0.15     0.13        150.0      380.0      250.0      350.0  1.30..1.40 }
+    } -result {2     1    0.15    0.13      150.0    380.0    250.0    350.0      2.50      90.0      1.80      150  1.30..1.40}
 }
 
 # failures of points, with a stand-in ngspice first on PATH
@@ -120,7 +123,7 @@ test sweep-reduced-runs {the reduced sweep ends with every point} -body {
 
 test sweep-reduced-header {the results name every figure with its unit} -body {
     lindex [results $reduced_csv] 0
-} -result {corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c read_snm_mv hold_snm_mv write_trip_mv svnm_mv sinm_ua wtv_mv wti_ua current_ratio}
+} -result {corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c read_snm_mv hold_snm_mv write_trip_mv svnm_mv sinm_ua wtv_mv wti_ua current_ratio qcrit_fc qcrit_rise_ps qcrit_fall_ps write_time_ps write_power_uw leakage_pa drv_mv}
 
 test sweep-reduced-rows {the results hold one row per point with its snapped sizing} -body {
     set rows [lindex [results $reduced_csv] 1]

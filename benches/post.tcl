@@ -3,10 +3,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 
 proc fail {reason} {
-    puts stderr "write_trip_post: $reason"
+    puts stderr "post: $reason"
     exit 1
 }
 
+if {[llength $argv] != 1} {
+    fail "usage: tclsh benches/post.tcl BENCH"
+}
 foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
@@ -16,12 +19,15 @@ if {![string is double -strict $::env(SIGNOFF_VDD)]} {
     fail "SIGNOFF_VDD '$::env(SIGNOFF_VDD)' is not a number"
 }
 
+# All figures are taken before any is printed, so a failure leaves no
+# partial result on stdout.
 if {[catch {
     package require mold
-    set rows [mold::table::read [file join $::env(SIGNOFF_DIR) write_trip.dat] 3]
-    set trip [mold::trip::write_trip $rows $::env(SIGNOFF_VDD)]
+    set figures [mold::measure::bench [lindex $argv 0] $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)]
 } reason]} {
     fail $reason
 }
 
-puts [format "write_trip_mv = %.3f" [expr {1000 * $trip}]]
+dict for {name value} $figures {
+    puts [format "%s = %.3f" $name $value]
+}

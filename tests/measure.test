@@ -1,0 +1,282 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+set scratch [file join $root build tests measure]
+file delete -force $scratch
+file mkdir $scratch
+
+# Qcrit
+
+# The records that the qcrit bench prints for a cell that flips from the
+# charge truth upwards, with the bisection that the bench runs.
+proc qcrit_records {rise fall truth {steps 12} {vdd 1.08}} {
+    set lines {}
+    set low 0.5
+    set high 20
+    foreach charge [list $low $high] {
+        set final [expr {$charge >= $truth ? -$vdd : $vdd}]
+        lappend lines "mold qcrit: rise $rise fall $fall bracket $charge final $final"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [format %.6g [expr {($low + $high) / 2.0}]]
+        set final [expr {$middle >= $truth ? -$vdd : $vdd}]
+        lappend lines "mold qcrit: rise $rise fall $fall step $middle final $final"
+        if {$final < 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $lines
+}
+
+test qcrit-one-pulse {the bisection gives the charge within 1 %} -body {
+    set qcrit [mold::measure::qcrit [join [qcrit_records 5 50 2.7] \n] 1.08]
+    expr {abs([dict get $qcrit qcrit_fc] - 2.7) < 0.027}
+} -result 1
+
+foreach {name first second} {fast-first {2 20 2.77} {5 50 3.68} slow-first {5 50 3.68} {2 20 2.77}} {
+    test qcrit-smaller-$name "the smaller charge of two pulses is reported ($name)" -body {
+        set text [join [concat [qcrit_records {*}$first] [qcrit_records {*}$second]] \n]
+        set qcrit [mold::measure::qcrit $text 1.08]
+        list [format %.1f [dict get $qcrit qcrit_fc]] [dict get $qcrit rise_ps] [dict get $qcrit fall_ps]
+    } -result {2.8 2 20}
+}
+
+test qcrit-lower-flips {a cell that flips at the lower bracket fails} -body {
+    mold::measure::qcrit [join [qcrit_records 5 50 0.3] \n] 1.08
+} -returnCodes error -result {the 5/50 ps pulse flips the cell at its lower bracket of 0.5 fC}
+
+test qcrit-wrong-sense {a pulse that never flips the cell fails rather than report its top bracket} -body {
+    mold::measure::qcrit [join [qcrit_records 5 50 1e9] \n] 1.08
+} -returnCodes error -result {the 5/50 ps pulse does not flip the cell at its upper bracket of 20 fC}
+
+test qcrit-undecided {a transient that ends between the states fails} -body {
+    set lines [qcrit_records 5 50 2.7]
+    lset lines 5 [string map {"final -1.08" "final 0.1" "final 1.08" "final 0.1"} [lindex $lines 5]]
+    mold::measure::qcrit [join $lines \n] 1.08
+} -returnCodes error -match glob -result {the 5/50 ps pulse at * fC ends undecided, Q less QB 100.0 mV}
+
+test qcrit-step-off {a step that does not halve the bracket fails} -body {
+    set lines [qcrit_records 5 50 2.7]
+    lset lines 3 [string map {"step 5.375" "step 5.5"} [lindex $lines 3]]
+    mold::measure::qcrit [join $lines \n] 1.08
+} -returnCodes error -result {the 5/50 ps pulse: a step at 5.5 fC does not halve the bracket 0.5 to 10.25 fC}
+
+test qcrit-unresolved {three steps leave the charge wider than 1 %} -body {
+    mold::measure::qcrit [join [qcrit_records 5 50 2.7 3] \n] 1.08
+} -returnCodes error -match glob -result {the 5/50 ps pulse leaves the bracket * wider than 1.0 % of the charge}
+
+test qcrit-no-steps {brackets alone fail} -body {
+    mold::measure::qcrit [join [qcrit_records 5 50 2.7 0] \n] 1.08
+} -returnCodes error -result {the 5/50 ps pulse has no bisection steps}
+
+test qcrit-missing {a log without records fails} -body {
+    mold::measure::qcrit "Circuit: qcrit\nNote: no analysis\n" 1.08
+} -returnCodes error -result {the log holds no qcrit records}
+
+test qcrit-garbled {a garbled number fails} -body {
+    set lines [qcrit_records 5 50 2.7]
+    lset lines 3 [string map {"final 1.08" "final 1.O8" "final -1.08" "final -1.O8"} [lindex $lines 3]]
+    mold::measure::qcrit [join $lines \n] 1.08
+} -returnCodes error -match glob -result {a qcrit record: final '-1.O8' is not a number}
+
+test qcrit-odd-record {a record of unpaired fields fails} -body {
+    mold::measure::qcrit "mold qcrit: rise 5 fall 50 bracket\n" 1.08
+} -returnCodes error -match glob -result {the qcrit record * does not hold pairs of key and value}
+
+# write time and power
+
+# A write whose Q rises linearly from 0 to vdd between two times, in 1 ps
+# samples up to 1.2 ns, with the supply current given by a script of t.
+proc write_rows {vdd from to current {end 1.2e-9}} {
+    set rows {}
+    for {set step 0} {$step * 1e-12 <= $end + 1e-18} {incr step} {
+        set t [expr {$step * 1e-12}]
+        set q [expr {$t <= $from ? 0.0 : ($t >= $to ? $vdd : $vdd * ($t - $from) / ($to - $from))}]
+        lappend rows [list $t $q [expr {$vdd - $q}] [apply [list t $current] $t]]
+    }
+    return $rows
+}
+
+test write-ramp {a ramp of 100 ps from 0 to VDD takes 80 ps from 10 to 90 %} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] 1.08]
+    format %.3f [dict get $figures write_time_ps]
+} -result 80.000
+
+test write-ramp-slow {a ramp of 250 ps takes 200 ps from 10 to 90 %} -body {
+    set figures [mold::measure::write [write_rows 1.2 150e-12 400e-12 {expr {-1e-6}}] 1.2]
+    format %.3f [dict get $figures write_time_ps]
+} -result 200.000
+
+test write-power-constant {a steady 1 uA from a 1.08 V supply is 1.08 uW} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] 1.08]
+    list [format %.4f [dict get $figures write_power_uw]] [format %.4f [dict get $figures write_energy_fj]]
+} -result {1.0800 1.0800}
+
+# The trapezoid counts half of the sample on each edge of the pulse, so
+# 100 ps between the first and last samples at 2 uA count as 101 ps.
+test write-power-pulse {a 2 uA pulse inside the cycle gives 1.08 V times 2 uA times 101 ps} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {$t >= 300e-12 && $t <= 400e-12 ? -2e-6 : 0.0}}] 1.08]
+    format %.4f [dict get $figures write_energy_fj]
+} -result 0.2182
+
+test write-power-outside {current before the cycle starts is not counted} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {$t < 90e-12 ? -5e-6 : 0.0}}] 1.08]
+    expr {abs([dict get $figures write_energy_fj]) < 1e-9}
+} -result 1
+
+test write-falling {a node that falls instead of rising fails} -body {
+    set rows [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
+        lassign $row t q qb i
+        list $t $qb $q $i
+    }]
+    mold::measure::write $rows 1.08
+} -returnCodes error -match glob -result {the write does not start with 0 on Q*}
+
+test write-incomplete {a node that stops at 85 % fails} -body {
+    set rows [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
+        lassign $row t q qb i
+        set q [expr {min($q, 0.85 * 1.08)}]
+        list $t $q [expr {1.08 - $q}] $i
+    }]
+    mold::measure::write $rows 1.08
+} -returnCodes error -match glob -result {the signal never crosses 0.972 V (rise)}
+
+test write-short {data that end before the cycle fails} -body {
+    mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}} 1.0e-9] 1.08
+} -returnCodes error -match glob -result {the data run from 0.0 to * short of *}
+
+test write-file-garbled {a garbled write file fails} -body {
+    mold::table::read [file join $root tests cases trip garbled_number.dat] 4
+} -returnCodes error -match glob -result {*expected 4 numbers, found 3 fields}
+
+# leakage
+
+proc leakage_record {state supply bl blb {vdd 1.08}} {
+    set q [expr {$state ? $vdd : 2e-7}]
+    set qb [expr {$state ? 2e-7 : $vdd}]
+    return "mold leakage: state $state q $q qb $qb supply $supply bl $bl blb $blb"
+}
+
+foreach {name first second} {
+    one-larger-first {1 -1.4e-11 -2e-13 -3.5e-12} {0 -6e-12 -1e-12 -1e-13}
+    one-larger-second {0 -6e-12 -1e-12 -1e-13} {1 -1.4e-11 -2e-13 -3.5e-12}
+} {
+    test leakage-larger-$name "the larger current of the two states is reported ($name)" -body {
+        set text [leakage_record {*}$first]\n[leakage_record {*}$second]
+        format %.3f [dict get [mold::measure::leakage $text 1.08] leakage_pa]
+    } -result 17.700
+}
+
+test leakage-zero-larger {the state holding 0 can give the larger current} -body {
+    set text [leakage_record 1 -1e-12 0 0]\n[leakage_record 0 -3e-11 0 -1e-12]
+    format %.3f [dict get [mold::measure::leakage $text 1.08] leakage_pa]
+} -result 31.000
+
+test leakage-not-held {an operating point that lost its value fails} -body {
+    set text "mold leakage: state 1 q 0.55 qb 0.53 supply -1e-11 bl 0 blb 0\n[leakage_record 0 -1e-11 0 0]"
+    mold::measure::leakage $text 1.08
+} -returnCodes error -match glob -result {the leakage point holding 1 does not hold it*}
+
+test leakage-one-state {a log with one state fails} -body {
+    mold::measure::leakage [leakage_record 1 -1e-11 0 0] 1.08
+} -returnCodes error -match glob -result {the log holds leakage records for the states {1}*}
+
+test leakage-garbled {a garbled current fails} -body {
+    mold::measure::leakage "[leakage_record 1 -1e-11 0 0]\n[leakage_record 0 -1e-11x 0 0]" 1.08
+} -returnCodes error -match glob -result {*supply '-1e-11x' is not a number}
+
+test leakage-reversed {currents flowing back into the supplies fail} -body {
+    mold::measure::leakage "[leakage_record 1 1e-11 0 0]\n[leakage_record 0 1e-11 0 0]" 1.08
+} -returnCodes error -match glob -result {the standby current * pA is not drawn from the supplies}
+
+# retention voltage
+
+# Butterflies of two inverters of gain g at mid-supply, which hold two
+# states only for g above 2, one pair of files for each supply.
+proc drv_case {name gains} {
+    set folder [file join $::scratch drv $name]
+    file mkdir $folder
+    set lines {}
+    foreach {supply gain} $gains {
+        foreach direction {forward reverse} {
+            set channel [open [file join $folder drv_${supply}_$direction.dat] w]
+            for {set step 0} {$step <= 200} {incr step} {
+                set x [expr {$supply * $step / 200.0}]
+                set y [expr {$supply * 0.5 * (1 - tanh($gain * ($x / $supply - 0.5)))}]
+                puts $channel [format "%.8e %.8e" $x $y]
+            }
+            close $channel
+        }
+        lappend lines "mold drv: supply $supply"
+    }
+    return [list [join $lines \n] $folder]
+}
+
+test drv-lowest {the retention voltage is the lowest supply that holds} -body {
+    lassign [drv_case rising {0.04 1 0.06 1 0.08 1 0.1 6 0.12 6 0.14 6}] text folder
+    mold::measure::drv $text $folder
+} -result {drv_mv 100.0}
+
+test drv-stays {a supply that holds below one that does not is not the retention voltage} -body {
+    lassign [drv_case island {0.04 1 0.06 6 0.08 1 0.1 6 0.12 6 0.14 6}] text folder
+    mold::measure::drv $text $folder
+} -result {drv_mv 100.0}
+
+test drv-order {records in falling order give the same figure} -body {
+    lassign [drv_case falling {0.14 6 0.12 6 0.1 6 0.08 1 0.06 1 0.04 1}] text folder
+    mold::measure::drv $text $folder
+} -result {drv_mv 100.0}
+
+test drv-holds-at-lowest {a cell that holds at the lowest supply fails} -body {
+    lassign [drv_case low {0.04 6 0.06 6 0.08 6}] text folder
+    mold::measure::drv $text $folder
+} -returnCodes error -result {the cell still holds at the lowest supply of the grid, 0.04 V}
+
+test drv-never-holds {a cell that does not hold at the highest supply fails} -body {
+    lassign [drv_case high {0.04 1 0.06 1 0.08 1}] text folder
+    mold::measure::drv $text $folder
+} -returnCodes error -result {the cell holds no state at the highest supply of the grid, 0.08 V}
+
+test drv-missing-file {a supply without its curves fails} -body {
+    lassign [drv_case missing {0.04 1 0.06 6 0.08 6}] text folder
+    file delete [file join $folder drv_0.06_reverse.dat]
+    mold::measure::drv $text $folder
+} -returnCodes error -match glob -result {curve file *drv_0.06_reverse.dat does not exist}
+
+test drv-short-grid {fewer than three supplies fail} -body {
+    lassign [drv_case short {0.04 1 0.06 6}] text folder
+    mold::measure::drv $text $folder
+} -returnCodes error -result {the log names 2 supplies of the retention grid, at least 3 needed}
+
+# the bench dispatch
+test bench-unknown {an unknown bench name fails} -body {
+    mold::measure::bench nokit $scratch 1.08
+} -returnCodes error -match glob -result {no bench named 'nokit'*}
+
+set empty [file join $scratch empty]
+file mkdir $empty
+mold::ngspice::write_file [file join $empty run.log] "Circuit: an ngspice run that stopped early\n"
+foreach {bench message} {
+    write {data file *write.dat does not exist}
+    write_trip {data file *write_trip.dat does not exist}
+    snm {curve file *hold_forward.dat does not exist}
+    qcrit {the log holds no qcrit records}
+    leakage {the log holds leakage records for the states {}*}
+    drv {the log names 0 supplies of the retention grid, at least 3 needed}
+} {
+    test bench-empty-$bench "the $bench bench fails on a run that left no output" -body {
+        mold::measure::bench $bench $empty 1.08
+    } -returnCodes error -match glob -result $message
+}
+
+test bench-log-missing {a bench whose log is missing fails} -body {
+    mold::measure::bench leakage [file join $scratch nothing] 1.08
+} -returnCodes error -match glob -result {the ngspice log * does not exist}
+
+cleanupTests

@@ -20,15 +20,15 @@ Two commands run the project from a clean clone.
 | command | what it does | output |
 | --- | --- | --- |
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
-| `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
+| `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 
 Without `-beta` the beta of sizing/chosen.tcl is drawn. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
 
 ## Sweep
 
-`mold sweep` takes every option as a list, and every combination of beta, pu, PG width and length is sized by the rules of `mold leaf`. Corners are the process corners of cornerMOSlv.lib, VDD is in volts and temperature in degrees Celsius, both as plain numbers. `-jobs` is the number of ngspice runs at a time and defaults to the core count. All options are checked before the first simulation.
+`mold sweep` takes every option as a list, and every combination of beta, pu, PG width and length is sized by the rules of `mold leaf`. Corners are the process corners of cornerMOSlv.lib, VDD is in volts and temperature in degrees Celsius, both as plain numbers. `-rise` and `-fall` give the Qcrit pulses in pairs, and the smallest charge over all pulses is reported. `-jobs` is the number of ngspice runs at a time and defaults to the core count. All options are checked before the first simulation.
 
-One deck is written for each corner in build/sweep/CORNER/, where it runs with the kit's .spiceinit and one ngspice thread. Its control script visits every point with `alterparam` and `reset`, and its output is kept in sweep.log in the same folder. Each finished point prints one progress line, and the end of the sweep prints the worst figures of each sizing. A point fails when ngspice prints an error, exits with an error, runs an analysis at another temperature or leaves a curve out, or when a sweep does not start and end in its intended states. Each failure is printed with its corner and log, the rows that did finish go to results.partial.csv, and the command exits non-zero.
+One deck is written for each corner in build/sweep/CORNER/, where it runs with the kit's .spiceinit and one ngspice thread. It holds one cell, whose sources take their values from parameters, and its control script visits every point with `alterparam` and `reset`. Every analysis of a point is the one of the matching bench in benches/, and the figures are taken by the same code. The output is kept in sweep.log in the same folder. Each finished point prints one progress line, and the end of the sweep prints the worst figures of each sizing. A point fails when ngspice prints an error, exits with an error, runs an analysis at another temperature or leaves a curve out, or when a sweep does not start and end in its intended states. Each failure is printed with its corner and log, the rows that did finish go to results.partial.csv, and the command exits non-zero.
 
 | column | unit | content |
 | --- | --- | --- |
@@ -41,8 +41,29 @@ One deck is written for each corner in build/sweep/CORNER/, where it runs with t
 | svnm_mv, wtv_mv | mV | N-curve voltages from A to B and from B to C |
 | sinm_ua, wti_ua | uA | N-curve peak currents between A and B and between B and C, as magnitudes |
 | current_ratio | | saturation current of PD over that of PG, both at VGS = VDS = VDD |
+| qcrit_fc, qcrit_rise_ps, qcrit_fall_ps | fC, ps | smallest critical charge over the pulses, and the pulse that gave it |
+| write_time_ps, write_power_uw | ps, uW | write of 1 into Q, as in the write bench |
+| leakage_pa | pA | standby current, the larger of the two stored values |
+| drv_mv | mV | retention voltage |
 
 The N-curve is the current into Q while Q is swept from 0 to VDD with the wordline on and both bit lines at VDD. A and C are its stable zeros and B the metastable one. C is the end of the sweep when the current stays negative up to VDD. `make sweep` runs the default sweep.
+
+The sweep simulates the schematic, whose models estimate the wiring with their pre-layout parameters. The extracted cell is slower. At tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic and 91 ps on the extracted cell, so a constraint on the write time that the sweep meets by a small margin has to be confirmed on the layout.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted cell at the corners of the specification. Each one writes its curves or prints its records, and `tclsh benches/post.tcl NAME` takes the figures from them with the code in mold/.
+
+| bench | condition | figures |
+| --- | --- | --- |
+| snm | one storage node forced and swept, the other read, then the other way round, wordline off and on | hold_snm_mv, read_snm_mv |
+| write_trip | wordline on, BLB at VDD, BL swept down from VDD with Q holding 1 | write_trip_mv |
+| qcrit | a double-exponential current drawn from Q holding 1, bisection on the charge from 0.5 to 20 fC in 12 steps, for pulses of 2/20 ps and 5/50 ps | qcrit_fc, the smaller of the two |
+| write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the cell's supply over the 1 ns cycle from 100 ps) |
+| leakage | wordline off, both bit lines at VDD, each stored value | leakage_pa, the larger current drawn from the supply and both bit lines |
+| drv | the hold butterfly at 57 supplies from 40 to 600 mV | drv_mv, the lowest supply from which the hold SNM stays above zero |
+
+A result that depends on the stored state is accepted only when the run starts and ends in the intended states. The write trip needs Q less QB of at least VDD/2 at its first point, at most minus VDD/2 at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
 
 ## Views
 
