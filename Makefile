@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
 
-.PHONY: all leaf views sweep sweep-timing test unit signoff pending clean
+.PHONY: all leaf views sweep select sweep-timing test unit signoff pending clean
 
 all: leaf
 
@@ -18,6 +18,9 @@ views: leaf
 
 sweep:
 	$(MOLD) sweep
+
+select: sweep
+	$(MOLD) select
 
 # Both runs of the default sweep, one ngspice at a time and one per core.
 sweep-timing:

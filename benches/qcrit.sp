@@ -13,11 +13,14 @@ xdut bl blb wl vdd 0 sram6t_bitcell
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 iqcrit xdut.q 0 exp(0 {charge_fc * 1e-15 / ((fall_ps - rise_ps) * 1e-12)} 20p {rise_ps * 1p} 20p {fall_ps * 1p})
 
-.tran 0.5p 2n 0 2p
+.tran 0.5p 5n 0 2p
 
 * Both pulses of the datasheet are searched and the post script reports the
 * smaller charge. Each search first runs its brackets, which must hold and
-* flip, then halves the bracket twelve times from 0.5 to 20 fC.
+* flip, then halves the bracket twelve times from 0.5 to 20 fC. A charge
+* close to the critical one leaves the cell near its metastable point for
+* long at ss and -40 C, so each strike runs for 5 ns before its end state
+* is read.
 .control
 set num_threads=1
 set rises = ( 2 5 )

@@ -3,7 +3,7 @@ Design review
 
 This table answers the findings of the design review of the plan and the cases of its second review. Each row names the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
-The second review's cases were found by reading the plan. Nothing in them was simulated by that review, and the parts they concern are not built yet, so no case has been run here. Each case's rule is recorded below for the part that it concerns.
+The second review's cases were found by reading the plan, and nothing in them was simulated by that review. Each case's rule was built into the part that it concerns, and the state column names the test or run.
 
 Findings of the design review
 -----------------------------
@@ -20,8 +20,8 @@ Findings of the design review
    * - 1
      - Halving PD at beta 2 leaves every read SNM row of the specification met, so the fault pd_half_width is caught by no locked row.
      - high
-     - The selector is to write the project's own rows read_snm_guarantee_tt to read_snm_guarantee_fs, and the fault is to be held to the fs row. Not built yet, since the selector does not exist.
-     - pending row mold:fault:pd_half_width
+     - ``mold select`` writes the project's own rows read_snm_guarantee_tt to read_snm_guarantee_fs into signoff/selection.toml, and the fault pd_half_width is held to the fs row.
+     - the fault entry pd_half_width of ``signoff run``, which must fail spec:read_snm_guarantee_fs; tests/select.test select-guarantees
    * - 2
      - Under a planted layout fault signoff probes only nets labelled in the top cell, and the snm bench forces Q and QB.
      - high
@@ -30,8 +30,8 @@ Findings of the design review
    * - 3
      - The published tables hold one value per beta, so a selector that swaps min and max still gives the published sets.
      - high
-     - Tables with several conditions per beta, in both row orders, are to be written with the selector. Not built yet.
-     - pending rows mold:command:select and mold:fault:select_min_max
+     - tests/cases/select/conditions.csv holds two conditions per beta, whose best and worst Qcrit, write time and write power lie on both sides of the limits, and conditions_reversed.csv holds the same rows in the other order. Only the worst conditions give the set {2.5}.
+     - tests/select.test select-cases-*; the fault entry select_min_max of ``signoff run``, whose patch swaps min and max in the selector
    * - 4
      - A selected beta other than that of a hand-written schematic makes LVS fail on every cell.
      - high
@@ -72,16 +72,16 @@ Cases of the second review
    * - 1
      - The user's Qcrit, write time and write power constraints are checked only against the locked limits, which are looser, and only at 1.08 V.
      - ``mold select`` writes project rows for Qcrit, write time and write power with the user's constraints as limits, at the swept conditions, beside the unchanged locked rows.
-     - not built yet, pending row mold:review:constraint_rows
+     - fixed: ``mold select`` writes qcrit_constraint, write_time_constraint and write_power_constraint into signoff/selection.toml with the user's constraints as limits, at every process corner and every swept supply and temperature, measured on the extracted cell. The locked rows are unchanged. tests/select.test select-command-pick. The case held: at tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic (``mold sweep -beta 2 -corners mos_tt -vdd 1.08 -temp 27``) and 91 ps extracted (``make signoff``), both at commit 04f997a.
    * - 2
      - The selector groups rows by beta alone, so the drawn cell can differ from the sized one in pu or PG width.
      - A candidate is a full sizing (beta, pu, PG width, length). The worst is taken over corner, VDD and temperature only, and chosen.tcl holds the full sizing that ``mold leaf`` reads.
-     - partly built: ``mold sweep`` writes beta, pu, the PG, PD and PU widths and the length of every point to its results. The selector is not built yet, pending row mold:review:full_sizing
+     - fixed: ``mold sweep`` writes beta, pu, the PG, PD and PU widths and the length of every point, the selector takes one candidate per full sizing, and chosen.tcl holds the full sizing, which ``mold leaf`` draws whole. tests/select.test select-sizings, select-leaf-full-sizing and select-leaf-mixed
    * - 3
      - After a result of none, ``mold leaf`` draws the previously chosen cell and sign-off passes it.
      - On none, ``mold select`` marks chosen.tcl as having no solution and exits non-zero, and ``mold leaf`` without ``-beta`` refuses that file.
-     - not built yet, pending row mold:review:select_none
+     - fixed: on none, chosen.tcl records ``set solution none`` and ``mold select`` exits non-zero, and ``mold leaf`` without ``-beta`` refuses the file. tests/select.test select-command-none and select-leaf-refuses-none
    * - 4
      - A 5/50 ps pulse overstates Qcrit against a 2/20 ps pulse (3.6 against 2.7 fC in the plan's budget), so a cell that upsets below 3 fC passes.
      - The qcrit bench and the sweep measure Qcrit with both pulses and report the smaller. The 3 fC limit stays, and a miss is listed.
-     - fixed: benches/qcrit.sp searches the 2/20 ps and 5/50 ps pulses and reports the smaller charge, and ``mold sweep`` takes the pulses from -rise and -fall, by default the same two. tests/measure.test qcrit-smaller-* check the pick in both orders. The case held on the schematic: at ss, 1.08 V, 125 C the beta 2 cell gives 2.77 fC with 2/20 ps against 3.68 fC with 5/50 ps. On the extracted cell the qcrit row is met, its smallest value 3.55 fC at fs, 1.08 V, 125 C.
+     - fixed: benches/qcrit.sp searches the 2/20 ps and 5/50 ps pulses and reports the smaller charge, and ``mold sweep`` takes the pulses from -rise and -fall, by default the same two. tests/measure.test qcrit-smaller-* check the pick in both orders. The case held on the schematic: at ss, 1.08 V, 125 C the beta 2 cell gives 2.77 fC with 2/20 ps against 3.68 fC with 5/50 ps (``mold sweep -beta 2 -corners mos_ss -vdd 1.08 -temp 125`` with ``-rise 2ps -fall 20ps`` and with ``-rise 5ps -fall 50ps``, commit 04f997a). On the extracted cell the qcrit row is met, its smallest value 3.55 fC at fs, 1.08 V, 125 C (``make signoff``, commit 04f997a).

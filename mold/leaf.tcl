@@ -19,16 +19,31 @@ proc mold::options {command defaults arguments} {
     return $options
 }
 
-proc mold::leaf::chosen_beta {} {
-    set path [file join $mold::root sizing chosen.tcl]
+# The sizing that mold select wrote, as options of mold leaf. The file is
+# read in an interpreter of its own, so that nothing of an earlier one stays.
+proc mold::leaf::chosen {path} {
     if {![file isfile $path]} {
         error "no -beta given and $path is missing; run mold select or give -beta"
     }
-    set chosen [namespace eval ::mold::chosen [list source $path]]
-    if {![info exists ::mold::chosen::beta]} {
-        error "$path sets no beta"
+    set child [interp create]
+    try {
+        if {[catch {$child eval [list source $path]} message]} {
+            error "$path cannot be read: $message"
+        }
+        if {[$child eval {info exists solution}] && [$child eval {set solution}] eq "none"} {
+            error "$path records that mold select found no sizing for its constraints; give -beta or select again"
+        }
+        set options {}
+        foreach name {beta pu wpg l} {
+            if {![$child eval [list info exists $name]]} {
+                error "$path sets no $name"
+            }
+            lappend options -$name [$child eval [list set $name]]
+        }
+    } finally {
+        interp delete $child
     }
-    return $::mold::chosen::beta
+    return $options
 }
 
 # The sizing from the ratios, with every width snapped to the 5 nm grid.
@@ -40,11 +55,7 @@ proc mold::leaf::sizing {options} {
     if {$kit ni $kits} {
         error "-kit: '$kit' is not a kit that mold draws for; it draws for [join $kits {, }]"
     }
-    set beta [dict get $options -beta]
-    if {$beta eq ""} {
-        set beta [chosen_beta]
-    }
-    set beta [mold::units::ratio -beta $beta]
+    set beta [mold::units::ratio -beta [dict get $options -beta]]
     set ratio_pu [mold::units::ratio -pu [dict get $options -pu]]
     set wpg [expr {[mold::units::parse -wpg [dict get $options -wpg] m 0.15um] * 1e6}]
     set length [expr {[mold::units::parse -l [dict get $options -l] m 0.13um] * 1e6}]
@@ -66,11 +77,33 @@ proc mold::leaf::sizing {options} {
 }
 
 proc mold::leaf::defaults {} {
-    return {-beta "" -pu 1 -wpg 0.15um -l 0.13um -kit ihp-sg13g2 -build build}
+    return {-beta 2 -pu 1 -wpg 0.15um -l 0.13um -kit ihp-sg13g2 -build build}
 }
 
+# Without -beta the whole sizing comes from sizing/chosen.tcl, so that the
+# drawn cell is the one that was selected; with -beta the others default.
 proc mold::leaf {args} {
-    set options [mold::options "mold leaf" [mold::leaf::defaults] $args]
+    set given [mold::options "mold leaf" \
+        [dict merge [mold::leaf::defaults] {-beta "" -pu "" -wpg "" -l "" -chosen ""}] $args]
+    set chosen [dict get $given -chosen]
+    if {$chosen eq ""} {
+        set chosen [file join $mold::root sizing chosen.tcl]
+    }
+    set options [dict remove $given -chosen]
+    if {[dict get $given -beta] eq ""} {
+        foreach name {-pu -wpg -l} {
+            if {[dict get $given $name] ne ""} {
+                error "mold leaf: $name needs -beta; without it the whole sizing comes from $chosen"
+            }
+        }
+        set options [dict merge $options [mold::leaf::chosen $chosen]]
+    } else {
+        dict for {name value} [mold::leaf::defaults] {
+            if {[dict get $options $name] eq ""} {
+                dict set options $name $value
+            }
+        }
+    }
     set size [mold::leaf::sizing $options]
     set build [file normalize [dict get $options -build]]
     set root [mold::ngspice::kit_root]
@@ -183,4 +216,19 @@ proc mold::leaf::extract {build} {
     }
     mold::ngspice::write_file $netlist [join $lines \n]
     return $netlist
+}
+
+# The drawn width and height of the leaf in um, from the same plan that the
+# Magic script draws, read in an interpreter of its own.
+proc mold::leaf::extent {size} {
+    set library [file join $mold::root mold magic]
+    set child [interp create]
+    try {
+        $child eval [list source [file join $library common.tcl]]
+        $child eval [list source [file join $library bitcell.tcl]]
+        array set plan [$child eval [list bitcell_plan [dict filter $size key pg pd pu length]]]
+    } finally {
+        interp delete $child
+    }
+    return [list $plan(width) $plan(height)]
 }

@@ -5,12 +5,12 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {units table snm trip measure ngspice bench schematic leaf sweep} {
+foreach part {units table snm trip measure ngspice bench schematic leaf sweep select} {
     source [file join $mold::library $part.tcl]
 }
 
 namespace eval mold {
-    namespace ensemble create -subcommands {leaf sweep}
+    namespace ensemble create -subcommands {leaf sweep select}
 }
 
 package provide mold 0.1

@@ -4,44 +4,15 @@ namespace eval mold::snm {
     # D closer to zero than this counts as a touch of the two curves. ngspice
     # writes eight digits, so curves pinned at the rails can meet exactly.
     variable zero_tolerance 1e-9
-
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 proc mold::snm::read_curve {path} {
     variable minimum_points
-    variable number_pattern
 
-    if {![file isfile $path]} {
-        error "curve file $path does not exist"
-    }
-    if {[catch {open $path r} channel]} {
-        error "cannot open curve file $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
-    # parse the two columns
     set curve {}
     set line_numbers {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path line $line_number: expected two numbers, found [llength $fields] fields"
-        }
-        set point {}
-        foreach field $fields {
-            if {![regexp $number_pattern $field]} {
-                error "$path line $line_number: \"$field\" is not a number"
-            }
-            lappend point [scan $field %g]
-        }
+    foreach entry [mold::table::parse $path 2 "curve file"] {
+        lassign $entry line_number point
         lappend curve $point
         lappend line_numbers $line_number
     }
@@ -76,7 +47,7 @@ proc mold::snm::first_unordered {curve} {
 
 proc mold::snm::check_curve {name curve} {
     variable minimum_points
-    variable number_pattern
+    set number_pattern $mold::table::number_pattern
 
     if {[llength $curve] < $minimum_points} {
         error "$name curve holds [llength $curve] points, at least $minimum_points are needed"

@@ -207,12 +207,12 @@ proc mold::sweep::point_block {index point pulses} {
         lassign $pulse rise fall
         lappend lines "alterparam rise_ps=$rise" "alterparam fall_ps=$fall" "set low = $low" "set high = $high"
         foreach charge [list $low $high] {
-            lappend lines {*}[setting charge_fc $charge] reset "tran 0.5p 2n 0 2p" \
+            lappend lines {*}[setting charge_fc $charge] reset "tran 0.5p 5n 0 2p" \
                 "let difference = v(xdut.q) - v(xdut.qb)" "let final = difference\[length(difference) - 1\]" \
                 "echo mold qcrit: rise $rise fall $fall bracket $charge final \$&final" "destroy all"
         }
         lappend lines "repeat $qcrit_steps" "let middle = (\$low + \$high) / 2" {set middle = "$&middle"} \
-            {*}[setting charge_fc {$middle}] reset "tran 0.5p 2n 0 2p" \
+            {*}[setting charge_fc {$middle}] reset "tran 0.5p 5n 0 2p" \
             "let difference = v(xdut.q) - v(xdut.qb)" "let final = difference\[length(difference) - 1\]" \
             "echo mold qcrit: rise $rise fall $fall step \$middle final \$&final" \
             "if final < 0" "set high = \$middle" else "set low = \$middle" end "destroy all" end

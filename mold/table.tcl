@@ -2,15 +2,16 @@ namespace eval mold::table {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# A file of numeric columns as ngspice's wrdata writes it, one list per row.
-# Every row must hold exactly the given number of columns.
-proc mold::table::read {path columns {minimum_rows 3}} {
+# The rows of a file of numeric columns as ngspice's wrdata writes it, each
+# as {line_number row}. Every row must hold exactly the given number of
+# columns; what names the kind of file in the messages.
+proc mold::table::parse {path columns what} {
     variable number_pattern
     if {![file isfile $path]} {
-        error "data file $path does not exist"
+        error "$what $path does not exist"
     }
     if {[catch {open $path r} channel]} {
-        error "cannot open data file $path: $channel"
+        error "cannot open $what $path: $channel"
     }
     set text [::read $channel]
     close $channel
@@ -34,8 +35,13 @@ proc mold::table::read {path columns {minimum_rows 3}} {
             }
             lappend row [scan $field %g]
         }
-        lappend rows $row
+        lappend rows [list $line_number $row]
     }
+    return $rows
+}
+
+proc mold::table::read {path columns {minimum_rows 3}} {
+    set rows [lmap entry [parse $path $columns "data file"] {lindex $entry 1}]
     if {[llength $rows] < $minimum_rows} {
         error "data file $path holds [llength $rows] rows, fewer than $minimum_rows"
     }

@@ -7,7 +7,13 @@ set passed 0
 set failed 0
 set broken {}
 
-foreach path [lsort [glob -directory $here *.test]] {
+# The files named on the command line, or every one.
+if {[llength $argv]} {
+    set paths [lmap name $argv {file join $here $name}]
+} else {
+    set paths [lsort [glob -directory $here *.test]]
+}
+foreach path $paths {
     set name [file tail $path]
     catch {exec [info nameofexecutable] $path 2>@1} output
     puts $output

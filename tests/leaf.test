@@ -19,23 +19,23 @@ test leaf-kit-unknown {a kit that mold does not draw for is refused} -body {
 } -returnCodes error -match glob -result {-kit: 'nokit' is not a kit*}
 
 test leaf-width-unitless {a width without its unit is refused} -body {
-    mold leaf -wpg 0.15 -build $scratch/unitless
+    mold leaf -beta 2 -wpg 0.15 -build $scratch/unitless
 } -returnCodes error -match glob -result {-wpg: '0.15' has no unit*}
 
 test leaf-length-unitless {a length without its unit is refused} -body {
-    mold leaf -l 130 -build $scratch/unitless
+    mold leaf -beta 2 -l 130 -build $scratch/unitless
 } -returnCodes error -match glob -result {-l: '130' has no unit*}
 
 test leaf-width-wrong-unit {a width in another unit is refused} -body {
-    mold leaf -wpg 0.15uF -build $scratch/farad
+    mold leaf -beta 2 -wpg 0.15uF -build $scratch/farad
 } -returnCodes error -match glob -result {-wpg: '0.15uF' is not in m*}
 
 test leaf-width-garbled {a garbled width is refused} -body {
-    mold leaf -wpg 0.1.5um -build $scratch/garbled
+    mold leaf -beta 2 -wpg 0.1.5um -build $scratch/garbled
 } -returnCodes error -match glob -result {-wpg: '0.1.5um' is not a number*}
 
 test leaf-width-negative {a negative width is refused} -body {
-    mold leaf -wpg -0.15um -build $scratch/negative
+    mold leaf -beta 2 -wpg -0.15um -build $scratch/negative
 } -returnCodes error -match glob -result {-wpg: -0.15um is not a positive width}
 
 test leaf-beta-zero {a ratio of zero is refused} -body {
@@ -78,8 +78,11 @@ test leaf-snap {widths are snapped to the 5 nm grid and reported snapped} -body 
 } -result {0.32 0.225 0.15}
 
 test leaf-chosen {without -beta the chosen sizing is read} -body {
-    namespace eval ::mold::chosen {source [file join $::root sizing chosen.tcl]}
-    expr {[dict get [size_of] beta] == $::mold::chosen::beta}
+    set child [interp create]
+    $child eval [list source [file join $::root sizing chosen.tcl]]
+    set beta [$child eval {set beta}]
+    interp delete $child
+    expr {[dict get [size_of {*}[mold::leaf::chosen [file join $::root sizing chosen.tcl]]] beta] == $beta}
 } -result 1
 
 test leaf-schematic-sizes {the schematic writer gives the sizing's widths} -body {

@@ -119,7 +119,7 @@ tcltest::test snm-read-4 {a non-numeric token fails, naming file and line} -body
 
 tcltest::test snm-read-5 {a line with three columns fails, naming file and line} -body {
     mold::snm::read_curve [case_file garbled_three_columns.dat]
-} -returnCodes error -match glob -result {*garbled_three_columns.dat line 4: expected two numbers, found 3 fields}
+} -returnCodes error -match glob -result {*garbled_three_columns.dat line 4: expected 2 numbers, found 3 fields}
 
 tcltest::test snm-read-6 {a missing file fails} -body {
     mold::snm::read_curve [case_file no_such_curve.dat]

@@ -12,7 +12,7 @@ xdut bl blb wl vdd 0 sram6t_bitcell
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 iqcrit 0 xdut.q exp(0 {charge_fc * 1e-15 / ((fall_ps - rise_ps) * 1e-12)} 20p {rise_ps * 1p} 20p {fall_ps * 1p})
 
-.tran 0.5p 2n 0 2p
+.tran 0.5p 5n 0 2p
 
 * Both pulses of the datasheet are searched and the post script reports the
 * smaller charge. Each search first runs its brackets, which must hold and

@@ -1,0 +1,297 @@
+namespace eval mold::select {
+    variable required {beta read_snm_mv qcrit_fc write_time_ps write_power_uw}
+
+    # The columns that make up a sizing, where the table has them. A
+    # candidate is one full sizing; only the conditions vary within it.
+    variable sizing_columns {beta pu wpg_um l_um}
+
+    # The guard band of the read SNM guarantee rows, in mV.
+    variable guard_band 10.0
+    variable guarantee_vdd 1.08
+    variable process_corners {tt ss ff sf fs}
+}
+
+# A results table: a header of column names, then one row per point, with
+# comma-separated fields. Lines that start with # are comments.
+proc mold::select::read_table {path} {
+    variable required
+    if {![file isfile $path]} {
+        error "results file $path does not exist"
+    }
+    set lines {}
+    set number 0
+    foreach line [split [mold::ngspice::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines [list $number $line]
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "results file $path holds no rows"
+    }
+    set header [split [lindex $lines 0 1] ,]
+    foreach name $required {
+        if {$name ni $header} {
+            error "results file $path has no column $name"
+        }
+    }
+    set rows {}
+    foreach entry [lrange $lines 1 end] {
+        lassign $entry number line
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $number: [llength $fields] fields under a header of [llength $header]"
+        }
+        set row {}
+        foreach name $header field $fields {
+            if {$name ne "corner" && ![string is double -strict $field]} {
+                error "$path line $number: $name '$field' is not a number"
+            }
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc mold::select::key {row} {
+    variable sizing_columns
+    set key {}
+    foreach name $sizing_columns {
+        if {[dict exists $row $name]} {
+            lappend key $name [expr {double([dict get $row $name])}]
+        }
+    }
+    return $key
+}
+
+# The worst condition of each candidate: the smallest Qcrit and read SNM,
+# the largest write time and write power.
+proc mold::select::worst {rows} {
+    set worst {}
+    foreach row $rows {
+        set key [key $row]
+        if {![dict exists $worst $key]} {
+            dict set worst $key [dict create qcrit_fc Inf write_time_ps -Inf write_power_uw -Inf read_snm_mv Inf]
+        }
+        set figures [dict get $worst $key]
+        foreach {name pick} {qcrit_fc min read_snm_mv min write_time_ps max write_power_uw max} {
+            dict set figures $name [tcl::mathfunc::$pick [dict get $figures $name] [dict get $row $name]]
+        }
+        dict set worst $key $figures
+    }
+    return $worst
+}
+
+# The candidates that meet each constraint at their worst condition, as
+# three sets, and their intersection. No column is taken to be monotonic.
+proc mold::select::feasible {rows qmin tmax pmax} {
+    set worst [worst $rows]
+    set charge {}
+    set time {}
+    set power {}
+    dict for {key figures} $worst {
+        if {[dict get $figures qcrit_fc] >= $qmin} {
+            lappend charge $key
+        }
+        if {[dict get $figures write_time_ps] <= $tmax} {
+            lappend time $key
+        }
+        if {[dict get $figures write_power_uw] <= $pmax} {
+            lappend power $key
+        }
+    }
+    set all {}
+    foreach key $charge {
+        if {$key in $time && $key in $power} {
+            lappend all $key
+        }
+    }
+    return [dict create worst $worst charge $charge time $time power $power all [lsort -command compare $all]]
+}
+
+proc mold::select::compare {a b} {
+    foreach {name x} $a {name y} $b {
+        if {$x < $y} {
+            return -1
+        } elseif {$x > $y} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The betas of a list of candidates, in the order given.
+proc mold::select::betas {keys} {
+    return [lmap key $keys {mold::sweep::number [dict get $key beta]}]
+}
+
+# The full sizing of a candidate, with the defaults of mold leaf where the
+# table has no column.
+proc mold::select::sizing {key} {
+    set options [list -beta [dict get $key beta]]
+    foreach {name option unit} {pu -pu "" wpg_um -wpg um l_um -l um} {
+        if {[dict exists $key $name]} {
+            lappend options $option [mold::sweep::number [dict get $key $name]]$unit
+        }
+    }
+    return [mold::leaf::sizing [dict merge [mold::leaf::defaults] $options]]
+}
+
+# The pick among the feasible candidates: the largest worst-case read SNM,
+# or the smallest drawn cell. Ties go to the smaller sizing.
+proc mold::select::pick {selection how} {
+    set best {}
+    set best_value {}
+    foreach key [dict get $selection all] {
+        switch -- $how {
+            snm {
+                set value [expr {-[dict get $selection worst $key read_snm_mv]}]
+            }
+            area {
+                lassign [mold::leaf::extent [sizing $key]] width height
+                set value [expr {$width * $height}]
+            }
+            default {
+                error "-pick: '$how' is not snm or area"
+            }
+        }
+        if {$best eq "" || $value < $best_value - 1e-9} {
+            set best $key
+            set best_value $value
+        }
+    }
+    return $best
+}
+
+# The guarantee rows: at each process corner, the picked sizing's worst read
+# SNM over temperature at 1.08 V, less the guard band.
+proc mold::select::guarantees {rows key} {
+    variable guard_band
+    variable guarantee_vdd
+    variable process_corners
+    foreach name {corner vdd_v temp_c} {
+        if {![dict exists [lindex $rows 0] $name]} {
+            error "the results have no column $name, so no read SNM guarantee can be written; select on sweep results"
+        }
+    }
+    set guarantees {}
+    foreach process $process_corners {
+        set values {}
+        foreach row $rows {
+            if {[key $row] eq $key && [dict get $row corner] eq "mos_$process"
+                && abs([dict get $row vdd_v] - $guarantee_vdd) < 1e-6} {
+                lappend values [dict get $row read_snm_mv]
+            }
+        }
+        if {[llength $values] == 0} {
+            error "the results hold no point of the pick at mos_$process and $guarantee_vdd V"
+        }
+        dict set guarantees $process [expr {[tcl::mathfunc::min {*}$values] - $guard_band}]
+    }
+    return $guarantees
+}
+
+# The project's rows of the pick: the read SNM guarantees and the user's
+# constraints, measured on the extracted cell at the swept conditions.
+proc mold::select::rows_text {guarantees constraints conditions} {
+    set lines [list "# Written by mold select; do not edit. The read SNM rows hold the picked sizing" \
+        "# to its worst swept read SNM at 1.08 V less 10 mV, and the constraint rows hold" \
+        "# the extracted cell to the constraints that the sizing was selected for." ""]
+    dict for {process value} $guarantees {
+        lappend lines {[[spec]]} "name = \"read_snm_guarantee_$process\"" \
+            "about = \"read SNM that the sizing promised at $process, its worst swept value over temperature at 1.08 V less 10 mV\"" \
+            {figure = "snm.read_snm_mv"} {cell = "sram6t_bitcell"} "min = [format %.1f $value]" {unit = "mV"} \
+            "corners = \[\"${process}_1v08\"\]" "reason = \"the selector guarantees each process corner at 1.08 V\"" \
+            {at = {temp = [-40, 27, 125]}} ""
+    }
+    set corners [join [lmap process [dict keys $guarantees] {string cat "\"${process}_1v08\""}] ", "]
+    set at "at = {vdd = \[[join [dict get $conditions vdd] {, }]\], temp = \[[join [dict get $conditions temp] {, }]\]}"
+    foreach {name figure bound value unit about} [list \
+        qcrit_constraint qcrit.qcrit_fc min [dict get $constraints qmin] fC "critical charge that the sizing was selected for" \
+        write_time_constraint write.write_time_ps max [dict get $constraints tmax] ps "write time that the sizing was selected for" \
+        write_power_constraint write.write_power_uw max [dict get $constraints pmax] uW "write power that the sizing was selected for"] {
+        lappend lines {[[spec]]} "name = \"$name\"" "about = \"$about\"" "figure = \"$figure\"" \
+            {cell = "sram6t_bitcell"} "$bound = [mold::sweep::number $value]" "unit = \"$unit\"" \
+            "corners = \[$corners\]" "reason = \"the constraint holds at every swept process corner, supply and temperature\"" \
+            $at ""
+    }
+    return [join $lines \n]
+}
+
+proc mold::select::chosen_text {key constraints how results} {
+    set size [sizing $key]
+    return [join [list \
+        "# Written by mold select from $results; do not edit." \
+        "# constraints: Qcrit at least [mold::sweep::number [dict get $constraints qmin]] fC, write time at most [mold::sweep::number [dict get $constraints tmax]] ps, write power at most [mold::sweep::number [dict get $constraints pmax]] uW; pick $how" \
+        "set beta [mold::sweep::number [dict get $size beta]]" \
+        "set pu [mold::sweep::number [dict get $size ratio_pu]]" \
+        "set wpg [mold::units::format_um [dict get $size pg]]um" \
+        "set l [mold::units::format_um [dict get $size length]]um"] \n]\n
+}
+
+proc mold::select::none_text {constraints results} {
+    return [join [list \
+        "# Written by mold select from $results; do not edit." \
+        "# No sizing meets Qcrit at least [mold::sweep::number [dict get $constraints qmin]] fC, write time at most [mold::sweep::number [dict get $constraints tmax]] ps and write power at most [mold::sweep::number [dict get $constraints pmax]] uW." \
+        "set solution none"] \n]\n
+}
+
+proc mold::select::defaults {} {
+    return {-qmin 3fC -tmax 200ps -pmax 20uW -results build/sweep/results.csv -pick snm
+        -chosen sizing/chosen.tcl -rows signoff/selection.toml}
+}
+
+proc mold::select {args} {
+    set options [mold::options "mold select" [mold::select::defaults] $args]
+    set constraints [dict create \
+        qmin [expr {1e15 * [mold::units::parse -qmin [dict get $options -qmin] C 3fC]}] \
+        tmax [expr {1e12 * [mold::units::parse -tmax [dict get $options -tmax] s 200ps]}] \
+        pmax [expr {1e6 * [mold::units::parse -pmax [dict get $options -pmax] W 20uW]}]]
+    set how [dict get $options -pick]
+    if {$how ni {snm area}} {
+        error "-pick: '$how' is not snm or area"
+    }
+    set results [dict get $options -results]
+    set rows [mold::select::read_table $results]
+    set selection [mold::select::feasible $rows {*}[dict values $constraints]]
+
+    # table of the candidates
+    puts [format "%-5s %-4s %-7s %-6s %9s %9s %9s %9s  %s" beta pu wpg_um l_um read_mv qcrit_fc write_ps power_uw meets]
+    dict for {key figures} [dict get $selection worst] {
+        set meets {}
+        foreach {set word} {charge Q time T power P} {
+            if {$key in [dict get $selection $set]} {
+                lappend meets $word
+            }
+        }
+        set sizing [lmap name {beta pu wpg_um l_um} {
+            expr {[dict exists $key $name] ? [mold::sweep::number [dict get $key $name]] : "-"}
+        }]
+        puts [format "%-5s %-4s %-7s %-6s %9.1f %9.2f %9.1f %9.2f  %s" {*}$sizing \
+            [dict get $figures read_snm_mv] [dict get $figures qcrit_fc] \
+            [dict get $figures write_time_ps] [dict get $figures write_power_uw] [join $meets ""]]
+    }
+
+    set chosen [dict get $options -chosen]
+    if {[llength [dict get $selection all]] == 0} {
+        puts "feasible beta: none"
+        mold::ngspice::write_file $chosen [mold::select::none_text $constraints $results]
+        error "no sizing meets the constraints; $chosen records no solution"
+    }
+    puts "feasible beta: [mold::select::betas [dict get $selection all]]"
+    set key [mold::select::pick $selection $how]
+    set guarantees [mold::select::guarantees $rows $key]
+    set conditions [dict create \
+        vdd [lsort -real -unique [lmap row $rows {dict get $row vdd_v}]] \
+        temp [lsort -real -unique [lmap row $rows {dict get $row temp_c}]]]
+    mold::ngspice::write_file $chosen [mold::select::chosen_text $key $constraints $how $results]
+    mold::ngspice::write_file [dict get $options -rows] \
+        [mold::select::rows_text $guarantees $constraints $conditions]
+    set size [mold::select::sizing $key]
+    puts "pick ($how): beta [mold::sweep::number [dict get $size beta]], pu [mold::sweep::number [dict get $size ratio_pu]],\
+        wpg [mold::units::format_um [dict get $size pg]] um, l [mold::units::format_um [dict get $size length]] um;\
+        written to $chosen and [dict get $options -rows]"
+    return
+}

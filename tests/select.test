@@ -1,0 +1,164 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set scratch [file join $root build tests select]
+file delete -force $scratch
+file mkdir $scratch
+set fixtures [file join $root tests fixtures tradeoffs]
+set cases [file join $root tests cases select]
+set mold [file join $root bin mold]
+
+proc feasible {path qmin tmax pmax} {
+    set selection [mold::select::feasible [mold::select::read_table $path] $qmin $tmax $pmax]
+    return [mold::select::betas [dict get $selection all]]
+}
+
+proc mold_run {args} {
+    set status [catch {exec tclsh $::mold {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# the published tables, as the reference document gives them
+foreach {table qmin tmax pmax expected} {
+    1 1.7 48 10 {1.5 2}
+    3 6 260 52 {2 2.2}
+    4 3.3 50 15 {1.6 1.8}
+    1 2.1 48 10 {}
+} {
+    test select-table-$table-$qmin "Table $table with $qmin fC, $tmax ps and $pmax uW" -body {
+        feasible [file join $fixtures table$table.csv] $qmin $tmax $pmax
+    } -result $expected
+}
+
+# several conditions per beta, whose best and worst lie on both sides of a
+# limit, in both row orders
+foreach name {conditions conditions_reversed} {
+    test select-cases-$name "the worst condition of each beta decides ($name)" -body {
+        feasible [file join $cases $name.csv] 3 100 5
+    } -result 2.5
+}
+
+# each limit at the worst value of beta 2.5 and just past it
+foreach {name qmin tmax pmax expected} {
+    charge-at 3.3 100 5 2.5
+    charge-past 3.31 100 5 {}
+    time-at 3 95 5 2.5
+    time-past 3 94.9 5 {}
+    power-at 3 100 4.5 2.5
+    power-past 3 100 4.49 {}
+} {
+    test select-limit-$name "a limit at and just past the worst value ($name)" -body {
+        feasible [file join $cases conditions.csv] $qmin $tmax $pmax
+    } -result $expected
+}
+
+test select-sizings {a full sizing is one candidate, so pu 2 is not judged by the pu 1 rows} -body {
+    set selection [mold::select::feasible [mold::select::read_table [file join $cases sizings.csv]] 4 200 20]
+    dict get [lindex [dict get $selection all] 0] pu
+} -result 2.0
+
+test select-sizings-count {each sizing is a candidate of its own} -body {
+    set selection [mold::select::feasible [mold::select::read_table [file join $cases sizings.csv]] 4 200 20]
+    list [dict size [dict get $selection worst]] [llength [dict get $selection all]]
+} -result {2 1}
+
+# picks
+foreach {order} {forward reversed} {
+    test select-pick-snm-$order "the default pick is the largest worst read SNM ($order)" -body {
+        set rows [mold::select::read_table [file join $cases sweep.csv]]
+        if {$order eq "reversed"} {
+            set rows [lreverse $rows]
+        }
+        dict get [mold::select::pick [mold::select::feasible $rows 0 1000 1000] snm] beta
+    } -result 3.0
+    test select-pick-area-$order "the area pick is the smallest drawn cell ($order)" -body {
+        set rows [mold::select::read_table [file join $cases sweep.csv]]
+        if {$order eq "reversed"} {
+            set rows [lreverse $rows]
+        }
+        dict get [mold::select::pick [mold::select::feasible $rows 0 1000 1000] area] beta
+    } -result 2.0
+}
+
+test select-guarantees {the guarantee is the worst read SNM over temperature at 1.08 V less 10 mV} -body {
+    set rows [mold::select::read_table [file join $cases sweep.csv]]
+    set key [mold::select::pick [mold::select::feasible $rows 0 1000 1000] snm]
+    mold::select::guarantees $rows $key
+} -result {tt 196.5 ss 190.0 ff 185.0 sf 205.0 fs 170.6}
+
+test select-guarantees-table {a table without corners gives no guarantee} -body {
+    set rows [mold::select::read_table [file join $fixtures table1.csv]]
+    mold::select::guarantees $rows [mold::select::key [lindex $rows 0]]
+} -returnCodes error -match glob -result {the results have no column corner*}
+
+# bad input
+foreach {name arguments message} {
+    unitless {-qmin 3} {-qmin: '3' has no unit*}
+    wrong-unit {-tmax 200pF} {-tmax: '200pF' is not in s*}
+    unknown-prefix {-pmax 20qW} {-pmax: '20qW' has an unknown prefix 'q'*}
+    garbled-number {-qmin 3x5fC} {-qmin: '3x5fC' is not a number with its unit*}
+    pick {-pick speed} {-pick: 'speed' is not snm or area*}
+} {
+    test select-option-$name "mold select refuses $arguments" -body {
+        lassign [mold_run select {*}$arguments -results [file join $cases sweep.csv] \
+            -chosen [file join $scratch option.tcl] -rows [file join $scratch option.toml]] status output
+        list $status [string match "mold: $message" $output] [file exists [file join $scratch option.tcl]]
+    } -result {1 1 0}
+}
+
+foreach {name message} {
+    garbled {*line 3: qcrit_fc '1.6x' is not a number}
+    missing_column {*has no column write_power_uw}
+    short_row {*line 3: 4 fields under a header of 5}
+    no_such_file {results file * does not exist}
+} {
+    test select-file-$name "a bad results file stops the selector ($name)" -body {
+        mold::select::read_table [file join $cases $name.csv]
+    } -returnCodes error -match glob -result $message
+}
+
+# the command: the pick and its rows, and a result of none
+test select-command-pick {the pick writes the full sizing and the project's rows} -body {
+    set chosen [file join $scratch pick chosen.tcl]
+    set rows [file join $scratch pick selection.toml]
+    lassign [mold_run select -qmin 3fC -tmax 200ps -pmax 20uW -results [file join $cases sweep.csv] \
+        -chosen $chosen -rows $rows] status output
+    set text [mold::ngspice::read_file $rows]
+    regexp {name = "read_snm_guarantee_fs"\n(.*?)\n\n} $text -> guarantee
+    regexp {name = "qcrit_constraint"\n(.*?)\n\n} $text -> constraint
+    list $status [regexp {feasible beta: 3} $output] [mold::leaf::chosen $chosen] \
+        [regexp -line {^min = 170.6$} $guarantee] [regexp -line {^min = 3$} $constraint] \
+        [regexp -line {^at = \{vdd = \[1.08, 1.32\], temp = \[27, 125\]\}$} $constraint]
+} -result {0 1 {-beta 3 -pu 1 -wpg 0.15um -l 0.13um} 1 1 1}
+
+test select-command-none {a result of none marks the chosen file and exits non-zero} -body {
+    set chosen [file join $scratch none chosen.tcl]
+    lassign [mold_run select -qmin 10fC -results [file join $cases sweep.csv] \
+        -chosen $chosen -rows [file join $scratch none selection.toml]] status output
+    list $status [regexp {feasible beta: none} $output] [regexp -line {^set solution none$} [mold::ngspice::read_file $chosen]]
+} -result {1 1 1}
+
+test select-leaf-refuses-none {mold leaf without -beta refuses a chosen file that records no solution} -body {
+    mold leaf -chosen [file join $scratch none chosen.tcl] -build [file join $scratch none build]
+} -returnCodes error -match glob -result {*records that mold select found no sizing*}
+
+test select-leaf-full-sizing {mold leaf takes pu and PG width from the chosen file} -body {
+    set chosen [file join $scratch full.tcl]
+    mold::ngspice::write_file $chosen "set beta 2\nset pu 2\nset wpg 0.2um\nset l 0.13um\n"
+    mold leaf -chosen $chosen -build [file join $scratch full]
+    set text [mold::ngspice::read_file [file join $scratch full cells sram6t_bitcell.spice]]
+    regexp {widths in um: pg 0.2, pd 0.4, pu 0.4} $text
+} -result 1
+
+test select-leaf-mixed {an explicit pu without -beta is refused} -body {
+    mold leaf -pu 2 -chosen [file join $scratch full.tcl] -build [file join $scratch mixed]
+} -returnCodes error -match glob -result {mold leaf: -pu needs -beta*}
+
+cleanupTests

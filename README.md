@@ -20,9 +20,10 @@ Two commands run the project from a clean clone.
 | command | what it does | output |
 | --- | --- | --- |
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
+| `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | picks a sizing that meets the constraints at its worst swept condition | the feasible set, sizing/chosen.tcl, signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 
-Without `-beta` the beta of sizing/chosen.tcl is drawn. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
+Without `-beta` the whole sizing of sizing/chosen.tcl is drawn (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the drawn cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
 
 ## Sweep
 
@@ -48,7 +49,22 @@ One deck is written for each corner in build/sweep/CORNER/, where it runs with t
 
 The N-curve is the current into Q while Q is swept from 0 to VDD with the wordline on and both bit lines at VDD. A and C are its stable zeros and B the metastable one. C is the end of the sweep when the current stays negative up to VDD. `make sweep` runs the default sweep.
 
-The sweep simulates the schematic, whose models estimate the wiring with their pre-layout parameters. The extracted cell is slower. At tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic and 91 ps on the extracted cell, so a constraint on the write time that the sweep meets by a small margin has to be confirmed on the layout.
+The sweep simulates the schematic, whose models estimate the wiring with their pre-layout parameters. The extracted cell is slower. At tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic (`mold sweep -beta 2 -corners mos_tt -vdd 1.08 -temp 27`) and 91 ps on the extracted cell (`make signoff`), both at commit 04f997a, so a constraint on the write time that the sweep meets by a small margin has to be confirmed on the layout.
+
+## Selection
+
+`mold select` reads the sweep results, or any table with the columns beta, read_snm_mv, qcrit_fc, write_time_ps and write_power_uw. A candidate is one full sizing (beta, pu, PG width and length, where the table has these columns), and only the corner, supply and temperature vary within it. For each candidate the selector takes the smallest Qcrit, the largest write time and the largest write power over its rows, and builds the set of candidates that meet each constraint. The feasible set is the intersection of the three sets, and no column is assumed to be monotonic in beta. The constraints need their units with an SI prefix, as in 3fC, 200ps and 20uW.
+
+Among the feasible candidates the default pick is the one with the largest worst read SNM, and `-pick area` takes the smallest drawn cell. The pick goes to sizing/chosen.tcl, which `mold leaf` reads. The selector also writes signoff/selection.toml, which signoff/sram6t.toml includes, with the project's rows for the pick.
+
+| row | figure | limit | where |
+| --- | --- | --- | --- |
+| read_snm_guarantee_tt to read_snm_guarantee_fs | snm.read_snm_mv | the pick's worst swept read SNM over temperature at 1.08 V, less 10 mV | each process corner at 1.08 V, -40, 27 and 125 C |
+| qcrit_constraint | qcrit.qcrit_fc | -qmin | every process corner, every swept supply and temperature |
+| write_time_constraint | write.write_time_ps | -tmax | the same |
+| write_power_constraint | write.write_power_uw | -pmax | the same |
+
+These rows are measured on the extracted cell, so the drawn cell must deliver what the sizing promised. When no candidate is feasible the selector prints `none`, writes a chosen.tcl that records no solution and exits non-zero, and `mold leaf` without `-beta` refuses that file. `make select` runs the default sweep and the selection.
 
 ## Benches
 
@@ -78,9 +94,9 @@ After a change of sizing, `make views` copies the generated schematic over cells
 | bin/mold | shell entry point |
 | cells/ | generated schematics of the leaves |
 | benches/ | ngspice decks for `signoff` and their post scripts |
-| signoff/ | sram6t.toml, the copied limits and the pending list |
-| sizing/ | chosen.tcl, the beta that `mold leaf` draws by default |
-| tests/ | tcltest suites, with inputs in tests/cases/ |
+| signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
+| sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
+| tests/ | tcltest suites, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
 | doc/ | the review table and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
