@@ -1,5 +1,6 @@
-# Written by hand until mold select runs on the sweep; beta 2 with the default ratios.
-set beta 2
+# Written by mold select from build/sweep/results.csv; do not edit.
+# constraints: Qcrit at least 3 fC, write time at most 200 ps, write power at most 20 uW; pick snm
+set beta 3
 set pu 1
 set wpg 0.15um
 set l 0.13um

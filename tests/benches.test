@@ -12,7 +12,12 @@ set scratch [file join $root build tests benches]
 file delete -force $scratch
 file mkdir $scratch
 set cases [file join $root tests cases]
-set schematic [file join $root cells sram6t_bitcell.spice]
+
+# The checks below hold the beta 2 cell, whatever sizing is selected, so
+# they write its schematic with the leaf's own writer.
+set sizing [mold::leaf::sizing [dict merge [mold::leaf::defaults] {-beta 2}]]
+set schematic [file join $scratch sram6t_bitcell.spice]
+mold::ngspice::write_file $schematic [mold::schematic::bitcell $sizing]
 
 # A deck of tests/cases at tt, 1.08 V, 27 C with extra parameters, run in
 # its own folder; returns the folder.
@@ -69,13 +74,12 @@ test qcrit-wrong-sense {a pulse pushed into Q fails the search at its upper brac
 # too. PGL has no voltage across it.
 test leakage-devices {the standby current is the sum of the device currents within 5 %} -body {
     set figures [mold::bench::run leakage $schematic mos_tt 1.2 27 [file join $scratch leakage]]
-    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] {-beta 2}]]
     set folder [file join $scratch devices]
     mold::ngspice::prepare $folder
     set kit [mold::ngspice::kit_root]
-    set pd [dict get $size pd]u
-    set pu [dict get $size pu]u
-    set pg [dict get $size pg]u
+    set pd [dict get $sizing pd]u
+    set pu [dict get $sizing pu]u
+    set pg [dict get $sizing pg]u
     set lines [list "currents of the devices of a cell holding 1" \
         ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
         "vpdl pdl 0 1.2" "xpdl pdl 0 0 0 sg13_lv_nmos w=$pd l=0.13u" \

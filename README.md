@@ -81,6 +81,19 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 
 A result that depends on the stored state is accepted only when the run starts and ends in the intended states. The write trip needs Q less QB of at least VDD/2 at its first point, at most minus VDD/2 at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
 
+## Faults
+
+Each planted fault is a patch under tests/faults/ that `signoff run` applies to a copy of the project before it builds and checks that copy. The patch begins by saying that it is a deliberate test bug.
+
+| fault | what the patch does | build | must fail |
+| --- | --- | --- | --- |
+| pd_half_width | halves PD in the leaf sizing and in cells/sram6t_bitcell.spice | `make leaf` | spec:read_snm_guarantee_fs |
+| bl_q_short | adds a via from BL on Metal2 to Q in the leaf layout | the leaf's GDS | lvs |
+| poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion | the leaf's GDS | drc |
+| select_min_max | swaps min and max where the selector takes the worst condition | none | the selector tests |
+
+`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. Their build therefore keeps the GDS that Magic wrote before the check, so that the DRC and LVS of `signoff` judge the faulty layout.
+
 ## Views
 
 After a change of sizing, `make views` copies the generated schematic over cells/sram6t_bitcell.spice, which is the LVS reference. The rebuilt check of `signoff run` fails while the two differ.
