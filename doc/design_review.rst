@@ -21,7 +21,7 @@ Findings of the design review
      - Halving PD at beta 2 leaves every read SNM row of the specification met, so the fault pd_half_width is caught by no locked row.
      - high
      - ``mold select`` writes the project's own rows read_snm_guarantee_tt to read_snm_guarantee_fs into signoff/selection.toml, and the fault pd_half_width is held to the fs row.
-     - the fault entry pd_half_width of ``signoff run``, which must fail spec:read_snm_guarantee_fs; tests/select.test select-guarantees
+     - the fault entry pd_half_width of ``signoff run``, which must fail spec:read_snm_guarantee_fs; tests/select.test select-guarantees. With the selected beta 3 cell the halved pull-down gives 141.7 mV at fs, 1.08 V, 125 C against the row's 170.6 mV, and the intact cell 180.6 mV (``make signoff``, commit 4b64e72).
    * - 2
      - Under a planted layout fault signoff probes only nets labelled in the top cell, and the snm bench forces Q and QB.
      - high
@@ -84,4 +84,4 @@ Cases of the second review
    * - 4
      - A 5/50 ps pulse overstates Qcrit against a 2/20 ps pulse (3.6 against 2.7 fC in the plan's budget), so a cell that upsets below 3 fC passes.
      - The qcrit bench and the sweep measure Qcrit with both pulses and report the smaller. The 3 fC limit stays, and a miss is listed.
-     - fixed: benches/qcrit.sp searches the 2/20 ps and 5/50 ps pulses and reports the smaller charge, and ``mold sweep`` takes the pulses from -rise and -fall, by default the same two. tests/measure.test qcrit-smaller-* check the pick in both orders. The case held on the schematic: at ss, 1.08 V, 125 C the beta 2 cell gives 2.77 fC with 2/20 ps against 3.68 fC with 5/50 ps (``mold sweep -beta 2 -corners mos_ss -vdd 1.08 -temp 125`` with ``-rise 2ps -fall 20ps`` and with ``-rise 5ps -fall 50ps``, commit 04f997a). On the extracted cell the qcrit row is met, its smallest value 3.55 fC at fs, 1.08 V, 125 C (``make signoff``, commit 04f997a).
+     - fixed: benches/qcrit.sp searches the 2/20 ps and 5/50 ps pulses and reports the smaller charge, and ``mold sweep`` takes the pulses from -rise and -fall, by default the same two. tests/measure.test qcrit-smaller-* check the pick in both orders. The case held on the schematic: at ss, 1.08 V, 125 C the beta 2 cell gives 2.77 fC with 2/20 ps against 3.68 fC with 5/50 ps (``mold sweep -beta 2 -corners mos_ss -vdd 1.08 -temp 125`` with ``-rise 2ps -fall 20ps`` and with ``-rise 5ps -fall 50ps``, commit 04f997a). On the extracted cell the qcrit row is met, its smallest value 3.55 fC at fs, 1.08 V, 125 C (``make signoff``, commit 04f997a). The selected beta 3 cell gives 4.00 fC at the same corner (``make signoff``, commit 4b64e72).

@@ -110,6 +110,6 @@ After a change of sizing, `make views` copies the generated schematic over cells
 | signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
 | tests/ | tcltest suites, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
-| doc/ | the review table and the performance record |
+| doc/ | the review table, the selection report and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
