@@ -130,7 +130,9 @@ proc mold::sweep::describe {point} {
 # One cell serves every analysis, as in the benches. Its sources and forcing
 # resistors take their values from parameters, which each analysis sets with
 # alterparam before its reset. The temperature is a parameter too, because a
-# reset returns ngspice to the temperature of the netlist.
+# reset returns ngspice to the temperature of the netlist. The devices that
+# give the saturation currents have a gate source of their own, so that
+# their gate current stays out of the cell's supply current.
 proc mold::sweep::circuit {} {
     return {.param vdd=1.2 wpg=0.15u wpd=0.3u wpu=0.15u lg=0.13u temperature=27
 .param wordline=0 force_q=1e15 force_qb=1e15 bl_level=1 blb_level=1 write_pulse=0 state=1
@@ -147,10 +149,11 @@ rforce_qb sweep xdut.qb {force_qb}
 .nodeset v(xdut.q)={state * vdd} v(xdut.qb)={(1 - state) * vdd}
 .ic v(xdut.q)={state * vdd} v(xdut.qb)={(1 - state) * vdd}
 iqcrit xdut.q 0 exp(0 {charge_fc * 1e-15 / ((fall_ps - rise_ps) * 1e-12)} 20p {rise_ps * 1p} 20p {fall_ps * 1p})
+vgate gate 0 {vdd}
 vipd ipd 0 {vdd}
-xmpd ipd vdd 0 0 sg13_lv_nmos w={wpd} l={lg}
+xmpd ipd gate 0 0 sg13_lv_nmos w={wpd} l={lg}
 vipg ipg 0 {vdd}
-xmpg ipg vdd 0 0 sg13_lv_nmos w={wpg} l={lg}}
+xmpg ipg gate 0 0 sg13_lv_nmos w={wpg} l={lg}}
 }
 
 # The parameters of one analysis; every one is set, so that nothing is left

@@ -272,6 +272,28 @@ test sweep-trip-bench {the write_trip bench gives the sweep's trip within 1 mV} 
     expr {abs($trip - [dict get $row write_trip_mv]) < 1 ? "ok" : "bench $trip mV, sweep [dict get $row write_trip_mv] mV"}
 } -result ok
 
+# The sweep writes its own control script for these figures, and the
+# selector reads them, so they must agree with the benches that signoff runs.
+test sweep-benches {the qcrit, write, leakage and drv benches give the sweep's figures} -body {
+    set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
+    set netlist [netlist 3 [file join $scratch benches beta3.spice]]
+    set differences {}
+    foreach {bench name tolerance} {
+        qcrit qcrit_fc 0.02 write write_time_ps 0.01 write write_power_uw 0.01
+        leakage leakage_pa 0.01 drv drv_mv 0.001
+    } {
+        if {![info exists figures($bench)]} {
+            set figures($bench) [mold::bench::run $bench $netlist mos_tt 1.08 27 [file join $scratch benches $bench]]
+        }
+        set measured [dict get $figures($bench) $name]
+        set swept [dict get $row $name]
+        if {abs($measured - $swept) > $tolerance * abs($swept)} {
+            lappend differences "$name bench $measured, sweep $swept"
+        }
+    }
+    return $differences
+} -result {}
+
 # the start-state guard on real decks
 proc trip_deck {name} {
     set folder [file join $::scratch guard $name]
