@@ -20,7 +20,7 @@ sweep:
 	$(MOLD) sweep
 
 select: sweep
-	$(MOLD) select
+	$(MOLD) select -choose
 
 # Both runs of the default sweep, one ngspice at a time and one per core.
 sweep-timing:

@@ -79,8 +79,8 @@ Cases of the second review
      - fixed: ``mold sweep`` writes beta, pu, the PG, PD and PU widths and the length of every point, the selector takes one candidate per full sizing, and chosen.tcl holds the full sizing, which ``mold leaf`` draws whole. tests/select.test select-sizings, select-leaf-full-sizing and select-leaf-mixed
    * - 3
      - After a result of none, ``mold leaf`` draws the previously chosen cell and sign-off passes it.
-     - On none, ``mold select`` marks chosen.tcl as having no solution and exits non-zero, and ``mold leaf`` without ``-beta`` refuses that file.
-     - fixed: on none, chosen.tcl records ``set solution none`` and ``mold select`` exits non-zero, and ``mold leaf`` without ``-beta`` refuses the file. tests/select.test select-command-none and select-leaf-refuses-none
+     - Only ``mold select -choose`` writes chosen.tcl. On none it leaves the file as it was, says so and exits non-zero, so that ``make select`` stops before a leaf is drawn. The kept file names the constraints that its sizing was selected for, and the project's rows in signoff/selection.toml stay those of that sizing.
+     - fixed: a query writes nothing and exits 0, and ``-choose`` with no feasible sizing exits non-zero and leaves chosen.tcl and selection.toml unchanged. Writing ``set solution none`` over a valid choice was given up, because any query of a published table then erased the chosen cell. tests/select.test select-query-none, select-choose-none and select-query-table-*
    * - 4
      - A 5/50 ps pulse overstates Qcrit against a 2/20 ps pulse (3.6 against 2.7 fC in the plan's budget), so a cell that upsets below 3 fC passes.
      - The qcrit bench and the sweep measure Qcrit with both pulses and report the smaller. The 3 fC limit stays, and a miss is listed.

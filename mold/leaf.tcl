@@ -23,15 +23,12 @@ proc mold::options {command defaults arguments} {
 # read in an interpreter of its own, so that nothing of an earlier one stays.
 proc mold::leaf::chosen {path} {
     if {![file isfile $path]} {
-        error "no -beta given and $path is missing; run mold select or give -beta"
+        error "no -beta given and $path is missing; run mold select -choose or give -beta"
     }
     set child [interp create]
     try {
         if {[catch {$child eval [list source $path]} message]} {
             error "$path cannot be read: $message"
-        }
-        if {[$child eval {info exists solution}] && [$child eval {set solution}] eq "none"} {
-            error "$path records that mold select found no sizing for its constraints; give -beta or select again"
         }
         set options {}
         foreach name {beta pu wpg l} {
@@ -57,8 +54,8 @@ proc mold::leaf::sizing {options} {
     }
     set beta [mold::units::ratio -beta [dict get $options -beta]]
     set ratio_pu [mold::units::ratio -pu [dict get $options -pu]]
-    set wpg [expr {[mold::units::parse -wpg [dict get $options -wpg] m 0.15um] * 1e6}]
-    set length [expr {[mold::units::parse -l [dict get $options -l] m 0.13um] * 1e6}]
+    set wpg [mold::units::parse -wpg [dict get $options -wpg] m 0.15um u]
+    set length [mold::units::parse -l [dict get $options -l] m 0.13um u]
     if {$wpg <= 0} {
         error "-wpg: [dict get $options -wpg] is not a positive width"
     }

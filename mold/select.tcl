@@ -231,30 +231,51 @@ proc mold::select::chosen_text {key constraints how results} {
         "set l [mold::units::format_um [dict get $size length]]um"] \n]\n
 }
 
-proc mold::select::none_text {constraints results} {
-    return [join [list \
-        "# Written by mold select from $results; do not edit." \
-        "# No sizing meets Qcrit at least [mold::sweep::number [dict get $constraints qmin]] fC, write time at most [mold::sweep::number [dict get $constraints tmax]] ps and write power at most [mold::sweep::number [dict get $constraints pmax]] uW." \
-        "set solution none"] \n]\n
-}
-
 proc mold::select::defaults {} {
     return {-qmin 3fC -tmax 200ps -pmax 20uW -results build/sweep/results.csv -pick snm
         -chosen sizing/chosen.tcl -rows signoff/selection.toml}
 }
 
+# The constraints in fC, ps and uW, converted exactly from any prefix.
+proc mold::select::constraints {options} {
+    return [dict create \
+        qmin [mold::units::parse -qmin [dict get $options -qmin] C 3fC f] \
+        tmax [mold::units::parse -tmax [dict get $options -tmax] s 200ps p] \
+        pmax [mold::units::parse -pmax [dict get $options -pmax] W 20uW u]]
+}
+
+# A query prints the feasible set and the pick and writes nothing. Only
+# -choose writes the chosen sizing and its rows, and only from sweep results,
+# whose corners the guarantee rows need.
 proc mold::select {args} {
-    set options [mold::options "mold select" [mold::select::defaults] $args]
-    set constraints [dict create \
-        qmin [expr {1e15 * [mold::units::parse -qmin [dict get $options -qmin] C 3fC]}] \
-        tmax [expr {1e12 * [mold::units::parse -tmax [dict get $options -tmax] s 200ps]}] \
-        pmax [expr {1e6 * [mold::units::parse -pmax [dict get $options -pmax] W 20uW]}]]
+    set choose 0
+    set pairs {}
+    for {set index 0} {$index < [llength $args]} {incr index} {
+        set word [lindex $args $index]
+        if {$word eq "-choose"} {
+            set choose 1
+        } else {
+            lappend pairs $word [lindex $args [incr index]]
+        }
+    }
+    if {[llength $args] % 2 != $choose} {
+        error "mold select: options come in pairs, as in -qmin 3fC, and -choose stands alone"
+    }
+    set options [mold::options "mold select" [mold::select::defaults] $pairs]
+    set constraints [mold::select::constraints $options]
     set how [dict get $options -pick]
     if {$how ni {snm area}} {
         error "-pick: '$how' is not snm or area"
     }
     set results [dict get $options -results]
     set rows [mold::select::read_table $results]
+    if {$choose} {
+        foreach name {corner vdd_v temp_c} {
+            if {![dict exists [lindex $rows 0] $name]} {
+                error "-choose: $results has no column $name; the chosen sizing is written only from the results of mold sweep"
+            }
+        }
+    }
     set selection [mold::select::feasible $rows {*}[dict values $constraints]]
 
     # table of the candidates
@@ -277,11 +298,20 @@ proc mold::select {args} {
     set chosen [dict get $options -chosen]
     if {[llength [dict get $selection all]] == 0} {
         puts "feasible beta: none"
-        mold::ngspice::write_file $chosen [mold::select::none_text $constraints $results]
-        error "no sizing meets the constraints; $chosen records no solution"
+        if {$choose} {
+            error "no sizing meets the constraints; $chosen is left as it was"
+        }
+        return
     }
     puts "feasible beta: [mold::select::betas [dict get $selection all]]"
     set key [mold::select::pick $selection $how]
+    set size [mold::select::sizing $key]
+    set description "beta [mold::sweep::number [dict get $size beta]], pu [mold::sweep::number [dict get $size ratio_pu]],\
+        wpg [mold::units::format_um [dict get $size pg]] um, l [mold::units::format_um [dict get $size length]] um"
+    if {!$choose} {
+        puts "pick ($how): $description"
+        return
+    }
     set guarantees [mold::select::guarantees $rows $key]
     set conditions [dict create \
         vdd [lsort -real -unique [lmap row $rows {dict get $row vdd_v}]] \
@@ -289,9 +319,6 @@ proc mold::select {args} {
     mold::ngspice::write_file $chosen [mold::select::chosen_text $key $constraints $how $results]
     mold::ngspice::write_file [dict get $options -rows] \
         [mold::select::rows_text $guarantees $constraints $conditions]
-    set size [mold::select::sizing $key]
-    puts "pick ($how): beta [mold::sweep::number [dict get $size beta]], pu [mold::sweep::number [dict get $size ratio_pu]],\
-        wpg [mold::units::format_um [dict get $size pg]] um, l [mold::units::format_um [dict get $size length]] um;\
-        written to $chosen and [dict get $options -rows]"
+    puts "pick ($how): $description; written to $chosen and [dict get $options -rows]"
     return
 }

@@ -1,15 +1,17 @@
 namespace eval mold::units {
-    variable prefixes {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 M 1e6 G 1e9}
+    variable exponents {a -18 f -15 p -12 n -9 u -6 m -3 {} 0 k 3 M 6 G 9}
 }
 
-# A value with its unit, such as 0.15um or 3fC, in the base unit.
-proc mold::units::parse {option text unit {example ""}} {
+# A value with its unit, such as 0.15um or 3fC, in the unit with the prefix
+# scale. The decimal point is shifted as a string and converted once, so
+# that 1700aC and 1.7fC give the same number in fC, bit for bit.
+proc mold::units::parse {option text unit {example ""} {scale ""}} {
     if {$example eq ""} {
         set example 1$unit
     }
-    variable prefixes
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp "^($number)(\[a-zA-Z\]*)\$" $text -> value suffix]} {
+    variable exponents
+    set number {([-+]?)([0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE]([-+]?[0-9]+))?}
+    if {![regexp "^${number}(\[a-zA-Z\]*)\$" $text -> sign mantissa exponent suffix]} {
         error "$option: '$text' is not a number with its unit, as in $example"
     }
     if {$suffix eq ""} {
@@ -19,10 +21,20 @@ proc mold::units::parse {option text unit {example ""}} {
         error "$option: '$text' is not in $unit"
     }
     set prefix [string range $suffix 0 end-[string length $unit]]
-    if {![dict exists $prefixes $prefix]} {
+    if {![dict exists $exponents $prefix]} {
         error "$option: '$text' has an unknown prefix '$prefix'"
     }
-    return [expr {$value * [dict get $prefixes $prefix]}]
+    lassign [split $mantissa .] whole fraction
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        set digits 0
+    }
+    if {$exponent eq ""} {
+        set exponent 0
+    }
+    set power [expr {[scan $exponent %d] - [string length $fraction]
+        + [dict get $exponents $prefix] - [dict get $exponents $scale]}]
+    return [expr {double("$sign${digits}e$power")}]
 }
 
 # A plain positive number, such as a ratio.

@@ -124,12 +124,84 @@ foreach {name message} {
     } -returnCodes error -match glob -result $message
 }
 
-# the command: the pick and its rows, and a result of none
-test select-command-pick {the pick writes the full sizing and the project's rows} -body {
+# the command: a query writes nothing, -choose writes the pick and its rows
+proc file_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# A query runs with the default -chosen and -rows, resolved in a folder of
+# copies, so that a selector that wrote them could not touch the project's.
+proc query_in_copy {name args} {
+    set folder [file join $::scratch query $name]
+    file mkdir [file join $folder sizing] [file join $folder signoff]
+    file copy -force [file join $::root sizing chosen.tcl] [file join $folder sizing chosen.tcl]
+    file copy -force [file join $::root signoff selection.toml] [file join $folder signoff selection.toml]
+    set here [pwd]
+    cd $folder
+    try {
+        lassign [mold_run select {*}$args] status output
+    } finally {
+        cd $here
+    }
+    set unchanged [expr {[file_bytes [file join $folder sizing chosen.tcl]] eq [file_bytes [file join $::root sizing chosen.tcl]]
+        && [file_bytes [file join $folder signoff selection.toml]] eq [file_bytes [file join $::root signoff selection.toml]]}]
+    return [list $status $output $unchanged]
+}
+
+foreach {table qmin tmax pmax expected} {
+    1 1.7fC 48ps 10uW {1.5 2}
+    2 1.7fC 48ps 10uW {1.4 1.6 1.8 2}
+    3 6fC 260ps 52uW {2 2.2}
+    4 3.3fC 50ps 15uW {1.6 1.8}
+    5 1.7fC 48ps 10uW none
+} {
+    test select-query-table-$table "a query on Table $table exits 0 and leaves the chosen sizing alone" -body {
+        lassign [query_in_copy table$table -results [file join $fixtures table$table.csv] \
+            -qmin $qmin -tmax $tmax -pmax $pmax] status output unchanged
+        list $status [regexp -line -- "^feasible beta: $expected\$" $output] $unchanged
+    } -result {0 1 1}
+}
+
+test select-query-none {a query with no solution says none, exits 0 and leaves the chosen sizing alone} -body {
+    lassign [query_in_copy none -results [file join $cases sweep.csv] -qmin 10fC] status output unchanged
+    list $status [regexp -line {^feasible beta: none$} $output] $unchanged
+} -result {0 1 1}
+
+test select-query-pick {a query names its pick without writing it} -body {
+    lassign [query_in_copy pick -results [file join $cases sweep.csv]] status output unchanged
+    list $status [regexp -line {^pick \(snm\): beta 3, pu 1, wpg 0.15 um, l 0.13 um$} $output] $unchanged
+} -result {0 1 1}
+
+test select-choose-table {-choose on a published table is refused before anything is written} -body {
+    lassign [query_in_copy choose-table -results [file join $fixtures table1.csv] -qmin 1.7fC -tmax 48ps -pmax 10uW -choose] \
+        status output unchanged
+    list $status [string match "mold: -choose: * has no column corner; the chosen sizing is written only from the results of mold sweep*" $output] $unchanged
+} -result {1 1 1}
+
+test select-choose-none {-choose with no solution exits non-zero and leaves the old choice} -body {
+    lassign [query_in_copy choose-none -choose -results [file join $cases sweep.csv] -qmin 10fC] status output unchanged
+    list $status [regexp -line {^feasible beta: none$} $output] \
+        [string match "*no sizing meets the constraints; sizing/chosen.tcl is left as it was*" $output] $unchanged
+} -result {1 1 1 1}
+
+foreach {name arguments} {
+    value-missing {-choose -qmin}
+    choose-value {-choose 1}
+} {
+    test select-choose-$name "mold select refuses $arguments" -body {
+        lassign [query_in_copy $name {*}$arguments -results [file join $cases sweep.csv]] status output unchanged
+        list $status [string match "mold: mold select: options come in pairs*" $output] $unchanged
+    } -result {1 1 1}
+}
+
+test select-command-pick {-choose writes the full sizing and the project's rows} -body {
     set chosen [file join $scratch pick chosen.tcl]
     set rows [file join $scratch pick selection.toml]
     lassign [mold_run select -qmin 3fC -tmax 200ps -pmax 20uW -results [file join $cases sweep.csv] \
-        -chosen $chosen -rows $rows] status output
+        -chosen $chosen -rows $rows -choose] status output
     set text [mold::ngspice::read_file $rows]
     regexp {name = "read_snm_guarantee_fs"\n(.*?)\n\n} $text -> guarantee
     regexp {name = "qcrit_constraint"\n(.*?)\n\n} $text -> constraint
@@ -138,16 +210,35 @@ test select-command-pick {the pick writes the full sizing and the project's rows
         [regexp -line {^at = \{vdd = \[1.08, 1.32\], temp = \[27, 125\]\}$} $constraint]
 } -result {0 1 {-beta 3 -pu 1 -wpg 0.15um -l 0.13um} 1 1 1}
 
-test select-command-none {a result of none marks the chosen file and exits non-zero} -body {
-    set chosen [file join $scratch none chosen.tcl]
-    lassign [mold_run select -qmin 10fC -results [file join $cases sweep.csv] \
-        -chosen $chosen -rows [file join $scratch none selection.toml]] status output
-    list $status [regexp {feasible beta: none} $output] [regexp -line {^set solution none$} [mold::ngspice::read_file $chosen]]
-} -result {1 1 1}
+# Bounds are inclusive whatever the prefix. Beta 1.4 of Table II has a Qcrit
+# of 1.70 fC, a write time of 40.54 ps and a write power of 7.67 uW, and one
+# step of the table's last digit past a bound drops it. The rows are read in
+# both orders.
+proc table2 {order option value} {
+    set rows [mold::select::read_table [file join $::fixtures table2.csv]]
+    if {$order eq "reversed"} {
+        set rows [lreverse $rows]
+    }
+    set options [dict merge {-qmin 0fC -tmax 1000ps -pmax 1000uW} [list $option $value]]
+    set constraints [mold::select::constraints $options]
+    set selection [mold::select::feasible $rows {*}[dict values $constraints]]
+    return [expr {1.4 in [mold::select::betas [dict get $selection all]]}]
+}
 
-test select-leaf-refuses-none {mold leaf without -beta refuses a chosen file that records no solution} -body {
-    mold leaf -chosen [file join $scratch none chosen.tcl] -build [file join $scratch none build]
-} -returnCodes error -match glob -result {*records that mold select found no sizing*}
+foreach order {forward reversed} {
+    foreach {option at past} {
+        -qmin {1.7fC 1700aC 0.0017pC 1.7e3aC} {1.71fC 1710aC 0.00171pC}
+        -tmax {40.54ps 40540fs 0.04054ns} {40.53ps 40530fs 0.04053ns}
+        -pmax {7.67uW 7670nW 0.00767mW} {7.66uW 7660nW 0.00766mW}
+    } {
+        test select-exact$option-$order "a bound equal to beta 1.4's figure keeps it in any prefix ($option, $order)" -body {
+            lmap value $at {table2 $order $option $value}
+        } -result [lrepeat [llength $at] 1]
+        test select-past$option-$order "a bound one digit past beta 1.4's figure drops it ($option, $order)" -body {
+            lmap value $past {table2 $order $option $value}
+        } -result [lrepeat [llength $past] 0]
+    }
+}
 
 test select-leaf-full-sizing {mold leaf takes pu and PG width from the chosen file} -body {
     set chosen [file join $scratch full.tcl]

@@ -20,7 +20,7 @@ Two commands run the project from a clean clone.
 | command | what it does | output |
 | --- | --- | --- |
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
-| `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | picks a sizing that meets the constraints at its worst swept condition | the feasible set, sizing/chosen.tcl, signoff/selection.toml |
+| `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-choose] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 
 Without `-beta` the whole sizing of sizing/chosen.tcl is drawn (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the drawn cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
@@ -53,9 +53,11 @@ The sweep simulates the schematic, whose models estimate the wiring with their p
 
 ## Selection
 
-`mold select` reads the sweep results, or any table with the columns beta, read_snm_mv, qcrit_fc, write_time_ps and write_power_uw. A candidate is one full sizing (beta, pu, PG width and length, where the table has these columns), and only the corner, supply and temperature vary within it. For each candidate the selector takes the smallest Qcrit, the largest write time and the largest write power over its rows, and builds the set of candidates that meet each constraint. The feasible set is the intersection of the three sets, and no column is assumed to be monotonic in beta. The constraints need their units with an SI prefix, as in 3fC, 200ps and 20uW.
+`mold select` reads the sweep results, or any table with the columns beta, read_snm_mv, qcrit_fc, write_time_ps and write_power_uw. A candidate is one full sizing (beta, pu, PG width and length, where the table has these columns), and only the corner, supply and temperature vary within it. For each candidate the selector takes the smallest Qcrit, the largest write time and the largest write power over its rows, and builds the set of candidates that meet each constraint. The feasible set is the intersection of the three sets, and no column is assumed to be monotonic in beta. The constraints need their units with an SI prefix, as in 3fC, 200ps and 20uW. A bound is inclusive, and a figure equal to it meets it in any prefix. Every value with a unit is converted by shifting its decimal point as a string, so that 1700aC, 1.7fC and 0.0017pC give the same number as the 1.70 of a table, bit for bit, and no tolerance is applied.
 
-Among the feasible candidates the default pick is the one with the largest worst read SNM, and `-pick area` takes the smallest drawn cell. The pick goes to sizing/chosen.tcl, which `mold leaf` reads. The selector also writes signoff/selection.toml, which signoff/sram6t.toml includes, with the project's rows for the pick.
+Among the feasible candidates the default pick is the one with the largest worst read SNM, and `-pick area` takes the smallest drawn cell. The command prints the table of candidates, the feasible set and the pick, and it writes nothing, so any table can be queried without changing the chosen cell. It exits 0 when the query was answered, also when the feasible set is `none`.
+
+With `-choose` the pick goes to sizing/chosen.tcl, which `mold leaf` reads, and the selector also writes signoff/selection.toml, which signoff/sram6t.toml includes, with the project's rows for the pick. `-choose` is refused for a table without the corner, vdd_v and temp_c columns of the sweep results, because the rows below need them.
 
 | row | figure | limit | where |
 | --- | --- | --- | --- |
@@ -64,7 +66,7 @@ Among the feasible candidates the default pick is the one with the largest worst
 | write_time_constraint | write.write_time_ps | -tmax | the same |
 | write_power_constraint | write.write_power_uw | -pmax | the same |
 
-These rows are measured on the extracted cell, so the drawn cell must deliver what the sizing promised. When no candidate is feasible the selector prints `none`, writes a chosen.tcl that records no solution and exits non-zero, and `mold leaf` without `-beta` refuses that file. `make select` runs the default sweep and the selection.
+These rows are measured on the extracted cell, so the drawn cell must deliver what the sizing promised. When no candidate is feasible, `-choose` leaves both files as they were, says so and exits non-zero. `make select` runs the default sweep and the selection with `-choose`.
 
 ## Benches
 
