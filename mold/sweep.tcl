@@ -79,8 +79,8 @@ proc mold::sweep::plan {options} {
     }
     set pulses {}
     foreach rise [dict get $options -rise] fall [dict get $options -fall] {
-        set rise_ps [expr {1e12 * [mold::units::parse -rise $rise s 5ps]}]
-        set fall_ps [expr {1e12 * [mold::units::parse -fall $fall s 50ps]}]
+        set rise_ps [mold::units::parse -rise $rise s 5ps p]
+        set fall_ps [mold::units::parse -fall $fall s 50ps p]
         if {$rise_ps <= 0 || $fall_ps <= $rise_ps} {
             error "-rise and -fall: the pulse $rise/$fall needs a positive rise shorter than its fall"
         }
@@ -100,19 +100,21 @@ proc mold::sweep::plan {options} {
         }
     }
 
-    # points of each corner
+    # One deck for each point, numbered within its corner. Loading the
+    # models takes 0.2 s against 7 to 12 s for a point, so the finest split
+    # costs little and keeps every worker busy to the end of the sweep.
     set decks {}
     foreach corner [dict get $options -corners] {
-        set points {}
+        set index 0
         foreach size $sizes {
             foreach vdd [dict get $options -vdd] {
                 foreach temp [dict get $options -temp] {
-                    lappend points [dict create corner $corner size $size \
-                        vdd [expr {double($vdd)}] temp [expr {double($temp)}]]
+                    incr index
+                    dict set decks $corner/p$index [dict create $index [dict create corner $corner size $size \
+                        vdd [expr {double($vdd)}] temp [expr {double($temp)}]]]
                 }
             }
         }
-        dict set decks $corner $points
     }
     return [dict create jobs $jobs decks $decks pulses $pulses]
 }
@@ -237,9 +239,10 @@ proc mold::sweep::point_block {index point pulses} {
     return $lines
 }
 
+# A deck of one corner; points maps each point's number to the point.
 proc mold::sweep::deck {corner points pulses root} {
     variable iterations
-    set lines [list "* mold sweep at $corner, [llength $points] points" \
+    set lines [list "* mold sweep at $corner, points [join [dict keys $points] {, }]" \
         ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] $corner" \
         ".options $iterations"]
     lappend lines {*}[split [string trimright [mold::schematic::parameterised]] \n]
@@ -248,9 +251,7 @@ proc mold::sweep::deck {corner points pulses root} {
 
     # Every analysis ends with destroy all, so that a failed one leaves no
     # vectors behind and the next wrdata fails instead of writing old data.
-    set index 0
-    foreach point $points {
-        incr index
+    dict for {index point} $points {
         lappend lines {*}[point_block $index $point $pulses]
     }
     lappend lines .endc .end
@@ -307,18 +308,19 @@ proc mold::sweep::row {point figures} {
 
 # Workers
 #
-# Each corner's deck runs in its own folder through a pipe. ngspice's output
+# Each deck runs in its own folder through a pipe. ngspice's output
 # is read line by line, written to the deck's log and split at the point
 # markers, so that an error line is charged to the point that printed it.
 # stdbuf keeps stdout line-buffered; without it the error lines on stderr
 # could overtake the markers.
 
-proc mold::sweep::start {state corner} {
+proc mold::sweep::start {state name} {
     upvar #0 $state run
-    set folder [file join [dict get $run folder] $corner]
+    set folder [file join [dict get $run folder] $name]
     file delete -force $folder
     mold::ngspice::prepare $folder
-    set points [dict get $run decks $corner]
+    set points [dict get $run decks $name]
+    set corner [dict get [lindex [dict values $points] 0] corner]
     mold::ngspice::write_file [file join $folder sweep.sp] \
         [deck $corner $points [dict get $run pulses] [mold::ngspice::kit_root]]
     set log [file join $folder sweep.log]
@@ -327,17 +329,17 @@ proc mold::sweep::start {state corner} {
     set status [catch {open |[list stdbuf -oL -eL ngspice -b sweep.sp 2>@1] r} channel]
     cd $here
     if {$status} {
-        error "ngspice could not be started for $corner: $channel"
+        error "ngspice could not be started for $name: $channel"
     }
     fconfigure $channel -blocking 0 -buffering line
-    dict set run workers $corner [dict create channel $channel log [open $log w] \
+    dict set run workers $name [dict create channel $channel log [open $log w] \
         folder $folder point 0 errors {} temperatures {} text {} finished {}]
-    fileevent $channel readable [list mold::sweep::receive $state $corner]
+    fileevent $channel readable [list mold::sweep::receive $state $name]
 }
 
-proc mold::sweep::receive {state corner} {
+proc mold::sweep::receive {state name} {
     upvar #0 $state run
-    set worker [dict get $run workers $corner]
+    set worker [dict get $run workers $name]
     set channel [dict get $worker channel]
     while {[gets $channel line] >= 0} {
         puts [dict get $worker log] $line
@@ -348,7 +350,7 @@ proc mold::sweep::receive {state corner} {
             dict set worker temperatures {}
             dict set worker text {}
         } elseif {[regexp {^mold: point (\d+) done} $line -> index]} {
-            finish $state $corner $index [dict get $worker errors] [dict get $worker temperatures] [join [dict get $worker text] \n]
+            finish $state $name $index [dict get $worker errors] [dict get $worker temperatures] [join [dict get $worker text] \n]
             dict lappend worker finished $index
             dict set worker point 0
         } elseif {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temperature]} {
@@ -362,7 +364,7 @@ proc mold::sweep::receive {state corner} {
             }
         }
     }
-    dict set run workers $corner $worker
+    dict set run workers $name $worker
     if {![eof $channel]} {
         return
     }
@@ -377,59 +379,58 @@ proc mold::sweep::receive {state corner} {
     } elseif {$status} {
         set reason "ngspice exited with an error: [lindex [split $message \n] 0]"
     }
-    set points [dict get $run decks $corner]
-    for {set index 1} {$index <= [llength $points]} {incr index} {
+    foreach index [dict keys [dict get $run decks $name]] {
         if {$index in [dict get $worker finished] && $reason eq ""} {
             continue
         }
         if {$index ni [dict get $worker finished]} {
             set why [expr {$reason eq "" ? "ngspice ended before the point finished" : $reason}]
-            fail $state $corner $index $why
-        } elseif {[dict exists $run results $corner,$index]} {
+            fail $state $name $index $why
+        } elseif {[dict exists $run results $name,$index]} {
             # A deck that fails as a whole voids the figures it gave.
-            dict unset run results $corner,$index
-            fail $state $corner $index $reason
+            dict unset run results $name,$index
+            fail $state $name $index $reason
         }
     }
-    dict unset run workers $corner
+    dict unset run workers $name
     next $state
 }
 
-proc mold::sweep::fail {state corner index reason} {
+proc mold::sweep::fail {state name index reason} {
     upvar #0 $state run
-    set point [lindex [dict get $run decks $corner] $index-1]
-    set log [file join [dict get $run folder] $corner sweep.log]
+    set point [dict get $run decks $name $index]
+    set log [file join [dict get $run folder] $name sweep.log]
     dict lappend run failures "[describe $point] (point $index): $reason; log $log"
     dict incr run done
     puts "\[[dict get $run done]/[dict get $run total]\] [describe $point]: failed, $reason"
 }
 
-proc mold::sweep::finish {state corner index errors temperatures text} {
+proc mold::sweep::finish {state name index errors temperatures text} {
     upvar #0 $state run
-    set point [lindex [dict get $run decks $corner] $index-1]
+    set point [dict get $run decks $name $index]
     if {[llength $errors]} {
-        fail $state $corner $index [lindex $errors 0]
+        fail $state $name $index [lindex $errors 0]
         return
     }
 
     # Each analysis must show the temperature of the point.
     set wanted [dict get $point temp]
     if {[llength $temperatures] == 0} {
-        fail $state $corner $index "ngspice reported no analysis"
+        fail $state $name $index "ngspice reported no analysis"
         return
     }
     foreach temperature $temperatures {
         if {![string is double -strict $temperature] || abs($temperature - $wanted) > 1e-6} {
-            fail $state $corner $index "an analysis ran at $temperature C instead of [number $wanted] C"
+            fail $state $name $index "an analysis ran at $temperature C instead of [number $wanted] C"
             return
         }
     }
-    set folder [file join [dict get $run folder] $corner]
+    set folder [file join [dict get $run folder] $name]
     if {[catch {figures $folder $index $point $text} figures]} {
-        fail $state $corner $index $figures
+        fail $state $name $index $figures
         return
     }
-    dict set run results $corner,$index [row $point $figures]
+    dict set run results $name,$index [row $point $figures]
     dict incr run done
     puts [format "\[%d/%d\] %s: read %.1f mV, hold %.1f mV, trip %.1f mV, Qcrit %.2f fC, write %.1f ps %.2f uW, ratio %.2f" \
         [dict get $run done] [dict get $run total] [describe $point] \
@@ -442,12 +443,11 @@ proc mold::sweep::finish {state corner index errors temperatures text} {
 proc mold::sweep::next {state} {
     upvar #0 $state run
     while {[llength [dict get $run waiting]] && [dict size [dict get $run workers]] < [dict get $run jobs]} {
-        set corner [lindex [dict get $run waiting] 0]
+        set name [lindex [dict get $run waiting] 0]
         dict set run waiting [lrange [dict get $run waiting] 1 end]
-        if {[catch {start $state $corner} message]} {
-            set points [dict get $run decks $corner]
-            for {set index 1} {$index <= [llength $points]} {incr index} {
-                fail $state $corner $index $message
+        if {[catch {start $state $name} message]} {
+            foreach index [dict keys [dict get $run decks $name]] {
+                fail $state $name $index $message
             }
         }
     }
@@ -510,8 +510,8 @@ proc mold::sweep {args} {
 
     set state ::mold::sweep::run
     set total 0
-    dict for {corner points} [dict get $plan decks] {
-        incr total [llength $points]
+    dict for {name points} [dict get $plan decks] {
+        incr total [dict size $points]
     }
     set ::mold::sweep::run [dict create folder $folder decks [dict get $plan decks] \
         jobs [dict get $plan jobs] waiting [dict keys [dict get $plan decks]] \
@@ -525,10 +525,10 @@ proc mold::sweep {args} {
     # results in the order of the plan
     set run $::mold::sweep::run
     set rows {}
-    dict for {corner points} [dict get $plan decks] {
-        for {set index 1} {$index <= [llength $points]} {incr index} {
-            if {[dict exists $run results $corner,$index]} {
-                lappend rows [dict get $run results $corner,$index]
+    dict for {name points} [dict get $plan decks] {
+        foreach index [dict keys $points] {
+            if {[dict exists $run results $name,$index]} {
+                lappend rows [dict get $run results $name,$index]
             }
         }
     }

@@ -89,9 +89,9 @@ foreach {name rows} [list hot-first [list $hot $cold] cold-first [list $cold $ho
 # failures of points, with a stand-in ngspice first on PATH
 set fake [file join $cases sweep fake]
 foreach {mode message} {
-    error {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): Error: planted failure; log */mos_tt/sweep.log*}
-    exit {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 125 C (point 2): ngspice exited with an error*; log */mos_tt/sweep.log*}
-    curves {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): curve file */p1_hold_forward.dat does not exist; log */mos_tt/sweep.log*}
+    error {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): Error: planted failure; log */mos_tt/p1/sweep.log*}
+    exit {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): ngspice exited with an error*; log */mos_tt/p1/sweep.log*}
+    curves {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): curve file */p1_hold_forward.dat does not exist; log */mos_tt/p1/sweep.log*}
 } {
     test sweep-fails-$mode "a sweep whose ngspice fails ($mode) names the corner and log and ends non-zero" -body {
         set build [file join $scratch fake-$mode]
@@ -112,7 +112,7 @@ foreach {mode message} {
 
 # the reduced sweep that CI runs
 set reduced [file join $scratch reduced]
-lassign [mold_run sweep -beta {1 3} -corners {mos_tt mos_fs} -vdd 1.08 -temp {27 125} -jobs 2 -build $reduced] \
+lassign [mold_run sweep -beta {1 3} -corners {mos_tt mos_fs} -vdd {1.08 1.32} -temp 27 -jobs 3 -build $reduced] \
     reduced_status reduced_output
 puts $reduced_output
 set reduced_csv [file join $reduced sweep results.csv]
@@ -121,13 +121,22 @@ test sweep-reduced-runs {the reduced sweep ends with every point} -body {
     list $reduced_status [regexp -all -line {^\[\d+/8\] } $reduced_output]
 } -result {0 8}
 
+test sweep-reduced-serial {the reduced sweep on one worker gives the same rows in the same order} -body {
+    set serial [file join $scratch serial]
+    lassign [mold_run sweep -beta {1 3} -corners {mos_tt mos_fs} -vdd {1.08 1.32} -temp 27 -jobs 1 -build $serial] status output
+    if {$status} {
+        error $output
+    }
+    expr {[mold::ngspice::read_file [file join $serial sweep results.csv]] eq [mold::ngspice::read_file $reduced_csv]}
+} -result 1
+
 test sweep-reduced-header {the results name every figure with its unit} -body {
     lindex [results $reduced_csv] 0
 } -result {corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c read_snm_mv hold_snm_mv write_trip_mv svnm_mv sinm_ua wtv_mv wti_ua current_ratio qcrit_fc qcrit_rise_ps qcrit_fall_ps write_time_ps write_power_uw leakage_pa drv_mv}
 
 test sweep-reduced-rows {the results hold one row per point with its snapped sizing} -body {
     set rows [lindex [results $reduced_csv] 1]
-    list [llength $rows] [dict get [point $rows mos_fs 3 1.08 125] wpd_um]
+    list [llength $rows] [dict get [point $rows mos_fs 3 1.32 27] wpd_um]
 } -result {8 0.45}
 
 # N-curve against the read butterfly and the write trip. The N-curve's zeros
@@ -160,7 +169,7 @@ proc crossing_of_read_curves {folder prefix} {
 }
 
 test sweep-ncurve-butterfly {B of the N-curve is the crossing of the read curves within 5 mV} -body {
-    set folder [file join $reduced sweep mos_tt]
+    set folder [file join $reduced sweep mos_tt p3]
     set metastable [expr {1000 * [crossing_of_read_curves $folder p3]}]
     set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
     set b [expr {1080 - [dict get $row wtv_mv]}]
@@ -186,7 +195,7 @@ test sweep-svnm-beta {a stronger pull-down gives a larger SVNM} -body {
 # the voltage of each peak, taken from the point's own N-curve file
 test sweep-ncurve-currents {SINM and WTI are the currents of operating points at their peaks} -body {
     set row [point [lindex [results $reduced_csv] 1] mos_tt 3 1.08 27]
-    set rows [mold::table::read [file join $reduced sweep mos_tt p3_ncurve.dat] 3]
+    set rows [mold::table::read [file join $reduced sweep mos_tt p3 p3_ncurve.dat] 3]
     set b [expr {(1080 - [dict get $row wtv_mv]) / 1000.0}]
     set low {0 0}
     set high {0 0}

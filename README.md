@@ -29,7 +29,7 @@ Without `-beta` the whole sizing of sizing/chosen.tcl is drawn (beta, pu, PG wid
 
 `mold sweep` takes every option as a list, and every combination of beta, pu, PG width and length is sized by the rules of `mold leaf`. Corners are the process corners of cornerMOSlv.lib, VDD is in volts and temperature in degrees Celsius, both as plain numbers. `-rise` and `-fall` give the Qcrit pulses in pairs, and the smallest charge over all pulses is reported. `-jobs` is the number of ngspice runs at a time and defaults to the core count. All options are checked before the first simulation.
 
-One deck is written for each corner in build/sweep/CORNER/, where it runs with the kit's .spiceinit and one ngspice thread. It holds one cell, whose sources take their values from parameters, and its control script visits every point with `alterparam` and `reset`. Every analysis of a point is the one of the matching bench in benches/, and the figures are taken by the same code. The output is kept in sweep.log in the same folder. Each finished point prints one progress line, and the end of the sweep prints the worst figures of each sizing. A point fails when ngspice prints an error, exits with an error, runs an analysis at another temperature or leaves a curve out, or when a sweep does not start and end in its intended states. Each failure is printed with its corner and log, the rows that did finish go to results.partial.csv, and the command exits non-zero.
+One deck is written for each point in build/sweep/CORNER/pN/, where N numbers the points of the corner, and it runs there with the kit's .spiceinit and one ngspice thread. The deck loads the corner's models once and holds one cell, whose sources take their values from parameters, and its control script runs each analysis with `alterparam` and `reset`. The decks wait in one queue in the order of the results, and each worker takes the next deck as soon as its own is done, so that all `-jobs` workers stay busy until the queue is empty. Every analysis of a point is the one of the matching bench in benches/, and the figures are taken by the same code. The output is kept in sweep.log in the same folder. Each finished point prints one progress line, and the end of the sweep prints the worst figures of each sizing. A point fails when ngspice prints an error, exits with an error, runs an analysis at another temperature or leaves a curve out, or when a sweep does not start and end in its intended states. Each failure is printed with its corner and log, the rows that did finish go to results.partial.csv, and the command exits non-zero.
 
 | column | unit | content |
 | --- | --- | --- |
