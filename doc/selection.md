@@ -22,17 +22,30 @@ Qcrit alone decides the feasible set, which is {2.5, 3}. Every beta meets the wr
 
 ## Extracted cell
 
-The selected cell is 2.31 um by 3.4 um, 7.854 um². The project's rows that the selector wrote were measured on the extracted cell with `make signoff` at commit 4b64e72.
+The selected cell is 2.31 um by 3.4 um, 7.854 um². Its figures were measured with `make signoff` on two clean clones, once at commit 1420de8, where signoff extracted the wiring capacitance alone, and once at commit a7ffd84, where `parasitics = "rc"` in signoff/sram6t.toml adds the wire resistance. The two trees differ in that line only. Each value is the worst over the corners and temperatures of its row.
 
-| row | limit | worst extracted value | where |
-| --- | --- | --- | --- |
-| read_snm_guarantee_tt | at least 196.5 mV | 206.5 mV | tt, 1.08 V, 125 C |
-| read_snm_guarantee_ss | at least 218.6 mV | 228.6 mV | ss, 1.08 V, 125 C |
-| read_snm_guarantee_ff | at least 176.7 mV | 186.7 mV | ff, 1.08 V, 125 C |
-| read_snm_guarantee_sf | at least 223.6 mV | 233.6 mV | sf, 1.08 V, 125 C |
-| read_snm_guarantee_fs | at least 170.6 mV | 180.6 mV | fs, 1.08 V, 125 C |
-| qcrit_constraint | at least 3 fC | 4.002 fC | fs, 1.08 V, 125 C |
-| write_time_constraint | at most 200 ps | 148.6 ps | ss, 1.08 V, 125 C |
-| write_power_constraint | at most 20 uW | 5.40 uW | sf, 1.32 V, 125 C |
+| row | limit | capacitance only | with resistance | where |
+| --- | --- | --- | --- | --- |
+| read_snm_typical | at least 150 mV | 255.64 mV | 256.49 mV | tt, 1.2 V, 27 C |
+| read_snm | at least 90 mV | 180.62 mV | 181.16 mV | fs, 1.08 V, 125 C |
+| hold_snm | at least 250 mV | 384.71 mV | 386.02 mV | ff, 1.08 V, 125 C |
+| write_trip | at least 150 mV | 242.60 mV | 242.60 mV | sf, 1.08 V, -40 C |
+| read_snm_mc | at least 30 mV, mean less 3 sigma | 186.75 mV | 187.19 mV | tt, 1.08 V, 27 C, 40 samples |
+| bitcell_area | at most 8 um² | 7.854 um² | 7.854 um² | |
+| read_snm_guarantee_tt | at least 196.5 mV | 206.52 mV | 207.08 mV | tt, 1.08 V, 125 C |
+| read_snm_guarantee_ss | at least 218.6 mV | 228.58 mV | 229.06 mV | ss, 1.08 V, 125 C |
+| read_snm_guarantee_ff | at least 176.7 mV | 186.67 mV | 187.29 mV | ff, 1.08 V, 125 C |
+| read_snm_guarantee_sf | at least 223.6 mV | 233.56 mV | 234.10 mV | sf, 1.08 V, 125 C |
+| read_snm_guarantee_fs | at least 170.6 mV | 180.62 mV | 181.16 mV | fs, 1.08 V, 125 C |
+| qcrit_constraint | at least 3 fC | 4.002 fC | 4.002 fC | fs, 1.08 V, 125 C |
+| write_time_constraint | at most 200 ps | 148.64 ps | 149.18 ps | ss, 1.08 V, 125 C |
+| write_power_constraint | at most 20 uW | 5.396 uW | 5.393 uW | sf, 1.32 V, 125 C |
+| qcrit (stretch) | at least 3 fC | 4.002 fC | 4.002 fC | fs, 1.08 V, 125 C |
+| write_time (stretch) | at most 200 ps | 148.64 ps | 149.18 ps | ss, 1.08 V, 125 C |
+| write_power (stretch) | at most 20 uW | 3.550 uW | 3.550 uW | sf, 1.08 V, -40 C |
+| leakage (stretch) | at most 500 pA | 25.930 pA | 25.931 pA | tt, 1.2 V, 27 C |
+| retention_voltage (stretch) | at most 400 mV | 150 mV | 150 mV | fs, 1.08 V, -40 C |
 
-The read SNM of the extracted cell lies within 0.1 mV of the schematic's at each worst corner, so each guarantee row is met by its 10 mV guard band. Qcrit is larger on the extracted cell than on the schematic (4.0 against 3.34 fC), because the wiring adds capacitance to Q and QB. For the same reason the write time grows from 115.9 to 148.6 ps and the write power from 4.27 to 5.40 uW.
+The extracted netlist holds 3.383 fF of wiring in both runs and 21 resistors with resistance. The storage nodes, bit lines and wordline see 15 to 27 ohm each. The largest values, 0.5 to 8 kohm, lie in the body connections of the transistors, which carry only junction leakage. The read and hold SNM grow by up to 1.3 mV. The write time is the one figure that moved towards its limit, by 0.5 ps against a margin of 51 ps, apart from the leakage, which moved by 0.001 pA. The fault pd_half_width is still caught by read_snm_guarantee_fs, at 142.01 mV with resistance against 141.74 mV without.
+
+The read SNM of the extracted cell lies within 0.6 mV of the schematic's at each worst corner, so each guarantee row is met by its 10 mV guard band. Qcrit is larger on the extracted cell than on the schematic (4.0 against 3.34 fC), because the wiring adds capacitance to Q and QB. For the same reason the write time grows from 115.9 to 149.2 ps and the write power from 4.27 to 5.39 uW.
