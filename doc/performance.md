@@ -4,15 +4,33 @@
 
 The default sweep holds 225 points: five beta values, one pu, five corners, three supplies and three temperatures. Each point gives four butterflies with the N-curve, the write trip, the saturation currents, two leakage operating points, the Qcrit bisection for two pulses, one write transient and the retention grid.
 
-The sweep was timed with `make sweep-timing` at commit 85de096 on a machine where `nproc` gives 8. The target runs the default sweep twice in one call, first with `-jobs 1` and then with the core count. Both runs wrote the same 225 rows.
+Each point is one ngspice deck that loads the models of its corner, and all 225 decks wait in one queue. A worker takes the next deck as soon as its last one ends, so every core stays busy until the queue is empty. Starting ngspice and reading the corner's models takes 0.17 s (median of ten `ngspice -b` runs of a deck that holds only the model line and the bitcell of the point below), against about 12 s for the point's analyses, so loading the models once a point costs little.
+
+The sweep was timed with `make sweep-timing` at commit 5acb8a4 on a clean clone, on a machine where `nproc` gives 8 and nothing else ran during the parallel run. The target runs the default sweep twice in one call, first with `-jobs 1` and then with the core count. Both runs wrote the same results.csv byte for byte.
 
 | run | wall time | time a point |
 | --- | --- | --- |
-| `mold sweep -jobs 1` | 2007 s | 8.9 s |
-| `mold sweep` (8 jobs) | 432 s | |
-| ratio | 4.6 | |
+| `mold sweep -jobs 1` | 3002 s | 13.3 s |
+| `mold sweep` (8 jobs) | 364 s | |
+| ratio | 8.2 | |
 
-Each corner is one deck, so at most five decks run at once whatever the core count, and the slowest deck sets the wall time of the parallel run. The ratio of 4.6 is close to that bound of 5. During about 6 minutes of the serial run a `signoff run` and the unit tests worked on the seven other cores, held there with `taskset`, so the serial time may be slightly long.
+A ratio above the core count cannot come from the split alone. During the first 3 minutes of the serial run one point was timed on another core (below), and the serial run as a whole took 13.3 s a point against 12.5 s for the point timed alone, so the machine was slower during the serial run than during the parallel one. Measured against the single point, 225 points on 8 cores need at least 225 × 12.5 s / 8 = 352 s, and the parallel run took 364 s, 97 % of that bound.
+
+## A point against bare ngspice
+
+One point (beta 3, mos_tt, 1.08 V, 27 °C) was run five times by `mold sweep -beta 3 -corners mos_tt -vdd 1.08 -temp 27 -jobs 1` and five times by `ngspice -b sweep.sp` on the deck that the same command had written, in turn and on one core, at commit 5acb8a4. The figures are whole-process medians.
+
+| run | wall time |
+| --- | --- |
+| `mold sweep`, one point | 12.54 s |
+| `ngspice -b sweep.sp` | 12.13 s |
+| overhead of mold | 0.4 s (7 %) |
+
+The overhead covers starting tclsh, writing the deck and parsing its results. The pairs spread from 0.91 to 1.15, so the machine was noisy while the serial sweep ran beside them.
+
+## Earlier timings
+
+At commit 85de096 each corner was one deck, so at most five decks ran at once whatever the core count. The sweep then took 2007 s with one job and 432 s with eight, a ratio of 4.6 against the bound of 5.
 
 An earlier timing run at commit 04f997a stopped on one point (ss, beta 3, 1.08 V, -40 C), where the 5/50 ps strike at 5.027 fC had not decided between holding and flipping within its 2 ns window. The Qcrit transient now runs for 5 ns.
 
