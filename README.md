@@ -19,11 +19,11 @@ Two commands run the project from a clean clone.
 
 | command | what it does | output |
 | --- | --- | --- |
-| `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
+| `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-chosen sizing/chosen.tcl] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
 | `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-choose] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 
-Without `-beta` the whole sizing of sizing/chosen.tcl is drawn (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the drawn cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
+Without `-beta` the whole sizing of the `-chosen` file is drawn (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the drawn cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
 
 ## Sweep
 
