@@ -78,10 +78,9 @@ proc mold::leaf::defaults {} {
 }
 
 # Without -beta the whole sizing comes from sizing/chosen.tcl, so that the
-# drawn cell is the one that was selected; with -beta the others default.
-proc mold::leaf {args} {
-    set given [mold::options "mold leaf" \
-        [dict merge [mold::leaf::defaults] {-beta "" -pu "" -wpg "" -l "" -chosen ""}] $args]
+# cell is the one that was selected; with -beta the others default. The
+# options given hold -beta, -pu, -wpg, -l and -chosen, empty where not given.
+proc mold::leaf::resolve {command given} {
     set chosen [dict get $given -chosen]
     if {$chosen eq ""} {
         set chosen [file join $mold::root sizing chosen.tcl]
@@ -90,17 +89,23 @@ proc mold::leaf {args} {
     if {[dict get $given -beta] eq ""} {
         foreach name {-pu -wpg -l} {
             if {[dict get $given $name] ne ""} {
-                error "mold leaf: $name needs -beta; without it the whole sizing comes from $chosen"
+                error "$command: $name needs -beta; without it the whole sizing comes from $chosen"
             }
         }
-        set options [dict merge $options [mold::leaf::chosen $chosen]]
-    } else {
-        dict for {name value} [mold::leaf::defaults] {
-            if {[dict get $options $name] eq ""} {
-                dict set options $name $value
-            }
+        return [dict merge $options [chosen $chosen]]
+    }
+    dict for {name value} [defaults] {
+        if {![dict exists $options $name] || [dict get $options $name] eq ""} {
+            dict set options $name $value
         }
     }
+    return $options
+}
+
+proc mold::leaf {args} {
+    set given [mold::options "mold leaf" \
+        [dict merge [mold::leaf::defaults] {-beta "" -pu "" -wpg "" -l "" -chosen ""}] $args]
+    set options [mold::leaf::resolve "mold leaf" $given]
     set size [mold::leaf::sizing $options]
     set build [file normalize [dict get $options -build]]
     set root [mold::ngspice::kit_root]

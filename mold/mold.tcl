@@ -5,12 +5,12 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {units table snm trip measure ngspice bench schematic leaf sweep select} {
+foreach part {units table snm trip measure ngspice bench schematic leaf workers sweep select mc} {
     source [file join $mold::library $part.tcl]
 }
 
 namespace eval mold {
-    namespace ensemble create -subcommands {leaf sweep select}
+    namespace ensemble create -subcommands {leaf sweep select mc}
 }
 
 package provide mold 0.1

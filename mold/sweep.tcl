@@ -111,12 +111,12 @@ proc mold::sweep::plan {options} {
                 foreach temp [dict get $options -temp] {
                     incr index
                     dict set decks $corner/p$index [dict create $index [dict create corner $corner size $size \
-                        vdd [expr {double($vdd)}] temp [expr {double($temp)}]]]
+                        vdd [expr {double($vdd)}] temp [expr {double($temp)}] pulses $pulses]]
                 }
             }
         }
     }
-    return [dict create jobs $jobs decks $decks pulses $pulses]
+    return [dict create jobs $jobs decks $decks]
 }
 
 proc mold::sweep::number {value} {
@@ -166,23 +166,26 @@ proc mold::sweep::setting {args} {
     return [lmap {name value} $values {string cat "alterparam $name=$value"}]
 }
 
-proc mold::sweep::point_block {index point pulses} {
-    variable snm_step
-    variable trip_step
-    variable qcrit_brackets
-    variable qcrit_steps
-    variable drv_grid
-    variable drv_curve_steps
+# The opening of a point: its marker, supply, temperature and sizing.
+proc mold::sweep::point_start {index point} {
     set size [dict get $point size]
-    set vdd [number [dict get $point vdd]]
-    set p p${index}_
-    set lines [list "echo mold: point $index begin" "alterparam vdd=$vdd" \
+    set lines [list "echo mold: point $index begin" "alterparam vdd=[number [dict get $point vdd]]" \
         "alterparam temperature=[number [dict get $point temp]]"]
     foreach {parameter name} {wpg pg wpd pd wpu pu lg length} {
         lappend lines "alterparam $parameter=[mold::units::format_um [dict get $size $name]]u"
     }
+    return $lines
+}
 
-    # butterflies, the read forward sweep giving the N-curve too
+# The hold and read butterflies, the read forward sweep giving the N-curve
+# too, then the write trip with the two saturation currents. mold mc runs
+# these alone.
+proc mold::sweep::static_block {index point} {
+    variable snm_step
+    variable trip_step
+    set vdd [number [dict get $point vdd]]
+    set p p${index}_
+    set lines {}
     foreach {mode wordline forced free node} {
         hold 0 forward reverse q hold 0 reverse forward qb read 1 forward reverse q read 1 reverse forward qb
     } {
@@ -194,10 +197,18 @@ proc mold::sweep::point_block {index point pulses} {
         }
         lappend lines "destroy all"
     }
-
-    # write trip and the two saturation currents
     lappend lines {*}[setting wordline 1] reset "dc vbl $vdd 0 -$trip_step" \
         "wrdata ${p}write_trip.dat v(xdut.q) v(xdut.qb) i(vipd) i(vipg)" "destroy all"
+    return $lines
+}
+
+proc mold::sweep::point_block {index point} {
+    variable qcrit_brackets
+    variable qcrit_steps
+    variable drv_grid
+    variable drv_curve_steps
+    set lines [concat [point_start $index $point] [static_block $index $point]]
+    set p p${index}_
 
     # leakage of both stored values
     foreach state {1 0} {
@@ -208,7 +219,7 @@ proc mold::sweep::point_block {index point pulses} {
 
     # Qcrit, brackets first, then the bisection
     lassign $qcrit_brackets low high
-    foreach pulse $pulses {
+    foreach pulse [dict get $point pulses] {
         lassign $pulse rise fall
         lappend lines "alterparam rise_ps=$rise" "alterparam fall_ps=$fall" "set low = $low" "set high = $high"
         foreach charge [list $low $high] {
@@ -240,8 +251,9 @@ proc mold::sweep::point_block {index point pulses} {
 }
 
 # A deck of one corner; points maps each point's number to the point.
-proc mold::sweep::deck {corner points pulses root} {
+proc mold::sweep::deck {points root} {
     variable iterations
+    set corner [dict get [lindex [dict values $points] 0] corner]
     set lines [list "* mold sweep at $corner, points [join [dict keys $points] {, }]" \
         ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] $corner" \
         ".options $iterations"]
@@ -252,7 +264,7 @@ proc mold::sweep::deck {corner points pulses root} {
     # Every analysis ends with destroy all, so that a failed one leaves no
     # vectors behind and the next wrdata fails instead of writing old data.
     dict for {index point} $points {
-        lappend lines {*}[point_block $index $point $pulses]
+        lappend lines {*}[point_block $index $point]
     }
     lappend lines .endc .end
     return [join $lines \n]\n
@@ -306,154 +318,12 @@ proc mold::sweep::row {point figures} {
     return $row
 }
 
-# Workers
-#
-# Each deck runs in its own folder through a pipe. ngspice's output
-# is read line by line, written to the deck's log and split at the point
-# markers, so that an error line is charged to the point that printed it.
-# stdbuf keeps stdout line-buffered; without it the error lines on stderr
-# could overtake the markers.
-
-proc mold::sweep::start {state name} {
-    upvar #0 $state run
-    set folder [file join [dict get $run folder] $name]
-    file delete -force $folder
-    mold::ngspice::prepare $folder
-    set points [dict get $run decks $name]
-    set corner [dict get [lindex [dict values $points] 0] corner]
-    mold::ngspice::write_file [file join $folder sweep.sp] \
-        [deck $corner $points [dict get $run pulses] [mold::ngspice::kit_root]]
-    set log [file join $folder sweep.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {open |[list stdbuf -oL -eL ngspice -b sweep.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        error "ngspice could not be started for $name: $channel"
-    }
-    fconfigure $channel -blocking 0 -buffering line
-    dict set run workers $name [dict create channel $channel log [open $log w] \
-        folder $folder point 0 errors {} temperatures {} text {} finished {}]
-    fileevent $channel readable [list mold::sweep::receive $state $name]
-}
-
-proc mold::sweep::receive {state name} {
-    upvar #0 $state run
-    set worker [dict get $run workers $name]
-    set channel [dict get $worker channel]
-    while {[gets $channel line] >= 0} {
-        puts [dict get $worker log] $line
-        dict lappend worker text $line
-        if {[regexp {^mold: point (\d+) begin} $line -> index]} {
-            dict set worker point $index
-            dict set worker errors {}
-            dict set worker temperatures {}
-            dict set worker text {}
-        } elseif {[regexp {^mold: point (\d+) done} $line -> index]} {
-            finish $state $name $index [dict get $worker errors] [dict get $worker temperatures] [join [dict get $worker text] \n]
-            dict lappend worker finished $index
-            dict set worker point 0
-        } elseif {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temperature]} {
-            dict lappend worker temperatures $temperature
-        } else {
-            foreach found [mold::ngspice::errors $line] {
-                dict lappend worker errors $found
-                if {[dict get $worker point] == 0} {
-                    dict lappend worker deck_errors $found
-                }
-            }
-        }
-    }
-    dict set run workers $name $worker
-    if {![eof $channel]} {
-        return
-    }
-
-    # end of the deck
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    close [dict get $worker log]
-    set reason ""
-    if {[dict exists $worker deck_errors]} {
-        set reason "ngspice reported [lindex [dict get $worker deck_errors] 0] outside any point"
-    } elseif {$status} {
-        set reason "ngspice exited with an error: [lindex [split $message \n] 0]"
-    }
-    foreach index [dict keys [dict get $run decks $name]] {
-        if {$index in [dict get $worker finished] && $reason eq ""} {
-            continue
-        }
-        if {$index ni [dict get $worker finished]} {
-            set why [expr {$reason eq "" ? "ngspice ended before the point finished" : $reason}]
-            fail $state $name $index $why
-        } elseif {[dict exists $run results $name,$index]} {
-            # A deck that fails as a whole voids the figures it gave.
-            dict unset run results $name,$index
-            fail $state $name $index $reason
-        }
-    }
-    dict unset run workers $name
-    next $state
-}
-
-proc mold::sweep::fail {state name index reason} {
-    upvar #0 $state run
-    set point [dict get $run decks $name $index]
-    set log [file join [dict get $run folder] $name sweep.log]
-    dict lappend run failures "[describe $point] (point $index): $reason; log $log"
-    dict incr run done
-    puts "\[[dict get $run done]/[dict get $run total]\] [describe $point]: failed, $reason"
-}
-
-proc mold::sweep::finish {state name index errors temperatures text} {
-    upvar #0 $state run
-    set point [dict get $run decks $name $index]
-    if {[llength $errors]} {
-        fail $state $name $index [lindex $errors 0]
-        return
-    }
-
-    # Each analysis must show the temperature of the point.
-    set wanted [dict get $point temp]
-    if {[llength $temperatures] == 0} {
-        fail $state $name $index "ngspice reported no analysis"
-        return
-    }
-    foreach temperature $temperatures {
-        if {![string is double -strict $temperature] || abs($temperature - $wanted) > 1e-6} {
-            fail $state $name $index "an analysis ran at $temperature C instead of [number $wanted] C"
-            return
-        }
-    }
-    set folder [file join [dict get $run folder] $name]
-    if {[catch {figures $folder $index $point $text} figures]} {
-        fail $state $name $index $figures
-        return
-    }
-    dict set run results $name,$index [row $point $figures]
-    dict incr run done
-    puts [format "\[%d/%d\] %s: read %.1f mV, hold %.1f mV, trip %.1f mV, Qcrit %.2f fC, write %.1f ps %.2f uW, ratio %.2f" \
-        [dict get $run done] [dict get $run total] [describe $point] \
+proc mold::sweep::progress {figures} {
+    return [format "read %.1f mV, hold %.1f mV, trip %.1f mV, Qcrit %.2f fC, write %.1f ps %.2f uW, ratio %.2f" \
         [dict get $figures read_snm_mv] [dict get $figures hold_snm_mv] \
         [dict get $figures write_trip_mv] [dict get $figures qcrit_fc] \
         [dict get $figures write_time_ps] [dict get $figures write_power_uw] \
         [dict get $figures current_ratio]]
-}
-
-proc mold::sweep::next {state} {
-    upvar #0 $state run
-    while {[llength [dict get $run waiting]] && [dict size [dict get $run workers]] < [dict get $run jobs]} {
-        set name [lindex [dict get $run waiting] 0]
-        dict set run waiting [lrange [dict get $run waiting] 1 end]
-        if {[catch {start $state $name} message]} {
-            foreach index [dict keys [dict get $run decks $name]] {
-                fail $state $name $index $message
-            }
-        }
-    }
-    if {[dict size [dict get $run workers]] == 0 && [llength [dict get $run waiting]] == 0} {
-        set ::mold::sweep::finished 1
-    }
 }
 
 # Summary
@@ -508,30 +378,9 @@ proc mold::sweep {args} {
         file delete [file join $folder $name]
     }
 
-    set state ::mold::sweep::run
-    set total 0
-    dict for {name points} [dict get $plan decks] {
-        incr total [dict size $points]
-    }
-    set ::mold::sweep::run [dict create folder $folder decks [dict get $plan decks] \
-        jobs [dict get $plan jobs] waiting [dict keys [dict get $plan decks]] \
-        pulses [dict get $plan pulses] workers {} results {} failures {} done 0 total $total]
-    set ::mold::sweep::finished 0
-    mold::sweep::next $state
-    if {!$::mold::sweep::finished} {
-        vwait ::mold::sweep::finished
-    }
-
-    # results in the order of the plan
-    set run $::mold::sweep::run
-    set rows {}
-    dict for {name points} [dict get $plan decks] {
-        foreach index [dict keys $points] {
-            if {[dict exists $run results $name,$index]} {
-                lappend rows [dict get $run results $name,$index]
-            }
-        }
-    }
+    set run [mold::workers::run ::mold::sweep sweep $folder [dict get $plan jobs] [dict get $plan decks]]
+    set rows [dict get $run rows]
+    set total [dict get $run total]
     set failures [dict get $run failures]
     set name [expr {[llength $failures] ? "results.partial.csv" : "results.csv"}]
     mold::sweep::write_csv [file join $folder $name] $mold::sweep::columns $rows

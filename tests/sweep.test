@@ -92,6 +92,7 @@ foreach {mode message} {
     error {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): Error: planted failure; log */mos_tt/p1/sweep.log*}
     exit {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): ngspice exited with an error*; log */mos_tt/p1/sweep.log*}
     curves {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): curve file */p1_hold_forward.dat does not exist; log */mos_tt/p1/sweep.log*}
+    garbled {*mos_tt beta 1 pu 1 wpg 0.15 um 1.08 V 27 C (point 1): */p1_hold_forward.dat line 2: "0.9x" is not a number; log */mos_tt/p1/sweep.log*}
 } {
     test sweep-fails-$mode "a sweep whose ngspice fails ($mode) names the corner and log and ends non-zero" -body {
         set build [file join $scratch fake-$mode]

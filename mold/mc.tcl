@@ -1,0 +1,273 @@
+namespace eval mold::mc {
+    # Sample k of seed S runs with the ngspice seed S * stride + k, so that
+    # every sample has a seed of its own and ngspice's 32-bit seed holds the
+    # largest.
+    variable stride 100000
+    variable last_sample 99999
+    variable last_seed 42948
+
+    variable columns {sample seed read_snm_mv hold_snm_mv write_trip_mv}
+    variable figures {read_snm_mv mV hold_snm_mv mV write_trip_mv mV}
+}
+
+proc mold::mc::defaults {} {
+    return {-beta "" -pu "" -wpg "" -l "" -chosen "" -runs 40 -first 1 -seed 7
+        -corner mos_tt -vdd 1.08 -temp 27 -jobs "" -build build}
+}
+
+proc mold::mc::whole {name text} {
+    if {![regexp {^[0-9]+$} $text]} {
+        error "$name: '$text' is not a whole number"
+    }
+    return [scan $text %d]
+}
+
+proc mold::mc::sample_seed {seed sample} {
+    variable stride
+    return [expr {$seed * $stride + $sample}]
+}
+
+# The kit's section of the corner with mismatch, from the corner library.
+proc mold::mc::section {corner library} {
+    if {![file isfile $library]} {
+        error "the corner library $library is missing"
+    }
+    set wanted ${corner}_mismatch
+    foreach line [split [mold::ngspice::read_file $library] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $wanted]} {
+            return $name
+        }
+    }
+    error "-corner: $library has no mismatch section $wanted for $corner"
+}
+
+# Every option is checked before the first simulation and before anything
+# is written.
+proc mold::mc::plan {options} {
+    variable stride
+    variable last_sample
+    variable last_seed
+
+    # counts and seed
+    set runs [whole -runs [dict get $options -runs]]
+    if {$runs < 1} {
+        error "-runs: '[dict get $options -runs]' is not a positive whole number"
+    }
+    set first [whole -first [dict get $options -first]]
+    if {$first < 1} {
+        error "-first: '[dict get $options -first]' is not a positive whole number"
+    }
+    if {$first + $runs - 1 > $last_sample} {
+        error "-first and -runs: the last sample, [expr {$first + $runs - 1}], is beyond $last_sample"
+    }
+    set seed [whole -seed [dict get $options -seed]]
+    if {$seed > $last_seed} {
+        error "-seed: '[dict get $options -seed]' is larger than $last_seed"
+    }
+
+    # condition
+    set corner [dict get $options -corner]
+    if {[llength $corner] != 1} {
+        error "-corner: '$corner' is not one corner"
+    }
+    if {[catch {mold::ngspice::check_corner $corner} message]} {
+        error "-corner: $message"
+    }
+    set vdd [dict get $options -vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "-vdd: '$vdd' is not a positive number of volts, as in 1.08"
+    }
+    set temp [dict get $options -temp]
+    if {![string is double -strict $temp]} {
+        error "-temp: '$temp' is not a number of degrees Celsius, as in 27"
+    }
+    set jobs [dict get $options -jobs]
+    if {$jobs eq ""} {
+        set jobs [mold::sweep::cores]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs: '$jobs' is not a positive whole number"
+    }
+
+    # sizing, within the betas of the default sweep
+    set given [dict filter $options key -beta -pu -wpg -l -chosen]
+    set sizing [mold::leaf::resolve "mold mc" $given]
+    set beta [mold::units::ratio -beta [dict get $sizing -beta]]
+    set betas [dict get [mold::sweep::defaults] -beta]
+    set low [tcl::mathfunc::min {*}$betas]
+    set high [tcl::mathfunc::max {*}$betas]
+    if {$beta < $low || $beta > $high} {
+        error "-beta: [dict get $sizing -beta] is outside the sweep's range of $low to $high"
+    }
+    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] $sizing]]
+
+    set root [mold::ngspice::kit_root]
+    set section [section $corner [file join $root libs.tech ngspice models cornerMOSlv.lib]]
+
+    # one deck for each sample
+    set decks {}
+    for {set sample $first} {$sample < $first + $runs} {incr sample} {
+        dict set decks sample$sample [dict create $sample [dict create corner $corner section $section \
+            size $size vdd [expr {double($vdd)}] temp [expr {double($temp)}] \
+            sample $sample seed [sample_seed $seed $sample]]]
+    }
+    return [dict create jobs $jobs decks $decks size $size corner $corner section $section \
+        vdd $vdd temp $temp seed $seed first $first runs $runs]
+}
+
+# The deck of one sample. The seed is an option of the circuit, so that the
+# mismatch that ngspice draws when it reads the netlist is drawn again, the
+# same, after each alterparam and reset.
+proc mold::mc::deck {points root} {
+    dict for {index point} $points {}
+    set lines [list "* mold mc sample [dict get $point sample] at [dict get $point corner], seed [dict get $point seed]" \
+        ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] [dict get $point section]" \
+        ".options $mold::sweep::iterations" \
+        ".options seed=[dict get $point seed]"]
+    lappend lines {*}[split [string trimright [mold::schematic::parameterised]] \n]
+    lappend lines {*}[split [mold::sweep::circuit] \n]
+    lappend lines .control "set num_threads=1" "set wr_singlescale"
+    lappend lines {*}[mold::sweep::point_start $index $point] {*}[mold::sweep::static_block $index $point]
+    lappend lines "echo mold: point $index done" .endc .end
+    return [join $lines \n]\n
+}
+
+proc mold::mc::figures {folder index point text} {
+    set figures [mold::snm::figures $folder p${index}_]
+    set trip [mold::table::read [file join $folder p${index}_write_trip.dat] 5]
+    dict set figures write_trip_mv [expr {1000 * [mold::trip::write_trip $trip [dict get $point vdd]]}]
+    return $figures
+}
+
+proc mold::mc::row {point figures} {
+    set row [list [dict get $point sample] [dict get $point seed]]
+    foreach name {read_snm_mv hold_snm_mv write_trip_mv} {
+        lappend row [format %.3f [dict get $figures $name]]
+    }
+    return $row
+}
+
+proc mold::mc::describe {point} {
+    return "sample [dict get $point sample] seed [dict get $point seed]"
+}
+
+proc mold::mc::progress {figures} {
+    return [format "read %.1f mV, hold %.1f mV, trip %.1f mV" [dict get $figures read_snm_mv] \
+        [dict get $figures hold_snm_mv] [dict get $figures write_trip_mv]]
+}
+
+# Mean, standard deviation with the divisor n - 1, the mean less three of
+# them, and the smallest value with its position, counted from 1; the first
+# of equal smallest values is given. One value has no deviation.
+proc mold::mc::statistics {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $count}]
+    set result [dict create count $count mean $mean sigma "" mean_less_3sigma ""]
+    if {$count > 1} {
+        set squares 0.0
+        foreach value $values {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($squares / ($count - 1))}]
+        dict set result sigma $sigma
+        dict set result mean_less_3sigma [expr {$mean - 3 * $sigma}]
+    }
+    set position 1
+    set smallest [lindex $values 0]
+    set index 0
+    foreach value $values {
+        incr index
+        if {$value < $smallest} {
+            set smallest $value
+            set position $index
+        }
+    }
+    dict set result minimum $smallest
+    dict set result position $position
+    return $result
+}
+
+proc mold::mc::summary {plan rows} {
+    variable columns
+    variable figures
+    set size [dict get $plan size]
+    set lines [list [format "beta %s, pu %s, wpg %s um, l %s um, %s, %s V, %s C, seed %s, samples %d to %d" \
+        [mold::sweep::number [dict get $size beta]] [mold::sweep::number [dict get $size ratio_pu]] \
+        [mold::units::format_um [dict get $size pg]] [mold::units::format_um [dict get $size length]] \
+        [dict get $plan section] [mold::sweep::number [dict get $plan vdd]] [mold::sweep::number [dict get $plan temp]] \
+        [dict get $plan seed] [dict get $plan first] [expr {[dict get $plan first] + [dict get $plan runs] - 1}]]]
+    set format "%-14s %-4s %9s %9s %12s %9s %7s"
+    lappend lines [format $format figure unit mean sigma mean-3sigma minimum sample]
+    foreach {name unit} $figures {
+        set column [lsearch $columns $name]
+        set statistics [statistics [lmap row $rows {lindex $row $column}]]
+        set spread {}
+        foreach key {sigma mean_less_3sigma} {
+            set value [dict get $statistics $key]
+            lappend spread [if {$value eq ""} {string cat -} {format %.2f $value}]
+        }
+        lappend lines [format $format $name $unit [format %.2f [dict get $statistics mean]] {*}$spread \
+            [format %.2f [dict get $statistics minimum]] [lindex $rows [dict get $statistics position]-1 0]]
+    }
+    return [join $lines \n]\n
+}
+
+proc mold::mc {args} {
+    set options [mold::options "mold mc" [mold::mc::defaults] $args]
+    set plan [mold::mc::plan $options]
+    mold::ngspice::environment
+    if {[auto_execok stdbuf] eq "" || [auto_execok ngspice] eq ""} {
+        error "mold mc needs ngspice and stdbuf on PATH"
+    }
+    set folder [file normalize [file join [dict get $options -build] mc]]
+    file mkdir $folder
+    foreach name {results.csv results.partial.csv summary.txt} {
+        file delete [file join $folder $name]
+    }
+
+    set run [mold::workers::run ::mold::mc mc $folder [dict get $plan jobs] [dict get $plan decks]]
+    set rows [dict get $run rows]
+    set failures [dict get $run failures]
+    set name [expr {[llength $failures] ? "results.partial.csv" : "results.csv"}]
+    mold::sweep::write_csv [file join $folder $name] $mold::mc::columns $rows
+    if {[llength $failures]} {
+        error "[llength $failures] of [dict get $run total] samples failed:\n[join $failures \n]"
+    }
+    set summary [mold::mc::summary $plan $rows]
+    mold::ngspice::write_file [file join $folder summary.txt] $summary
+    puts -nonewline $summary
+    puts "[llength $rows] samples in [file join $folder $name]"
+    return
+}
+
+# Counts of values in bins of the given width, each bin as {low count} and
+# holding the values from low up to but not including low + width, from the
+# bin of the smallest value to that of the largest.
+proc mold::mc::histogram {values width} {
+    if {![string is double -strict $width] || $width <= 0} {
+        error "the bin width '$width' is not a positive number"
+    }
+    set statistics [statistics $values]
+    set first [expr {int(floor([dict get $statistics minimum] / $width))}]
+    set last [expr {int(floor([tcl::mathfunc::max {*}$values] / $width))}]
+    set counts [lrepeat [expr {$last - $first + 1}] 0]
+    foreach value $values {
+        set bin [expr {int(floor($value / $width)) - $first}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    set bins {}
+    set index $first
+    foreach count $counts {
+        lappend bins [list [expr {$index * $width}] $count]
+        incr index
+    }
+    return $bins
+}

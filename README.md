@@ -22,8 +22,9 @@ Two commands run the project from a clean clone.
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-chosen sizing/chosen.tcl] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
 | `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-choose] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
+| `mold mc [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-chosen sizing/chosen.tcl] [-runs 40] [-first 1] [-seed 7] [-corner mos_tt] [-vdd 1.08] [-temp 27] [-jobs N] [-build build]` | simulates read SNM, hold SNM and write trip of one sizing over mismatch | build/mc/results.csv, build/mc/summary.txt |
 
-Without `-beta` the whole sizing of the `-chosen` file is drawn (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the drawn cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
+Without `-beta` the whole sizing of the `-chosen` file is drawn or simulated (beta, pu, PG width and length), and `-pu`, `-wpg` and `-l` are refused, so that the cell is the selected one. With `-beta` the other ratios default to pu 1, 0.15 um and 0.13 um. Widths and lengths need their unit. PG has the width `-wpg`, PD has beta times that width, and PU has pu times it. Every width is snapped to the 5 nm grid, and the snapped value is the one reported. An unknown option, a kit other than ihp-sg13g2, a value without its unit and a width under the kit's 0.15 um stop the command with a message that names the option.
 
 ## Sweep
 
@@ -50,6 +51,12 @@ One deck is written for each point in build/sweep/CORNER/pN/, where N numbers th
 The N-curve is the current into Q while Q is swept from 0 to VDD with the wordline on and both bit lines at VDD. A and C are its stable zeros and B the metastable one. C is the end of the sweep when the current stays negative up to VDD. `make sweep` runs the default sweep.
 
 The sweep simulates the schematic, whose models estimate the wiring with their pre-layout parameters. The extracted cell is slower. At tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic (`mold sweep -beta 2 -corners mos_tt -vdd 1.08 -temp 27`) and 91 ps on the extracted cell (`make signoff`), both at commit 04f997a, so a constraint on the write time that the sweep meets by a small margin has to be confirmed on the layout.
+
+## Monte Carlo
+
+`mold mc` simulates one sizing at one corner, supply and temperature with the kit's mismatch, so that the spread of a candidate can be seen before it is drawn. Each sample gives read SNM, hold SNM and write trip, taken by the analyses and the code of the sweep. The corner's section with mismatch (mos_tt_mismatch for mos_tt) is loaded, and a corner whose library has no such section is refused. The beta must lie within the range of the default sweep, 1 to 3.
+
+Sample k of seed S runs with the ngspice seed 100000 S + k, so every sample has its own seed, a run of 4 samples gives the first 4 of a run of 400, and `-first k -runs 1` repeats sample k alone. The seed is a whole number from 0 to 42948 and the samples are numbered from 1 to 99999, so that every ngspice seed fits in 32 bits. Each sample is one deck in build/mc/samplek/, in the queue and on the workers of the sweep, and each finished sample prints a progress line. The results go to build/mc/results.csv in sample order, with the columns sample, seed, read_snm_mv, hold_snm_mv and write_trip_mv. build/mc/summary.txt gives, for each figure, the mean, σ with the divisor n − 1, the mean less 3σ and the smallest value with its sample. A sample that fails leaves the finished rows in results.partial.csv, writes no summary and ends the command non-zero. `make mc` runs 40 samples and `make mc-long` 400, both at the chosen sizing, and doc/mc.md records the figures of `make mc-long`.
 
 ## Selection
 
@@ -104,7 +111,7 @@ After a change of sizing, `make views` copies the generated schematic over cells
 
 | path | contents |
 | --- | --- |
-| mold/ | the Tcl package: units, ngspice runner, data files, SNM, write trip and N-curve measurement, schematic writer, leaf and sweep commands |
+| mold/ | the Tcl package: units, ngspice runner and workers, data files, SNM, write trip and N-curve measurement, schematic writer, leaf, sweep, select and mc commands |
 | mold/magic/ | the Magic Tcl that draws the leaves |
 | bin/mold | shell entry point |
 | cells/ | generated schematics of the leaves |
@@ -112,6 +119,6 @@ After a change of sizing, `make views` copies the generated schematic over cells
 | signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
 | tests/ | tcltest suites, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
-| doc/ | the review table, the selection report and the performance record |
+| doc/ | the review table, the selection report, the Monte Carlo report with its figure generator and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
