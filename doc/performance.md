@@ -16,6 +16,18 @@ The sweep was timed with `make sweep-timing` at commit 5acb8a4 on a clean clone,
 
 A ratio above the core count cannot come from the split alone. During the first 3 minutes of the serial run one point was timed on another core (below), and the serial run as a whole took 13.3 s a point against 12.5 s for the point timed alone, so the machine was slower during the serial run than during the parallel one. Measured against the single point, 225 points on 8 cores need at least 225 × 12.5 s / 8 = 352 s, and the parallel run took 364 s, 97 % of that bound.
 
+## Monte Carlo
+
+`mold mc -runs 400` at the chosen sizing was timed at commit d5ff4af on a clean clone of the same 8-core machine, three times with one job and three times with the core count, the runs alternating. Each sample is one deck with its own ngspice, so the work splits into 400 parts. The figures are whole-process medians.
+
+| run | wall time | CPU time |
+| --- | --- | --- |
+| `mold mc -runs 400 -jobs 1` | 229.1 s | 231.6 s |
+| `mold mc -runs 400` (8 jobs) | 28.4 s | 215.1 s |
+| ratio | 8.0 | |
+
+The pairs spread from 6.9 to 8.1 in wall-time ratio. A sample takes 0.54 to 0.58 s of CPU. `make mc-timing` at the same commit gave 287 s with one job and 28 s with eight. Single runs of one sample's deck took 0.50 to 0.73 s on the same machine, so the serial figure of that one call includes a slow stretch of the machine.
+
 ## A point against bare ngspice
 
 One point (beta 3, mos_tt, 1.08 V, 27 °C) was run five times by `mold sweep -beta 3 -corners mos_tt -vdd 1.08 -temp 27 -jobs 1` and five times by `ngspice -b sweep.sp` on the deck that the same command had written, in turn and on one core, at commit 5acb8a4. The figures are whole-process medians.
