@@ -171,6 +171,48 @@ test mc-summary {the summary gives each figure and the sample of its minimum} -b
         [regexp -line {^write_trip_mv } $summary]
 } -result {1 1 1 1 1}
 
+# The write trip of the sample with the lowest trip against transients of the
+# same sample. The sample's deck is run again with a wordline pulse of 5 ns,
+# ten times the longest flip delay that the architecture quotes, and BL held
+# 20 mV above and below the trip. The deck's own DC sweep must repeat the
+# trip, so that the transients see the same mismatch.
+test mc-trip-transient {BL 20 mV above a sample's trip holds it and 20 mV below flips it} -body {
+    set trips [lmap line [lrange $eight 1 end] {lindex [split $line ,] 4}]
+    set trip [lindex [lsort -real $trips] 0]
+    set sample [expr {[lsearch $trips $trip] + 1}]
+    set plan [mold::mc::plan [dict merge [mold::mc::defaults] [list -beta 2 -first $sample -runs 1 -seed 7]]]
+    set points [dict get $plan decks sample$sample]
+    set point [dict get $points $sample]
+    set deck [mold::mc::deck $points [mold::ngspice::kit_root]]
+    set long [string map {620p 5.12n 640p 5.14n} [lsearch -inline [split $deck \n] {vwl *}]]
+    set lines {}
+    foreach line [split $deck \n] {
+        if {[string match {vwl *} $line]} {
+            set line $long
+        } elseif {[string match {echo mold: point * done} $line]} {
+            foreach {name level} [list above [expr {$trip / 1000.0 + 0.02}] below [expr {$trip / 1000.0 - 0.02}]] {
+                lappend lines {*}[mold::sweep::setting write_pulse 1 blb_level 1 bl_level [expr {$level / 1.08}]] \
+                    reset "tran 1p 6n" "let q_end = v(xdut.q)\[length(v(xdut.q)) - 1\]" \
+                    "let qb_end = v(xdut.qb)\[length(v(xdut.qb)) - 1\]" "echo mold transient: $name \$&q_end \$&qb_end" "destroy all"
+            }
+        }
+        lappend lines $line
+    }
+    set folder [file join $scratch trip_transient]
+    mold::ngspice::write_file [file join $folder transient.sp] [join $lines \n]
+    set log [mold::ngspice::run $folder [file join $folder transient.sp]]
+    set again [expr {1000 * [mold::trip::write_trip [mold::table::read [file join $folder p${sample}_write_trip.dat] 5] 1.08]}]
+    set states {}
+    foreach name {above below} {
+        if {![regexp -line "^mold transient: $name (\\S+) (\\S+)\$" $log -> q qb]} {
+            error "the transient $name printed no end state; see $folder"
+        }
+        set difference [expr {$q - $qb}]
+        lappend states [expr {$difference >= 0.54 ? "held" : $difference <= -0.54 ? "flipped" : "undecided"}]
+    }
+    list [expr {abs($again - $trip) < 0.001}] {*}$states
+} -result {1 held flipped}
+
 # Without mismatch every sample is the nominal cell, which must be the sweep's
 # point: the plain section stands in for the mismatch section here.
 test mc-plain {with the plain section every sample equals the sweep's point} -setup {
