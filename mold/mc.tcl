@@ -223,15 +223,7 @@ proc mold::mc::summary {plan rows} {
 proc mold::mc {args} {
     set options [mold::options "mold mc" [mold::mc::defaults] $args]
     set plan [mold::mc::plan $options]
-    mold::ngspice::environment
-    if {[auto_execok stdbuf] eq "" || [auto_execok ngspice] eq ""} {
-        error "mold mc needs ngspice and stdbuf on PATH"
-    }
-    set folder [file normalize [file join [dict get $options -build] mc]]
-    file mkdir $folder
-    foreach name {results.csv results.partial.csv summary.txt} {
-        file delete [file join $folder $name]
-    }
+    set folder [mold::workers::folder "mold mc" [dict get $options -build] mc {results.csv results.partial.csv summary.txt}]
 
     set run [mold::workers::run ::mold::mc mc $folder [dict get $plan jobs] [dict get $plan decks]]
     set rows [dict get $run rows]

@@ -368,15 +368,7 @@ proc mold::sweep::write_csv {path header rows} {
 proc mold::sweep {args} {
     set options [mold::options "mold sweep" [mold::sweep::defaults] $args]
     set plan [mold::sweep::plan $options]
-    mold::ngspice::environment
-    if {[auto_execok stdbuf] eq "" || [auto_execok ngspice] eq ""} {
-        error "mold sweep needs ngspice and stdbuf on PATH"
-    }
-    set folder [file normalize [file join [dict get $options -build] sweep]]
-    file mkdir $folder
-    foreach name {results.csv results.partial.csv} {
-        file delete [file join $folder $name]
-    }
+    set folder [mold::workers::folder "mold sweep" [dict get $options -build] sweep {results.csv results.partial.csv}]
 
     set run [mold::workers::run ::mold::sweep sweep $folder [dict get $plan jobs] [dict get $plan decks]]
     set rows [dict get $run rows]

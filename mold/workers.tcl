@@ -3,6 +3,21 @@ namespace eval mold::workers {
     variable finished 0
 }
 
+# The output folder of a command, with the files of an earlier run removed,
+# once the kit and the tools are known to be there.
+proc mold::workers::folder {command build name stale} {
+    mold::ngspice::environment
+    if {[auto_execok stdbuf] eq "" || [auto_execok ngspice] eq ""} {
+        error "$command needs ngspice and stdbuf on PATH"
+    }
+    set folder [file normalize [file join $build $name]]
+    file mkdir $folder
+    foreach file $stale {
+        file delete [file join $folder $file]
+    }
+    return $folder
+}
+
 # Workers
 #
 # A run is a queue of decks, each a dict that maps the number of a point to
