@@ -119,7 +119,7 @@ proc mold::mc::plan {options} {
 # mismatch that ngspice draws when it reads the netlist is drawn again, the
 # same, after each alterparam and reset.
 proc mold::mc::deck {points root} {
-    dict for {index point} $points {}
+    lassign $points index point
     set lines [list "* mold mc sample [dict get $point sample] at [dict get $point corner], seed [dict get $point seed]" \
         ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] [dict get $point section]" \
         ".options $mold::sweep::iterations" \
