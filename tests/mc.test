@@ -171,6 +171,29 @@ test mc-summary {the summary gives each figure and the sample of its minimum} -b
         [regexp -line {^write_trip_mv } $summary]
 } -result {1 1 1 1 1}
 
+# The analyses of a sample run again at the end of its own deck, after every
+# alterparam and reset between, must give the same figures, so that all
+# analyses of a sample see one draw of the mismatch.
+test mc-reset-same-mismatch {a sample's analyses repeated after the others give the same figures} -body {
+    set plan [mold::mc::plan [dict merge [mold::mc::defaults] {-beta 2 -first 3 -runs 1 -seed 7}]]
+    set points [dict get $plan decks sample3]
+    set point [dict get $points 3]
+    set lines {}
+    foreach line [split [mold::mc::deck $points [mold::ngspice::kit_root]] \n] {
+        if {$line eq "echo mold: point 3 done"} {
+            lappend lines {*}[mold::sweep::static_block 4 $point]
+        }
+        lappend lines $line
+    }
+    set folder [file join $scratch repeated]
+    mold::ngspice::write_file [file join $folder repeated.sp] [join $lines \n]
+    mold::ngspice::run $folder [file join $folder repeated.sp]
+    set first [mold::mc::figures $folder 3 $point ""]
+    set again [mold::mc::figures $folder 4 $point ""]
+    list [expr {$first eq $again}] [format %.3f [dict get $first read_snm_mv]] \
+        [expr {[format %.3f [dict get $first read_snm_mv]] eq [lindex [split [lindex $eight 3] ,] 2]}]
+} -match glob -result {1 * 1}
+
 # The write trip of the sample with the lowest trip against transients of the
 # same sample. The sample's deck is run again with a wordline pulse of 5 ns,
 # ten times the longest flip delay that the architecture quotes, and BL held
