@@ -2,7 +2,7 @@
 
 ## Method
 
-`mold mc` simulates one sizing at one corner, supply and temperature with the mismatch of the kit's statistical section for that corner. Each sample is one ngspice deck that loads the section once, holds the parameterised cell of the sweep and runs the hold and read butterflies and the write trip with the same analyses and the same measurement code as the sweep. The seed is an option of the deck, and ngspice draws the same mismatch again after every `alterparam` and `reset`, so that all three figures of a sample belong to one cell. The test mc-reset-same-mismatch repeats a sample's analyses at the end of its deck and requires the same figures, and without the seed option the repeated read SNM of that sample moved from 204.6 to 185.8 mV in a trial run. The option table and the output files are described in the README.
+`mold mc` simulates one sizing at one corner, supply and temperature with the mismatch of the kit's statistical section for that corner. Each sample is one ngspice deck that loads the section once, holds the parameterised cell of the sweep and runs the hold and read butterflies and the write trip with the same analyses and the same measurement code as the sweep. The seed is an option of the deck, and ngspice draws the same mismatch again after every `alterparam` and `reset`, so that all three figures of a sample belong to one cell. The test mc-reset-same-mismatch repeats a sample's analyses at the end of its deck and requires the same figures, and at commit 626575f the deck of that test, run by `ngspice -b` with its seed option removed, gave a read SNM of 204.6 mV first and 185.8 mV when repeated. The option table and the output files are described in the README.
 
 The deviation σ is taken with the divisor n − 1. The minimum is the smallest sample value, not a fitted tail.
 
