@@ -11,23 +11,11 @@ if {[llength $argv] != 2} {
 }
 lassign $argv results figure
 
-# read SNM column
-set lines [split [string trim [mold::ngspice::read_file $results]] \n]
-set header [split [lindex $lines 0] ,]
-set column [lsearch -exact $header read_snm_mv]
-if {$column < 0} {
-    puts stderr "$results has no read_snm_mv column"
+if {[catch {mold::select::read_table $results read_snm_mv} rows]} {
+    puts stderr $rows
     exit 1
 }
-set values {}
-foreach line [lrange $lines 1 end] {
-    set fields [split $line ,]
-    if {[llength $fields] != [llength $header]} {
-        puts stderr "$results: the row '$line' does not match the header"
-        exit 1
-    }
-    lappend values [lindex $fields $column]
-}
+set values [lmap row $rows {dict get $row read_snm_mv}]
 set statistics [mold::mc::statistics $values]
 set bins [mold::mc::histogram $values 2.5]
 

@@ -44,7 +44,6 @@ proc mold::mc::section {corner library} {
 # Every option is checked before the first simulation and before anything
 # is written.
 proc mold::mc::plan {options} {
-    variable stride
     variable last_sample
     variable last_seed
 
@@ -74,20 +73,10 @@ proc mold::mc::plan {options} {
         error "-corner: $message"
     }
     set vdd [dict get $options -vdd]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "-vdd: '$vdd' is not a positive number of volts, as in 1.08"
-    }
+    mold::sweep::check_vdd $vdd
     set temp [dict get $options -temp]
-    if {![string is double -strict $temp]} {
-        error "-temp: '$temp' is not a number of degrees Celsius, as in 27"
-    }
-    set jobs [dict get $options -jobs]
-    if {$jobs eq ""} {
-        set jobs [mold::sweep::cores]
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "-jobs: '$jobs' is not a positive whole number"
-    }
+    mold::sweep::check_temp $temp
+    set jobs [mold::sweep::jobs [dict get $options -jobs]]
 
     # sizing, within the betas of the default sweep
     set given [dict filter $options key -beta -pu -wpg -l -chosen]

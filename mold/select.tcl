@@ -12,9 +12,13 @@ namespace eval mold::select {
 }
 
 # A results table: a header of column names, then one row per point, with
-# comma-separated fields. Lines that start with # are comments.
-proc mold::select::read_table {path} {
+# comma-separated fields. Lines that start with # are comments. The columns
+# that must be there default to those of the selector.
+proc mold::select::read_table {path {needed ""}} {
     variable required
+    if {$needed eq ""} {
+        set needed $required
+    }
     if {![file isfile $path]} {
         error "results file $path does not exist"
     }
@@ -31,7 +35,7 @@ proc mold::select::read_table {path} {
         error "results file $path holds no rows"
     }
     set header [split [lindex $lines 0 1] ,]
-    foreach name $required {
+    foreach name $needed {
         if {$name ni $header} {
             error "results file $path has no column $name"
         }

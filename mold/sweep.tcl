@@ -28,6 +28,30 @@ proc mold::sweep::cores {} {
     return $count
 }
 
+# checks of the conditions, shared with mold mc
+proc mold::sweep::check_vdd {vdd} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "-vdd: '$vdd' is not a positive number of volts, as in 1.08"
+    }
+}
+
+proc mold::sweep::check_temp {temp} {
+    if {![string is double -strict $temp]} {
+        error "-temp: '$temp' is not a number of degrees Celsius, as in 27"
+    }
+}
+
+# The number of workers, the core count when none is given.
+proc mold::sweep::jobs {jobs} {
+    if {$jobs eq ""} {
+        set jobs [cores]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs: '$jobs' is not a positive whole number"
+    }
+    return $jobs
+}
+
 proc mold::sweep::defaults {} {
     return [list -beta {1 1.5 2 2.5 3} -pu 1 -wpg 0.15um -l 0.13um \
         -corners {mos_tt mos_ss mos_ff mos_sf mos_fs} -vdd {1.08 1.2 1.32} \
@@ -51,22 +75,12 @@ proc mold::sweep::plan {options} {
         }
     }
     foreach vdd [dict get $options -vdd] {
-        if {![string is double -strict $vdd] || $vdd <= 0} {
-            error "-vdd: '$vdd' is not a positive number of volts, as in 1.08"
-        }
+        check_vdd $vdd
     }
     foreach temp [dict get $options -temp] {
-        if {![string is double -strict $temp]} {
-            error "-temp: '$temp' is not a number of degrees Celsius, as in 27"
-        }
+        check_temp $temp
     }
-    set jobs [dict get $options -jobs]
-    if {$jobs eq ""} {
-        set jobs [cores]
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "-jobs: '$jobs' is not a positive whole number"
-    }
+    set jobs [jobs [dict get $options -jobs]]
     foreach name {-beta -pu} {
         foreach value [dict get $options $name] {
             mold::units::ratio $name $value
