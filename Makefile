@@ -4,17 +4,25 @@ export PDK := ihp-sg13g2
 MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
 
-.PHONY: all leaf views sweep select sweep-timing mc mc-long mc-timing mc-figure test unit signoff pending clean
+.PHONY: all leaf tile views sweep select sweep-timing mc mc-long mc-timing mc-figure test unit signoff pending clean
 
-all: leaf
+all: leaf tile
 
 leaf:
 	$(MOLD) leaf
 
+# The arrays that signoff checks, from the leaves that mold leaf drew. The
+# target does not draw the leaves itself, so that a planted fault's build
+# can tile the faulty leaves that mold leaf refused.
+tile:
+	$(MOLD) tile -rows 16 -cols 1
+
 # Copy the generated schematics over the committed ones, after a change of
-# sizing; signoff's rebuilt check compares the two.
-views: leaf
-	cp build/cells/sram6t_bitcell.spice cells/sram6t_bitcell.spice
+# sizing or of the tiling; signoff's rebuilt check compares the two.
+VIEWS := sram6t_bitcell sram6t_edge sram6t_strap sram6t_col16
+
+views: leaf tile
+	for cell in $(VIEWS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
 
 sweep:
 	$(MOLD) sweep
@@ -51,7 +59,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: leaf
+signoff: leaf tile
 	signoff run $(SIGNOFF_CONFIG)
 
 pending:

@@ -102,83 +102,119 @@ proc mold::leaf::resolve {command given} {
     return $options
 }
 
+namespace eval mold::leaf {
+    # each leaf with the procedure of mold/magic that draws it
+    variable leaves {
+        sram6t_bitcell draw_bitcell
+        sram6t_edge draw_edge
+        sram6t_strap draw_strap
+    }
+}
+
 proc mold::leaf {args} {
+    variable leaf::leaves
     set given [mold::options "mold leaf" \
         [dict merge [mold::leaf::defaults] {-beta "" -pu "" -wpg "" -l "" -chosen ""}] $args]
     set options [mold::leaf::resolve "mold leaf" $given]
     set size [mold::leaf::sizing $options]
     set build [file normalize [dict get $options -build]]
-    set root [mold::ngspice::kit_root]
     foreach folder {mag gds cells} {
         file mkdir [file join $build $folder]
     }
 
-    # schematic from its own writer
-    mold::ngspice::write_file [file join $build cells sram6t_bitcell.spice] [mold::schematic::bitcell $size]
+    # schematics from their own writer
+    foreach {cell draw} $leaves {
+        mold::ngspice::write_file [file join $build cells $cell.spice] [mold::schematic::$cell $size]
+    }
 
-    # layout in magic
-    set script [file join $build mag draw.tcl]
-    mold::ngspice::write_file $script [mold::leaf::magic_script $size $build]
-    set log [file join $build mag draw.log]
+    # Every leaf is drawn before any failure is raised, so that a leaf with
+    # errors in magic's check still leaves the GDS of all three.
+    set failures {}
+    foreach {cell draw} $leaves {
+        if {[catch {mold::leaf::draw $cell $draw $size $build} message]} {
+            lappend failures $message
+        } else {
+            lassign $message width height
+            puts "$cell: $width x $height um"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "\n"]
+    }
+    puts "sizing: beta [dict get $size beta], pg [dict get $size pg] um, pd [dict get $size pd] um, pu [dict get $size pu] um, l [dict get $size length] um"
+    return $size
+}
+
+# One leaf drawn by magic into build/mag and build/gds, with its width and
+# height in um. Any error in magic's rule check fails the leaf.
+proc mold::leaf::draw {cell draw size build} {
+    set root [mold::ngspice::kit_root]
+    set script [file join $build mag $cell.tcl]
+    mold::ngspice::write_file $script [magic_script $cell $draw $size $build]
+    set log [file join $build mag $cell.log]
+    foreach view [list mag/$cell.mag gds/$cell.gds] {
+        file delete [file join $build $view]
+    }
     set here [pwd]
     cd [file join $build mag]
     set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
     cd $here
     set text [mold::ngspice::read_file $log]
     if {![regexp {leaf drawn ([0-9.]+) ([0-9.]+) errors ([0-9]+)} $text -> width height errors]} {
-        error "magic did not finish drawing sram6t_bitcell; see $log"
+        error "magic did not finish drawing $cell; see $log"
     }
     if {$errors != 0} {
-        error "sram6t_bitcell has $errors errors in magic's rule check; see $log"
+        error "$cell has $errors errors in magic's rule check; see $log"
     }
-    foreach view {mag/sram6t_bitcell.mag gds/sram6t_bitcell.gds} {
+    foreach view [list mag/$cell.mag gds/$cell.gds] {
         if {![file isfile [file join $build $view]]} {
             error "magic wrote no [file join $build $view]; see $log"
         }
     }
-    puts "sram6t_bitcell: beta [dict get $size beta], pg [dict get $size pg] um, pd [dict get $size pd] um, pu [dict get $size pu] um, l [dict get $size length] um, $width x $height um"
-    return $size
+    return [list $width $height]
 }
 
-proc mold::leaf::magic_script {size build} {
+proc mold::leaf::magic_script {cell draw size build} {
     set library [file join $mold::root mold magic]
     return [join [list \
         "source [file join $library common.tcl]" \
         "source [file join $library bitcell.tcl]" \
+        "source [file join $library edge.tcl]" \
+        "source [file join $library strap.tcl]" \
         "drc off" \
-        "cellname rename (UNNAMED) sram6t_bitcell" \
+        "cellname rename (UNNAMED) $cell" \
         "edit" \
-        "set extent \[draw_bitcell [list [dict filter $size key pg pd pu length]]\]" \
+        "set extent \[$draw [list [dict filter $size key pg pd pu length]]\]" \
         "drc on" \
         "drc check" \
         "drc catchup" \
         "set errors \[drc list count total\]" \
         "if {\$errors eq {}} {set errors 0}" \
+        "select top cell" \
         "puts \[drc listall why\]" \
-        "save sram6t_bitcell" \
-        "gds write [file join $build gds sram6t_bitcell.gds]" \
+        "save $cell" \
+        "gds write [file join $build gds $cell.gds]" \
         "puts \"leaf drawn \[lindex \$extent 0\] \[lindex \$extent 1\] errors \$errors\"" \
         "quit -noprompt"] \n]\n
 }
 
-# The drawn leaf extracted with its wiring capacitances into
-# build/ext/sram6t_bitcell.spice, for benches that need the layout's loads
-# outside signoff.
-proc mold::leaf::extract {build} {
+# A drawn leaf extracted by magic with its wiring capacitances into
+# build/ext/CELL.spice, in magic's own order of ports.
+proc mold::leaf::magic_extract {build cell} {
     set build [file normalize $build]
     set root [mold::ngspice::kit_root]
-    set magic [file join $build mag sram6t_bitcell.mag]
+    set magic [file join $build mag $cell.mag]
     if {![file isfile $magic]} {
         error "$magic does not exist; run mold leaf first"
     }
     set folder [file join $build ext]
     file mkdir $folder
-    set netlist [file join $folder sram6t_bitcell.spice]
+    set netlist [file join $folder $cell.spice]
     file delete $netlist
-    set script [file join $folder extract.tcl]
+    set script [file join $folder $cell.tcl]
     mold::ngspice::write_file $script [join [list \
         "path search [file join $build mag]" \
-        "load sram6t_bitcell" \
+        "load $cell" \
         "select top cell" \
         "extract no resistance" \
         "extract all" \
@@ -188,14 +224,33 @@ proc mold::leaf::extract {build} {
         "ext2spice -o $netlist" \
         "puts \"extraction done\"" \
         "quit -noprompt"] \n]\n
-    set log [file join $folder extract.log]
+    set log [file join $folder $cell.log]
     set here [pwd]
     cd $folder
     set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
     cd $here
     if {![regexp {extraction done} [mold::ngspice::read_file $log]] || ![file isfile $netlist]} {
-        error "magic did not extract sram6t_bitcell; see $log"
+        error "magic did not extract $cell; see $log"
     }
+    return $netlist
+}
+
+# The ports and the devices of a leaf as magic extracts it. signoff's LVS
+# refuses the strap row, whose schematic holds no device, so this stands in
+# for it: the strap must show its two supplies apart and no device.
+proc mold::leaf::connectivity {build cell} {
+    set text [mold::ngspice::read_file [magic_extract $build $cell]]
+    if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> ports]} {
+        error "the extraction of $cell holds no subcircuit $cell"
+    }
+    set devices [regexp -all -inline -line {^[XMRDQ]\S* .*$} $text]
+    return [dict create ports [string toupper $ports] devices $devices]
+}
+
+# The drawn bitcell extracted into build/ext/sram6t_bitcell.spice, for
+# benches that need the layout's loads outside signoff.
+proc mold::leaf::extract {build} {
+    set netlist [magic_extract $build sram6t_bitcell]
 
     # Magic orders the ports as it finds them; the benches connect them in
     # the schematic's order, so the ports are put in that order by name.

@@ -6,7 +6,14 @@ namespace eval mold::measure {
     # Qcrit is resolved to this fraction of the charge.
     variable qcrit_resolution 0.01
 
-    variable benches {snm write_trip qcrit write leakage drv}
+    # The column bench reads row 15 of 16 and takes the differential 1 ns
+    # after the wordline's 50 % point; the time to 100 mV is also reported.
+    variable column_rows 16
+    variable column_accessed 15
+    variable column_delay 1e-9
+    variable column_swing 0.1
+
+    variable benches {snm write_trip qcrit write leakage drv column}
 }
 
 # Lines "mold NAME: key value ..." of a log, each as a dict.
@@ -242,6 +249,90 @@ proc mold::measure::drv {text folder {prefix ""}} {
     error "the cell still holds at the lowest supply of the grid, [lindex $margins 0 0] V"
 }
 
+# The read of one stored value from rows {time wl bl blb q0 qb0 ... q15
+# qb15}: the bit line on the side storing 1 less the one on the side storing
+# 0, at the delay after the wordline's 50 % point, and the time from that
+# point to the first 100 mV, both in SI units. Every cell must hold its value
+# at every sample, with at least VDD/2 between Q and QB at the first and the
+# last, or the read fails.
+proc mold::measure::column_read {rows vdd data} {
+    variable column_rows
+    variable column_accessed
+    variable column_delay
+    variable column_swing
+    if {$data ni {0 1}} {
+        error "the stored value '$data' is not 0 or 1"
+    }
+    for {set row 0} {$row < $column_rows} {incr row} {
+        set stored [expr {$row == $column_accessed ? $data : 1 - $data}]
+        set sense [expr {$stored ? 1 : -1}]
+        set what "the cell of row $row, storing $stored in the read of $data"
+        set q [expr {4 + 2 * $row}]
+        foreach sample $rows {
+            set margin [expr {$sense * ([lindex $sample $q] - [lindex $sample [expr {$q + 1}]])}]
+            if {$margin <= 0} {
+                error [format "%s flips at %.1f ps" $what [expr {1e12 * [lindex $sample 0]}]]
+            }
+        }
+        foreach sample [list [lindex $rows 0] [lindex $rows end]] {
+            set margin [expr {$sense * ([lindex $sample $q] - [lindex $sample [expr {$q + 1}]])}]
+            if {$margin < $vdd / 2.0} {
+                error [format "%s holds only %.1f mV between Q and QB at %.1f ps" \
+                    $what [expr {1000 * $margin}] [expr {1e12 * [lindex $sample 0]}]]
+            }
+        }
+    }
+
+    # differential as a column of its own: BL stays high when Q holds 1
+    set sense [expr {$data ? 1 : -1}]
+    set differential [lmap sample $rows {
+        list [lindex $sample 0] [expr {$sense * ([lindex $sample 2] - [lindex $sample 3])}]
+    }]
+    set wordline [crossing_time $rows 1 [expr {$vdd / 2.0}] rise]
+    set at [expr {$wordline + $column_delay}]
+    if {[lindex $rows end 0] < $at} {
+        error [format "the data end at %.1f ps, before %.1f ps, 1 ns after the wordline's 50 %% point" \
+            [expr {1e12 * [lindex $rows end 0]}] [expr {1e12 * $at}]]
+    }
+    set value {}
+    set previous {}
+    foreach sample $differential {
+        lassign $sample time level
+        if {$time >= $at} {
+            if {$previous eq ""} {
+                set value $level
+            } else {
+                lassign $previous t0 v0
+                set value [expr {$v0 + ($level - $v0) * ($at - $t0) / ($time - $t0)}]
+            }
+            break
+        }
+        set previous $sample
+    }
+    if {[catch {crossing_time $differential 1 $column_swing rise $wordline} reached]} {
+        error [format "the differential of the read of %s never reaches %.0f mV after the wordline's 50 %% point" \
+            $data [expr {1000 * $column_swing}]]
+    }
+    return [list $value [expr {$reached - $wordline}]]
+}
+
+# The column figures of both stored values: the smaller differential and the
+# longer time to 100 mV, in mV and ps, and each value's differential.
+proc mold::measure::column {folder vdd} {
+    variable column_rows
+    set figures {}
+    foreach data {1 0} name {one zero} {
+        set rows [mold::table::read [file join $folder column_$data.dat] [expr {4 + 2 * $column_rows}]]
+        lassign [column_read $rows $vdd $data] differential time
+        dict set figures bl_diff_${name}_mv [expr {1000 * $differential}]
+        dict set figures t_100mv_${name}_ps [expr {1e12 * $time}]
+    }
+    set smaller [expr {min([dict get $figures bl_diff_one_mv], [dict get $figures bl_diff_zero_mv])}]
+    set longer [expr {max([dict get $figures t_100mv_one_ps], [dict get $figures t_100mv_zero_ps])}]
+    return [dict merge [dict create bl_diff_mv $smaller t_100mv_ps $longer] \
+        [dict filter $figures key bl_diff_*_mv]]
+}
+
 proc mold::measure::log {folder} {
     set path [file join $folder run.log]
     if {![file isfile $path]} {
@@ -274,6 +365,9 @@ proc mold::measure::bench {name folder vdd} {
         }
         drv {
             return [drv [log $folder] $folder]
+        }
+        column {
+            return [column $folder $vdd]
         }
     }
     error "no bench named '$name'; the benches are [join $benches {, }]"

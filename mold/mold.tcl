@@ -5,12 +5,12 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {units table snm trip measure ngspice bench schematic leaf workers sweep select mc} {
+foreach part {units table snm trip measure ngspice bench schematic leaf workers sweep select mc tile column} {
     source [file join $mold::library $part.tcl]
 }
 
 namespace eval mold {
-    namespace ensemble create -subcommands {leaf sweep select mc}
+    namespace ensemble create -subcommands {leaf sweep select mc tile}
 }
 
 package provide mold 0.1

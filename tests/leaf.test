@@ -114,4 +114,38 @@ test leaf-ports {only the five pins are ports} -body {
     lsort $ports
 } -result {BL BLB VDD VSS WL}
 
+test leaf-edge-strap {the edge and strap leaves are drawn beside the bitcell, as wide as it} -body {
+    lmap cell {sram6t_edge sram6t_strap} {
+        set text [mold::ngspice::read_file $scratch/beta3/mag/$cell.mag]
+        regexp -line {^string FIXED_BBOX 0 0 (\d+) \d+$} $text -> width
+        list [file isfile $scratch/beta3/gds/$cell.gds] [file isfile $scratch/beta3/cells/$cell.spice] $width
+    }
+} -result {{1 1 459} {1 1 459}}
+
+test leaf-edge-schematic {the edge leaf holds the bitcell's devices with Q, QB and the word line tied} -body {
+    set text [mold::schematic::sram6t_edge [size_of -beta 3]]
+    list [regexp -all -inline -line {^\.subckt .*$} $text] [lsort [regexp -all -inline -line {^X\w+ \S+ \S+ \S+ \S+} $text]]
+} -result {{{.subckt sram6t_edge BL BLB VDD VSS}} {{XPDL VSS VDD VSS VSS} {XPDR VDD VSS VSS VSS} {XPGL VSS VSS BL VSS} {XPGR VDD VSS BLB VSS} {XPUL VSS VDD VDD VDD} {XPUR VDD VSS VDD VDD}}}
+
+test leaf-edge-extracted {the extracted edge leaf has the ports of its schematic and six devices} -body {
+    set found [mold::leaf::connectivity $scratch/beta3 sram6t_edge]
+    list [lsort [dict get $found ports]] [llength [dict get $found devices]]
+} -result {{BL BLB VDD VSS} 6}
+
+# signoff's LVS refuses a cell whose schematic holds no device, so the strap
+# is held to its extraction here: both supplies reach their ports apart and
+# nothing but wiring is drawn.
+test leaf-strap-extracted {the extracted strap has its two supplies apart and no device} -body {
+    set found [mold::leaf::connectivity $scratch/beta3 sram6t_strap]
+    list [lsort [dict get $found ports]] [dict get $found devices]
+} -result {{VDD VSS} {}}
+
+test leaf-strap-shorted {a strap with its supplies shorted shows one port} -body {
+    set build $scratch/shorted
+    file mkdir $build/mag
+    set text [mold::ngspice::read_file $scratch/beta3/mag/sram6t_strap.mag]
+    mold::ngspice::write_file $build/mag/sram6t_strap.mag [string map {"<< metal2 >>" "<< metal2 >>\nrect 0 0 459 4"} $text]
+    llength [dict get [mold::leaf::connectivity $build sram6t_strap] ports]
+} -result 1
+
 cleanupTests

@@ -1,5 +1,7 @@
-# Sourced by magic after mold/magic/common.tcl, with the array `size` set
-# (pg, pd, pu and length in um). Draws sram6t_bitcell into the edit cell.
+# Sourced by magic after mold/magic/common.tcl. The size dictionary holds
+# pg, pd, pu and length in um. The bitcell and the edge leaf share the plan
+# and everything drawn by draw_core, so that the edge has the bitcell's
+# diffusion and poly.
 
 proc bitcell_plan {size} {
     set l [dict get $size length]
@@ -17,11 +19,30 @@ proc bitcell_plan {size} {
     set p(x_vss) [expr {$p(x_pdl) + $l / 2 + $vss_side + $::contact / 2}]
     set p(x_pdr) [expr {$p(x_vss) + $::contact / 2 + $vss_side + $l / 2}]
     set p(x_qb) [expr {$p(x_pdr) + $l / 2 + $q_side + $::contact / 2}]
-    set p(width) [expr {$p(x_qb) + $p(x_q)}]
+
+    # Columns abut unmirrored, and only the left side carries the word line
+    # pad. The poly ends its end cap past the right diffusion and keeps the
+    # poly space to the pad of the next cell, so that every cell's word line
+    # poly is its own and an edge leaf beside it can tie its poly off.
+    set p(poly_end) [expr {$p(x_qb) + $::diff_contacted / 2 + 0.18}]
+    set p(width) [expr {$p(poly_end) + 0.18}]
+
+    # Rows abut mirrored. At the lower edge the bit line contacts of two rows
+    # meet in one diffusion, each contact 0.09 um and each via 0.11 um in
+    # from the edge, half the contact and via spaces.
+    set p(bl_contact) [expr {0.09 + $::contact / 2}]
+    set p(bl_top) [expr {$p(bl_contact) + $::contact / 2 + 0.07}]
+    set p(bl_via) 0.21
 
     # word line gate, pad and via stack above the bit line contact
     set p(y_pc) 0.575
     set p(y_wl) [expr {$p(y_pc) - $l / 2}]
+
+    # The substrate tie sits half the diffusion space from the lower edge,
+    # so that the ties of two mirrored rows keep that space.
+    set p(tie_bottom) 0.105
+    set p(tie_top) [expr {$p(y_wl) - 0.07}]
+    set p(tie_half) 0.20
 
     # pull-down strip; its gate ends clear the word line poly
     set p(n_bottom) [expr {$p(y_wl) + $l + 0.18 + 0.18}]
@@ -45,7 +66,9 @@ proc bitcell_plan {size} {
     return [array get p]
 }
 
-proc draw_bitcell {size} {
+# Diffusion, poly, contacts, wells, the first metal and the bit line and
+# ground lines, common to the bitcell and the edge leaf.
+proc draw_core {size} {
     array set p [bitcell_plan $size]
     set l [dict get $size length]
     set half [expr {$l / 2}]
@@ -61,9 +84,9 @@ proc draw_bitcell {size} {
     foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
         set outer [expr {$x - $side * $d}]
         set inner [expr {$outer + $side * $wpg}]
-        rect ndiff [expr {$x - $d}] 0 [expr {$x + $d}] $::diff_contacted
-        rect ndiff $outer $::diff_contacted $inner $p(n_bottom)
-        rect ndc [expr {$x - $c}] [expr {$d - $c}] [expr {$x + $c}] [expr {$d + $c}]
+        rect ndiff [expr {$x - $d}] 0 [expr {$x + $d}] $p(bl_top)
+        rect ndiff $outer $p(bl_top) $inner $p(n_bottom)
+        rect ndc [expr {$x - $c}] [expr {$p(bl_contact) - $c}] [expr {$x + $c}] [expr {$p(bl_contact) + $c}]
     }
 
     # pull-down strip
@@ -83,16 +106,14 @@ proc draw_bitcell {size} {
     }
 
     # substrate tie under the ground contact
-    # The tie is taller than a contact needs, for the diffusion area, and
-    # sits 0.03 um above the cell edge so that its implant stays inside.
-    # A mask hint widens the implant to its minimum area.
-    set tie_bottom 0.03
-    set tie_top [expr {$p(y_wl) - 0.07}]
-    set tie_contact [expr {$tie_bottom + 0.07 + $c}]
-    rect psd [expr {$p(x_vss) - $d}] $tie_bottom [expr {$p(x_vss) + $d}] $tie_top
+    # The tie is wider than a contact needs, for the diffusion area. A mask
+    # hint widens the implant to the lower edge, where it meets the implant
+    # of the mirrored row.
+    set tie_contact [expr {$p(tie_bottom) + 0.07 + $c}]
+    rect psd [expr {$p(x_vss) - $p(tie_half)}] $p(tie_bottom) [expr {$p(x_vss) + $p(tie_half)}] $p(tie_top)
     rect psc [expr {$p(x_vss) - $c}] [expr {$tie_contact - $c}] [expr {$p(x_vss) + $c}] [expr {$tie_contact + $c}]
     set implant [expr {$p(x_vss) - $p(x_q) - $d - 0.18}]
-    set hint [list [expr {$p(x_vss) - $implant}] 0 [expr {$p(x_vss) + $implant}] $tie_top]
+    set hint [list [expr {$p(x_vss) - $implant}] 0 [expr {$p(x_vss) + $implant}] $p(tie_top)]
     property MASKHINTS_PSD [join [lmap value $hint {format %.3f [snap $value]}]]
 
     # n-well and its tie along the top
@@ -101,12 +122,16 @@ proc draw_bitcell {size} {
     set y [expr {$p(tap_bottom) + $d}]
     rect nsc [expr {$p(x_vss) - $c}] [expr {$y - $c}] [expr {$p(x_vss) + $c}] [expr {$y + $c}]
 
-    # word line poly with a contacted pad at each end
-    rect poly 0 $p(y_wl) $width [expr {$p(y_wl) + $l}]
-    foreach x [list [expr {$p(x_q) - 0.37}] [expr {$p(x_qb) + 0.37}]] {
-        rect poly [expr {$x - 0.15}] [expr {$p(y_pc) - 0.15}] [expr {$x + 0.15}] [expr {$p(y_pc) + 0.15}]
-        rect pc [expr {$x - $c}] [expr {$p(y_pc) - $c}] [expr {$x + $c}] [expr {$p(y_pc) + $c}]
-    }
+    # word line poly with a contacted pad at its left end
+    rect poly 0 $p(y_wl) $p(poly_end) [expr {$p(y_wl) + $l}]
+    set pad [expr {$p(x_q) - 0.37}]
+    rect poly 0 [expr {$p(y_pc) - 0.15}] [expr {$pad + 0.15}] [expr {$p(y_pc) + 0.15}]
+    rect pc [expr {$pad - $c}] [expr {$p(y_pc) - $c}] [expr {$pad + $c}] [expr {$p(y_pc) + $c}]
+
+    # The pad's metal1 encloses the contact only above and below, to keep
+    # clear of the bit line pad, and is taller for the metal1 area.
+    set x [expr {$p(x_q) - 0.42}]
+    rect m1 [expr {$x - 0.105}] [expr {$p(y_pc) - 0.145}] [expr {$pad + $c}] [expr {$p(y_pc) + 0.245}]
 
     # inverter gates, pull-down to pull-up
     set bottom [expr {$p(n_bottom) - 0.18}]
@@ -147,21 +172,11 @@ proc draw_bitcell {size} {
     # bit line contacts up to metal2
     foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
         set far [expr {$x + $side * 0.245}]
-        rect m1 [expr {min($x - $side * 0.105, $far)}] 0 [expr {max($x - $side * 0.105, $far)}] 0.29
-        rect v1 [expr {$x - 0.1}] 0.045 [expr {$x + 0.1}] 0.245
+        rect m1 [expr {min($x - $side * 0.105, $far)}] 0 [expr {max($x - $side * 0.105, $far)}] [expr {$p(bl_via) + 0.15}]
+        rect v1 [expr {$x - 0.1}] [expr {$p(bl_via) - 0.1}] [expr {$x + 0.1}] [expr {$p(bl_via) + 0.1}]
     }
 
-    # word line pads up to metal3
-    foreach x [list [expr {$p(x_q) - 0.42}] [expr {$p(x_qb) + 0.42}]] pad [list [expr {$p(x_q) - 0.37}] [expr {$p(x_qb) + 0.37}]] {
-        set x1 [expr {$x - 0.105}]
-        set x2 [expr {$x + 0.105}]
-        set m1_left [expr {min($x1, $pad - $c - 0.05)}]
-        set m1_right [expr {max($x2, $pad + $c + 0.05)}]
-        rect m1 $m1_left [expr {$p(y_pc) - 0.145}] $m1_right [expr {$p(y_pc) + 0.175}]
-        rect v1 [expr {$x - 0.1}] [expr {$p(y_pc) - 0.1}] [expr {$x + 0.1}] [expr {$p(y_pc) + 0.1}]
-        rect m2 $x1 [expr {$p(y_pc) - 0.145}] $x2 [expr {$p(y_pc) + 0.60}]
-        rect v2 [expr {$x - 0.1}] [expr {$p(y_pc) + 0.355}] [expr {$x + 0.1}] [expr {$p(y_pc) + 0.555}]
-    }
+    # word line on metal3 across the cell
     rect m3 0 [expr {$p(y_pc) + 0.31}] $width [expr {$p(y_pc) + 0.60}]
 
     # vertical lines on metal2
@@ -169,7 +184,23 @@ proc draw_bitcell {size} {
         rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
     }
 
+    property FIXED_BBOX [list 0 0 $width $height]
+    return [array get p]
+}
+
+proc draw_bitcell {size} {
+    array set p [draw_core $size]
+    set width $p(width)
+    set height $p(height)
+
+    # word line pad up to metal3
+    set x [expr {$p(x_q) - 0.42}]
+    rect v1 [expr {$x - 0.1}] [expr {$p(y_pc) - 0.1}] [expr {$x + 0.1}] [expr {$p(y_pc) + 0.1}]
+    rect m2 [expr {$x - 0.105}] [expr {$p(y_pc) - 0.145}] [expr {$x + 0.105}] [expr {$p(y_pc) + 0.60}]
+    rect v2 [expr {$x - 0.1}] [expr {$p(y_pc) + 0.355}] [expr {$x + 0.1}] [expr {$p(y_pc) + 0.555}]
+
     # pins and probed nodes
+    set tap_contact [expr {$p(tap_bottom) + $::diff_contacted / 2}]
     pin WL m3 [expr {$width / 2}] [expr {$p(y_pc) + 0.455}]
     pin BL m2 $p(x_q) [expr {$height / 2}]
     pin BLB m2 $p(x_qb) [expr {$height / 2}]
@@ -177,7 +208,5 @@ proc draw_bitcell {size} {
     pin VDD m1 [expr {$width / 2 - 0.4}] $tap_contact
     node Q m1 $p(x_q) [expr {($p(y1) + $p(y2)) / 2 + 0.08}]
     node QB m1 $p(x_qb) [expr {($p(y1) + $p(y2)) / 2 + 0.08}]
-
-    property FIXED_BBOX [list 0 0 $width $height]
     return [list $width $height]
 }

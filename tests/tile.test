@@ -1,0 +1,171 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set scratch [file join $root build tests tile]
+file delete -force $scratch
+file mkdir $scratch
+
+# leaves of the beta 3 cell, drawn once
+set leaves [file join $scratch leaves]
+mold leaf -beta 3 -build $leaves
+
+# A build folder with a copy of the leaves, so that a test can spoil one.
+proc copy_build {name} {
+    set build [file join $::scratch $name]
+    file mkdir $build
+    foreach folder {mag gds} {
+        file copy -force [file join $::leaves $folder] $build
+    }
+    return $build
+}
+
+# What a refused command leaves in build/gds and build/cells besides the
+# leaves: nothing.
+proc leftovers {build} {
+    set found {}
+    foreach pattern {gds/sram6t_col* gds/sram6t_array* cells/sram6t_col* cells/sram6t_array*} {
+        lappend found {*}[glob -nocomplain -directory $build $pattern]
+    }
+    return $found
+}
+
+proc refused {build args} {
+    set status [catch {mold tile {*}$args -build $build} message]
+    list $status $message [leftovers $build]
+}
+
+# refusals
+test tile-rows-zero {no rows are refused} -body {
+    refused [copy_build zero] -rows 0 -cols 1
+} -result {1 {-rows: 0 is less than 2} {}}
+
+test tile-rows-word {rows given as a word are refused} -body {
+    refused [copy_build word] -rows abc -cols 1
+} -result {1 {-rows: 'abc' is not a whole number} {}}
+
+test tile-rows-negative {negative rows are refused} -body {
+    refused [copy_build negative] -rows -2 -cols 1
+} -result {1 {-rows: '-2' is not a whole number} {}}
+
+test tile-cols-fraction {a fraction of a column is refused} -body {
+    refused [copy_build fraction] -rows 16 -cols 1.5
+} -result {1 {-cols: '1.5' is not a whole number} {}}
+
+test tile-rows-above {two rows above the largest size are refused} -body {
+    refused [copy_build rows_above] -rows 66 -cols 1
+} -result {1 {-rows: 66 is more than the largest size that mold tile builds, 64} {}}
+
+test tile-cols-above {one column above the largest size is refused} -body {
+    refused [copy_build cols_above] -rows 2 -cols 65
+} -result {1 {-cols: 65 is more than the largest size that mold tile builds, 64} {}}
+
+test tile-rows-odd {an odd number of rows is refused} -body {
+    refused [copy_build odd] -rows 3 -cols 1
+} -result {1 {-rows: 3 is odd; rows come in mirrored pairs} {}}
+
+test tile-option-unknown {an unknown option is named} -body {
+    refused [copy_build unknown] -row 16
+} -match glob -result {1 {mold tile: unknown option -row*} {}}
+
+test tile-name-leaf {an array may not take a leaf's name} -body {
+    refused [copy_build named] -rows 2 -cols 1 -name sram6t_edge
+} -match glob -result {1 {-name: 'sram6t_edge' is not a name for an array*} {}}
+
+test tile-leaf-missing {a missing leaf GDS is refused} -body {
+    set build [copy_build missing]
+    file delete [file join $build gds sram6t_edge.gds]
+    lassign [refused $build -rows 16 -cols 1] status message left
+    list $status [string match "the leaf GDS */gds/sram6t_edge.gds is missing; run mold leaf first" $message] $left
+} -result {1 1 {}}
+
+test tile-leaf-garbled {a leaf GDS that magic cannot read leaves no array behind} -body {
+    set build [copy_build garbled]
+    mold::ngspice::write_file [file join $build gds sram6t_strap.gds] "not a GDS file\n"
+    lassign [refused $build -rows 16 -cols 1] status message left
+    list $status [string match "magic read no cell sram6t_strap from */gds/sram6t_strap.gds*" $message] $left
+} -result {1 1 {}}
+
+test tile-leaf-resized {a leaf GDS of another sizing than its .mag is refused} -body {
+    set other [file join $scratch beta2]
+    mold leaf -beta 2 -build $other
+    set build [copy_build resized]
+    file copy -force [file join $other gds sram6t_edge.gds] [file join $build gds sram6t_edge.gds]
+    lassign [refused $build -rows 16 -cols 1] status message left
+    list $status [string match "sram6t_edge has the box {0 0 2.295 3.25} um in its GDS*" $message] $left
+} -output {*beta 2*} -match glob -result {1 1 {}}
+
+test tile-stale-removed {a refused run removes the array that an earlier run left} -body {
+    set build [copy_build stale]
+    mold tile -rows 2 -cols 1 -build $build
+    file delete [file join $build gds sram6t_bitcell.gds]
+    file copy [file join $build gds sram6t_strap.gds] [file join $build gds sram6t_bitcell.gds]
+    lassign [refused $build -rows 2 -cols 1] status message left
+    list $status $left
+} -output {*} -match glob -result {1 {}}
+
+# plan
+test tile-names {the names of a column, a square and another array} -body {
+    list [mold::tile::name 16 1] [mold::tile::name 8 8] [mold::tile::name 4 3]
+} -result {sram6t_col16 sram6t_array8 sram6t_array4x3}
+
+test tile-plan-column {16 rows: two groups of 8 between edge rows, with a strap below, between and above} -body {
+    set kinds {}
+    foreach entry [mold::tile::plan 16] {
+        lassign $entry kind orientation row
+        lappend kinds [expr {$kind eq "bitcell" ? "$orientation$row" : "$kind$orientation"}]
+    }
+    set kinds
+} -result {strapR0 edgeMX R00 MX1 R02 MX3 R04 MX5 R06 MX7 edgeR0 strapR0 edgeMX R08 MX9 R010 MX11 R012 MX13 R014 MX15 edgeR0 strapR0}
+
+test tile-plan-remainder {10 rows: a group of 8 and one of 2} -body {
+    lmap entry [mold::tile::plan 10] {lindex $entry 0}
+} -result {strap edge bitcell bitcell bitcell bitcell bitcell bitcell bitcell bitcell edge strap edge bitcell bitcell edge strap}
+
+# LU.b on the strap ties alone: ten leaf rows and a strap between two tie
+# edges, half of it from the nearer tie
+proc reach_for {height} {
+    set unit [expr {round($height / 0.005)}]
+    mold::tile::reach [mold::tile::plan 16] [dict create bitcell $unit edge $unit strap 496] 30
+}
+
+test tile-reach {the drawn cell of 3.4 um keeps N+ 18.09 um from a strap tie} -body {
+    format %.2f [reach_for 3.4]
+} -result 18.09
+
+test tile-reach-limit {a cell of 3.78 um keeps within LU.b, one of 3.785 um does not} -body {
+    list [expr {[reach_for 3.78] <= 20}] [expr {[reach_for 3.785] <= 20}]
+} -result {1 0}
+
+# netlist
+test tile-netlist-column {the column's netlist has its ports and leaves} -body {
+    set text [mold::tile::netlist sram6t_col16 [mold::tile::plan 16] 16 1]
+    regexp -line {^\.subckt (.*)$} $text -> ports
+    list $ports [regexp -all -line {sram6t_bitcell$} $text] [regexp -all -line {sram6t_edge$} $text] \
+        [regexp -all -line {sram6t_strap$} $text] [regexp -all -line {^Xbit_15_0 BL0 BLB0 WL15 VDD VSS } $text]
+} -result {{sram6t_col16 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS} 16 44 9 1}
+
+test tile-netlist-dummies {dummy cells of the edge columns have bit lines of their own, those above a column its bit lines} -body {
+    set text [mold::tile::netlist sram6t_array2x2 [mold::tile::plan 2] 2 2]
+    list [regexp -all -line {^Xedge_\S+ DUMMY_BL_LEFT DUMMY_BLB_LEFT } $text] \
+        [regexp -all -line {^Xedge_\S+ BL1 BLB1 } $text] [regexp -all -line {^Xbit_\S+ BL1 BLB1 } $text]
+} -result {4 2 2}
+
+# layout
+test tile-column {the 16-row column is written with its netlist and labels} -body {
+    set build [copy_build column]
+    mold tile -rows 16 -cols 1 -build $build
+    set text [mold::ngspice::read_file [file join $build tile sram6t_col16 sram6t_col16.mag]]
+    set labels [lsort [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $text] {set name}]]
+    list [file isfile [file join $build gds sram6t_col16.gds]] [file isfile [file join $build cells sram6t_col16.spice]] \
+        [llength $labels] [lrange $labels 0 3] [lrange $labels end-1 end]
+} -output {sram6t_col16: 16 rows x 1 columns, 6.885 x 75.44 um, 3 strap rows*} -match glob \
+    -result {1 1 20 {BL0 BLB0 VDD VSS} {WL8 WL9}}
+
+cleanupTests
