@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
 
-.PHONY: all leaf tile views sweep select sweep-timing mc mc-long mc-timing mc-figure test unit signoff pending clean
+.PHONY: all leaf tile views sweep select sweep-timing mc mc-long mc-timing mc-figure column-hand test unit signoff pending clean
 
 all: leaf tile
 
@@ -53,6 +53,13 @@ mc-timing:
 	middle=$$(date +%s); $(MOLD) mc -runs 400 -build build/timing/parallel > /dev/null; \
 	end=$$(date +%s); \
 	echo "jobs 1: $$((middle - start)) s, jobs $$(nproc): $$((end - middle)) s"
+
+# The column bench at its corner against the hand figures from the
+# extracted column and an operating point of the bitcell.
+column-hand: leaf tile
+	signoff extract $(SIGNOFF_CONFIG) sram6t_col16
+	signoff sim $(SIGNOFF_CONFIG) column --corner ss_1v08_hot
+	tclsh doc/column_hand.tcl build/extracted/sram6t_col16.spice build/signoff/sram6t.sim.column/spec/column/ss_1v08_hot
 
 test: unit signoff
 
