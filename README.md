@@ -1,6 +1,6 @@
 # mold
 
-mold sizes 6T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules. The bitcell is extracted with the resistance and capacitance of its wiring and signed off with `signoff`. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
+mold sizes 6T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays. The bitcell and the 16-row column are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ The machine provides Tcl 8.6 with tcltest, Magic, ngspice, KLayout, netgen and t
 
 Two commands run the project from a clean clone.
 
-    make          # draws the bitcell on the default sizing
+    make          # draws the leaves on the default sizing and tiles the 16-row column
     make test     # runs every test, then signoff run signoff/sram6t.toml
 
 `bash .ci/run` installs what the project needs, runs `make test` and prints signoff/pending.
@@ -19,7 +19,8 @@ Two commands run the project from a clean clone.
 
 | command | what it does | output |
 | --- | --- | --- |
-| `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-chosen sizing/chosen.tcl] [-build build]` | draws sram6t_bitcell in Magic and writes its schematic from the same sizing | build/mag, build/gds, build/cells |
+| `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-chosen sizing/chosen.tcl] [-build build]` | draws sram6t_bitcell, sram6t_edge and sram6t_strap in Magic and writes their schematics from the same sizing | build/mag, build/gds, build/cells |
+| `mold tile [-rows 16] [-cols 16] [-name NAME] [-build build]` | tiles the leaves of the build folder into an array with its edge ring and strap rows | build/gds/NAME.gds, build/cells/NAME.spice, build/tile/NAME/ |
 | `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-choose] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 | `mold mc [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-chosen sizing/chosen.tcl] [-runs 40] [-first 1] [-seed 7] [-corner mos_tt] [-vdd 1.08] [-temp 27] [-jobs N] [-build build]` | simulates read SNM, hold SNM and write trip of one sizing over mismatch | build/mc/results.csv, build/mc/summary.txt |
@@ -75,9 +76,42 @@ With `-choose` the pick goes to sizing/chosen.tcl, which `mold leaf` reads, and 
 
 These rows are measured on the extracted cell, so the drawn cell must deliver what the sizing promised. When no candidate is feasible, `-choose` leaves both files as they were, says so and exits non-zero. `make select` runs the default sweep and the selection with `-choose`.
 
+## Leaves
+
+`mold leaf` draws three leaves from one sizing, each with its schematic from the writer in mold/schematic.tcl. Every shape stays inside the leaf's box, so the box is the pitch. The edge leaf and the strap row have the bitcell's width, and the edge leaf also its height.
+
+| leaf | contents | ports |
+| --- | --- | --- |
+| sram6t_bitcell | the 6T cell with its own substrate tie and n-well tie | BL, BLB, WL, VDD, VSS, and the labelled nodes Q and QB |
+| sram6t_edge | the bitcell's diffusion, poly and bit line wiring, with the word line poly and Q on VSS and QB on VDD | BL, BLB, VDD, VSS |
+| sram6t_strap | a VDD strap over an n-well tie on each side and a VSS strap over a substrate tie in the middle, with the bit lines and both supply lines passing on Metal2 | VDD, VSS |
+
+Rows of leaves abut mirrored about their horizontal edge. Two rows meet either at their n-well side, where the wells merge, or at their bit line side, where the bit line contacts of both rows share one diffusion. Each contact lies 0.09 um and each via 0.11 um from the edge, half the kit's spaces, and the substrate tie lies 0.105 um from it, half the diffusion space. Columns abut without mirroring. The word line pad sits on the left side of each cell only, and the word line poly ends 0.18 um short of the right side, so that the poly of each cell is its own and an edge leaf beside a bitcell can hold its own poly on VSS. The word line runs on Metal3 through every leaf.
+
+In the edge leaf both access devices and the inverters' off devices are held off. The pull-down of Q and the pull-up of QB have source and drain on one rail, and LVS drops them as shorted devices. The edge leaf carries a VDD line on Metal2 along its left side, fed from its supply rail, which joins the rails of all rows in the edge columns of an array.
+
+At beta 3 the bitcell measures 2.295 x 3.40 um, 7.803 um2 against the limit of 8 um2, a margin of 0.197 um2 or 2.5 % (`make signoff` at commit a8eca03). The drawing before tiling was 2.31 um wide. The strap row is 2.48 um tall.
+
+signoff's LVS stops on the strap row with "the schematic holds no device", since the strap is wells, ties and wires by design. The item stands in signoff/pending with a reason that starts with 'tool:'. In its place tests/leaf.test extracts the strap with Magic and requires its two supplies on separate ports and no device, and the wiring of the straps is matched in the LVS of sram6t_col16.
+
+## Arrays
+
+`mold tile -rows R -cols C` reads the three leaves from build/mag and build/gds and places them as below, from the bottom.
+
+1. A strap row.
+2. For each group of at most 8 bitcell rows, a row of edge leaves, the group and another row of edge leaves, then a strap row.
+
+Each bitcell row has an edge leaf at its left and right end, and a row of edge leaves or of straps spans the whole width, so that every bitcell has a bitcell or an edge leaf on each of its eight sides. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its n-well side to the strap row. Rows therefore come in pairs, and an odd count is refused. The size is a whole number from 2 to 64 rows and from 1 to 64 columns. A size outside these bounds, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message, and no array GDS or netlist is left behind.
+
+The array is named sram6t_colR for one column, sram6t_arrayR when rows and columns are equal and sram6t_arrayRxC otherwise, unless `-name` gives another. Its .mag in build/tile/NAME/ places the leaves by their boxes and labels the ports in the top cell: WLr on Metal3 over the left edge leaf of row r, and BLc, BLBc, VDD and VSS on Metal2 over the lowest strap row. Magic reads the leaves from their GDS and writes build/gds/NAME.gds. The netlist, build/cells/NAME.spice, is typed out from the same placement and is the LVS reference. Its ports are BL0, BLB0 and so on for each column, WL0 and so on for each row, then VDD and VSS. The dummy cells in the edge columns connect to bit lines of their own, DUMMY_BL_LEFT and so on, which no port reaches. `make tile` builds sram6t_col16, whose netlist is committed as cells/sram6t_col16.spice.
+
+The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.40 um = 34.0 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 36.18 um apart, and no N+ lies further than half of that, 18.09 um, from one of them, 1.91 um inside LU.b. Ten rows would give 21.49 um. The pitch of 8 holds up to a bitcell height of 3.78 um, and `mold tile` computes the same reach from the drawn heights and refuses the array if it exceeds 20 um.
+
+sram6t_col16 measures 6.885 x 75.44 um, three leaves wide and with three strap rows (`make tile` at commit a8eca03).
+
 ## Benches
 
-The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted cell at the corners of the specification. Each one writes its curves or prints its records, and `tclsh benches/post.tcl NAME` takes the figures from them with the code in mold/.
+The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted cells at the corners of the specification. Each one writes its curves or prints its records, and `tclsh benches/post.tcl NAME` takes the figures from them with the code in mold/.
 
 | bench | condition | figures |
 | --- | --- | --- |
@@ -87,8 +121,39 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the cell's supply over the 1 ns cycle from 100 ps) |
 | leakage | wordline off, both bit lines at VDD, each stored value | leakage_pa, the larger current drawn from the supply and both bit lines |
 | drv | the hold butterfly at 57 supplies from 40 to 600 mV | drv_mv, the lowest supply from which the hold SNM stays above zero |
+| column | a read of row 15 of sram6t_col16, for each stored value | bl_diff_mv, t_100mv_ps, bl_diff_one_mv, bl_diff_zero_mv |
 
 A result that depends on the stored state is accepted only when the run starts and ends in the intended states. The write trip needs Q less QB of at least VDD/2 at its first point, at most minus VDD/2 at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
+
+### Column read
+
+The column bench runs on the extracted sram6t_col16 at ss, 1.08 V, 125 C, the corner of the bitline differential row. The accessed cell is in row 15, the row farthest from the bit line pins at the lowest strap, and every other row holds the opposite value, which gives the most leakage onto the bit line that must stay high. The bench elements are ideal and the column is not.
+
+| element | value |
+| --- | --- |
+| precharge | an ideal switch from VDD to each bit line, open from 160 ps |
+| wordline WL15 | 0 to VDD in 50 ps from 200 ps, so its 50 % point is at 225 ps; the other wordlines at 0 |
+| load on each bit line | 5 fF for the column multiplexer and the sense amplifier |
+| run | 1.4 ns, once with 1 and once with 0 on Q of row 15 |
+
+The differential is the bit line on the side storing 1 less the one on the side storing 0, taken 1 ns after the wordline's 50 % point. bl_diff_mv is the smaller of the two stored values, and t_100mv_ps, the time from the 50 % point until the differential first reaches 100 mV, the longer. bl_diff_one_mv and bl_diff_zero_mv give each value's differential. Every cell must hold its value at every sample, with Q and QB at least VDD/2 apart at the first and last, or the bench prints no figure and fails. So does a differential that never reaches 100 mV within the run.
+
+`make column-hand` sets the bench against a hand figure. The bit line's capacitance is the sum of every capacitor on a piece of BL0 in the netlist of `signoff extract`, the junctions of the 20 access devices on BL0 at their extracted areas and at VDD, from an operating point of the kit's models, and the bench's load. The read current is that of an operating point of the bitcell schematic with both bit lines and the wordline at VDD and 0 on Q. The junction capacitance leaves out the devices' gate overlap. The hand time to 100 mV is C x 0.1 V / I, and the hand differential at 1 ns is I x 1 ns / C, which holds while the current stays as at the start. A ratio of bench to hand figure from 0.67 to 1.5 agrees, which a factor of 2 either way falls outside.
+
+| quantity | value |
+| --- | --- |
+| wiring on BL0 | 21.50 fF |
+| junctions of 20 access devices | 2.64 fF |
+| load | 5.00 fF |
+| total C | 29.14 fF |
+| read current I | 32.93 uA |
+
+| figure | bench | hand | ratio |
+| --- | --- | --- | --- |
+| t_100mv_ps | 110.2 ps | 88.5 ps | 1.24 |
+| bl_diff_mv | 902.7 mV | 1129.9 mV | 0.80 |
+
+Both figures were made by `make column-hand` at commit 43f120f. The bench's longer time to 100 mV is close to the 25 ps that the wordline takes from its 50 % point to VDD, during which the access device does not yet conduct fully. Its differential at 1 ns is smaller than the hand figure, as the read current falls while the bit line drops.
 
 ## Faults
 
@@ -97,28 +162,28 @@ Each planted fault is a patch under tests/faults/ that `signoff run` applies to 
 | fault | what the patch does | build | must fail |
 | --- | --- | --- | --- |
 | pd_half_width | halves PD in the leaf sizing and in cells/sram6t_bitcell.spice | `make leaf` | spec:read_snm_guarantee_fs |
-| bl_q_short | adds a via from BL on Metal2 to Q in the leaf layout | the leaf's GDS | lvs |
-| poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion | the leaf's GDS | drc |
+| bl_q_short | adds a via from BL on Metal2 to Q in the bitcell layout | the leaves' GDS, tiled | lvs |
+| poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion, in the bitcell and the edge leaf | the leaves' GDS, tiled | drc |
 | select_min_max | swaps min and max where the selector takes the worst condition | none | the selector tests |
 
-`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. Their build therefore keeps the GDS that Magic wrote before the check, so that the DRC and LVS of `signoff` judge the faulty layout.
+`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. It draws every leaf before it stops, so their build keeps the GDS that Magic wrote before the check and tiles the column from it, so that the DRC and LVS of `signoff` judge the faulty layout.
 
 ## Views
 
-After a change of sizing, `make views` copies the generated schematic over cells/sram6t_bitcell.spice, which is the LVS reference. The rebuilt check of `signoff run` fails while the two differ.
+After a change of sizing or of the tiling, `make views` copies the generated schematics of the three leaves and of sram6t_col16 over those in cells/, which are the LVS references. The rebuilt check of `signoff run` fails while any pair differs.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| mold/ | the Tcl package: units, ngspice runner and workers, data files, SNM, write trip and N-curve measurement, schematic writer, leaf, sweep, select and mc commands |
+| mold/ | the Tcl package: units, ngspice runner and workers, data files, SNM, write trip, N-curve and column measurement, schematic writer, the leaf, tile, sweep, select and mc commands, and the column's hand figures |
 | mold/magic/ | the Magic Tcl that draws the leaves |
 | bin/mold | shell entry point |
-| cells/ | generated schematics of the leaves |
+| cells/ | generated schematics of the leaves and of sram6t_col16 |
 | benches/ | ngspice decks for `signoff` and their post scripts |
 | signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
 | tests/ | tcltest suites, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
-| doc/ | the review table, the selection report, the Monte Carlo report with its figure generator and the performance record |
+| doc/ | the review table, the selection report, the Monte Carlo report with its figure generator, the column's hand check and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
