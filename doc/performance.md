@@ -28,6 +28,17 @@ A ratio above the core count cannot come from the split alone. During the first 
 
 The pairs spread from 6.9 to 8.1 in wall-time ratio. A sample takes 0.54 to 0.58 s of CPU. `make mc-timing` at the same commit gave 287 s with one job and 28 s with eight. Single runs of one sample's deck took 0.50 to 0.73 s on the same machine, so the serial figure of that one call includes a slow stretch of the machine.
 
+## Column bench
+
+`signoff sim signoff/sram6t.toml column --corner ss_1v08_hot` was run three times in a row at commit 46ffc03 on the same 8-core machine, with nothing else running. The command extracts the column and runs the bench's two transients of 1.4 ns, one for each stored value, on one ngspice thread. The extracted sram6t_col16 holds 360 devices, 1457 capacitors and 2463 resistors.
+
+| run | wall time | CPU time |
+| --- | --- | --- |
+| median of three | 61.3 s | 61.4 s |
+| range | 61.0 to 64.7 s | |
+
+Each transient takes about 30 s for 1420 time points. `mold tile -rows 16 -cols 1` takes 0.3 s, most of it in Magic.
+
 ## A point against bare ngspice
 
 One point (beta 3, mos_tt, 1.08 V, 27 °C) was run five times by `mold sweep -beta 3 -corners mos_tt -vdd 1.08 -temp 27 -jobs 1` and five times by `ngspice -b sweep.sp` on the deck that the same command had written, in turn and on one core, at commit 5acb8a4. The figures are whole-process medians.
