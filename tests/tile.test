@@ -129,11 +129,28 @@ test tile-plan-remainder {10 rows: a group of 8 and one of 2} -body {
 } -result {strap edge bitcell bitcell bitcell bitcell bitcell bitcell bitcell bitcell edge strap edge bitcell bitcell edge strap}
 
 # LU.b on the strap ties alone: ten leaf rows and a strap between two tie
-# edges, half of it from the nearer tie
-proc reach_for {height} {
+# edges, half of it from the nearer tie. The strap of 2.48 um holds its tie
+# from 1.09 to 1.39 um.
+proc reach_for {height {tie {218 278}}} {
     set unit [expr {round($height / 0.005)}]
-    mold::tile::reach [mold::tile::plan 16] [dict create bitcell $unit edge $unit strap 496] 30
+    mold::tile::reach [mold::tile::plan 16] [dict create bitcell $unit edge $unit strap 496] $tie
 }
+
+test tile-strap-tie {the strap's tie is read from its .mag} -body {
+    dict get [mold::tile::leaf [file join $leaves mag sram6t_strap.mag]] tie
+} -result {218 278}
+
+test tile-reach-tie {a tie 0.5 um taller brings the farthest N+ 0.25 um closer} -body {
+    format %.2f [reach_for 3.4 {168 328}]
+} -result 17.84
+
+test tile-strap-untied {a strap without a substrate tie is refused} -body {
+    set build [copy_build untied]
+    set path [file join $build mag sram6t_strap.mag]
+    mold::ngspice::write_file $path [regsub {<< psubdiff >>\n(rect [^\n]*\n)+} [mold::ngspice::read_file $path] ""]
+    lassign [refused $build -rows 16 -cols 1] status message left
+    list $status [string match "sram6t_strap has no substrate tie in *" $message] $left
+} -result {1 1 {}}
 
 test tile-reach {the drawn cell of 3.4 um keeps N+ 18.09 um from a strap tie} -body {
     format %.2f [reach_for 3.4]
@@ -165,7 +182,7 @@ test tile-column {the 16-row column is written with its netlist and labels} -bod
     set labels [lsort [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $text] {set name}]]
     list [file isfile [file join $build gds sram6t_col16.gds]] [file isfile [file join $build cells sram6t_col16.spice]] \
         [llength $labels] [lrange $labels 0 3] [lrange $labels end-1 end]
-} -output {sram6t_col16: 16 rows x 1 columns, 6.885 x 75.44 um, 3 strap rows*} -match glob \
+} -output {sram6t_col16: 16 x 1 bitcells, 6.885 x 75.44 um, 3 strap rows*} -match glob \
     -result {1 1 20 {BL0 BLB0 VDD VSS} {WL8 WL9}}
 
 cleanupTests
