@@ -46,7 +46,7 @@ Findings of the design review
      - The bitline differential is taken with a fixed sign and checked by a hand calculation that is off by 2 to 4 times.
      - medium
      - benches/column.sp reads row 15 of the extracted sram6t_col16 with each stored value, takes the bit line on the side storing 1 less the side storing 0 and reports the smaller (mold/measure.tcl). The hand check sets the time to 100 mV against C x 0.1 V / I, with C summed from the extracted netlist, the access devices' junctions and the bench's load.
-     - the bitline_differential row of ``signoff run``, 902.7 mV (``make signoff``, commit a8eca03); tests/column.test column-smaller-first and column-smaller-last; ``make column-hand`` at commit 43f120f, 110.2 ps on the bench against 88.5 ps by hand, as the README's column read section records
+     - the bitline_differential row of ``signoff run``, 902.7 mV (``make signoff``, commit a8eca03); tests/column.test column-smaller-first and column-smaller-last; ``make column-hand`` at commit 43f120f, 110.2 ps on the bench against a hand figure of 88.5 ps, as the README's column read section records
    * - 7
      - A reversed Qcrit source never flips the cell, and the bisection reports its top bracket as a pass.
      - medium

@@ -250,13 +250,18 @@ proc mold::tile {args} {
     }
     set build [file normalize [dict get $options -build]]
 
+    # A refused run leaves no array of this name, not even an earlier one.
+    set gds [file join $build gds $name.gds]
+    set netlist [file join $build cells $name.spice]
+    file delete $gds $netlist
+
     # leaves as mold leaf wrote them
     set found {}
     set heights {}
     foreach cell $leaves {
-        set gds [file join $build gds $cell.gds]
-        if {![file isfile $gds]} {
-            error "the leaf GDS $gds is missing; run mold leaf first"
+        set leaf_gds [file join $build gds $cell.gds]
+        if {![file isfile $leaf_gds]} {
+            error "the leaf GDS $leaf_gds is missing; run mold leaf first"
         }
         dict set found $cell [tile::leaf [file join $build mag $cell.mag]]
         dict set heights [string range $cell 7 end] [dict get $found $cell height]
@@ -285,9 +290,6 @@ proc mold::tile {args} {
     lassign [tile::stack $plan $heights] placed height
     set folder [file join $build tile $name]
     file mkdir $folder [file join $build cells]
-    set gds [file join $build gds $name.gds]
-    set netlist [file join $build cells $name.spice]
-    file delete $gds $netlist
     mold::ngspice::write_file [file join $folder $name.mag] [tile::layout $placed $found $columns]
 
     # Every leaf must come out of its GDS with the size of its .mag, or magic

@@ -101,7 +101,15 @@ test tile-leaf-resized {a leaf GDS of another sizing than its .mag is refused} -
     list $status [string match "sram6t_edge has the box {0 0 2.295 3.25} um in its GDS*" $message] $left
 } -output {*beta 2*} -match glob -result {1 1 {}}
 
-test tile-stale-removed {a refused run removes the array that an earlier run left} -body {
+test tile-stale-missing {a run refused for a missing leaf removes the array that an earlier run left} -body {
+    set build [copy_build stale_missing]
+    mold tile -rows 2 -cols 1 -build $build
+    file delete [file join $build gds sram6t_edge.gds]
+    lassign [refused $build -rows 2 -cols 1] status message left
+    list $status $left
+} -output {*} -match glob -result {1 {}}
+
+test tile-stale-removed {a run that magic fails removes the array that an earlier run left} -body {
     set build [copy_build stale]
     mold tile -rows 2 -cols 1 -build $build
     file delete [file join $build gds sram6t_bitcell.gds]
