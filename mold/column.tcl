@@ -116,7 +116,7 @@ proc mold::column::operating_point {schematic diffusions corner vdd temp folder}
     lappend lines ".control" "set num_threads=1" "op" \
         "print -i(vblb)" "let total = 0"
     for {set index 0} {$index < [llength $diffusions]} {incr index} {
-        lappend lines "let total = total + @n.xjunction$index.nsg13_lv_[expr {[lindex $diffusions $index 2] eq "sg13_lv_pmos" ? "pmos" : "nmos"}]\[cjd\]"
+        lappend lines "let total = total + @n.xjunction$index.n[lindex $diffusions $index 2]\[cjd\]"
     }
     lappend lines "print total" ".endc" ".end"
     file mkdir $folder

@@ -145,21 +145,27 @@ proc mold::leaf {args} {
     return $size
 }
 
+# Magic in batch mode with the kit's start-up file, running a script in
+# its folder; the log's text is returned, and the caller judges it.
+proc mold::leaf::magic {folder script log} {
+    set root [mold::ngspice::kit_root]
+    set here [pwd]
+    cd $folder
+    catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log}
+    cd $here
+    return [expr {[file isfile $log] ? [mold::ngspice::read_file $log] : ""}]
+}
+
 # One leaf drawn by magic into build/mag and build/gds, with its width and
 # height in um. Any error in magic's rule check fails the leaf.
 proc mold::leaf::draw {cell draw size build} {
-    set root [mold::ngspice::kit_root]
     set script [file join $build mag $cell.tcl]
     mold::ngspice::write_file $script [magic_script $cell $draw $size $build]
     set log [file join $build mag $cell.log]
     foreach view [list mag/$cell.mag gds/$cell.gds] {
         file delete [file join $build $view]
     }
-    set here [pwd]
-    cd [file join $build mag]
-    set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
-    cd $here
-    set text [mold::ngspice::read_file $log]
+    set text [magic [file join $build mag] $script $log]
     if {![regexp {leaf drawn ([0-9.]+) ([0-9.]+) errors ([0-9]+)} $text -> width height errors]} {
         error "magic did not finish drawing $cell; see $log"
     }
@@ -202,7 +208,6 @@ proc mold::leaf::magic_script {cell draw size build} {
 # build/ext/CELL.spice, in magic's own order of ports.
 proc mold::leaf::magic_extract {build cell} {
     set build [file normalize $build]
-    set root [mold::ngspice::kit_root]
     set magic [file join $build mag $cell.mag]
     if {![file isfile $magic]} {
         error "$magic does not exist; run mold leaf first"
@@ -225,11 +230,7 @@ proc mold::leaf::magic_extract {build cell} {
         "puts \"extraction done\"" \
         "quit -noprompt"] \n]\n
     set log [file join $folder $cell.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log} message]
-    cd $here
-    if {![regexp {extraction done} [mold::ngspice::read_file $log]] || ![file isfile $netlist]} {
+    if {![regexp {extraction done} [magic $folder $script $log]] || ![file isfile $netlist]} {
         error "magic did not extract $cell; see $log"
     }
     return $netlist

@@ -314,13 +314,8 @@ proc mold::tile {args} {
     }
     lappend script "load $name" "select top cell" "gds write $gds" "puts \"tile written\"" "quit -noprompt"
     mold::ngspice::write_file [file join $folder write.tcl] [join $script \n]\n
-    set root [mold::ngspice::kit_root]
     set log [file join $folder write.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] write.tcl >& $log} message]
-    cd $here
-    set text [mold::ngspice::read_file $log]
+    set text [mold::leaf::magic $folder write.tcl $log]
     if {![regexp {tile written} $text] || ![file isfile $gds]} {
         file delete $gds
         if {[regexp -line {^leaf missing (\S+)} $text -> cell]} {
