@@ -26,12 +26,14 @@ proc copy_build {name} {
     return $build
 }
 
-# What a refused command leaves in build/gds and build/cells besides the
-# leaves: nothing.
+# What a refused command leaves among the views besides the leaves:
+# nothing.
 proc leftovers {build} {
     set found {}
-    foreach pattern {gds/sram6t_col* gds/sram6t_array* cells/sram6t_col* cells/sram6t_array*} {
-        lappend found {*}[glob -nocomplain -directory $build $pattern]
+    foreach folder {gds cells lef verilog} {
+        foreach pattern {sram6t_col* sram6t_array*} {
+            lappend found {*}[glob -nocomplain -directory [file join $build $folder] $pattern]
+        }
     }
     return $found
 }
@@ -183,14 +185,23 @@ test tile-netlist-dummies {dummy cells of the edge columns have bit lines of the
 } -result {4 2 2}
 
 # layout
-test tile-column {the 16-row column is written with its netlist and labels} -body {
+test tile-column {the 16-row column is written with its four views and labels} -body {
     set build [copy_build column]
     mold tile -rows 16 -cols 1 -build $build
     set text [mold::ngspice::read_file [file join $build tile sram6t_col16 sram6t_col16.mag]]
     set labels [lsort [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)$} $text] {set name}]]
-    list [file isfile [file join $build gds sram6t_col16.gds]] [file isfile [file join $build cells sram6t_col16.spice]] \
-        [llength $labels] [lrange $labels 0 3] [lrange $labels end-1 end]
+    set views [lmap view {gds/sram6t_col16.gds cells/sram6t_col16.spice lef/sram6t_col16.lef verilog/sram6t_col16.v} {
+        file isfile [file join $build $view]
+    }]
+    list $views [llength $labels] [lrange $labels 0 3] [lrange $labels end-1 end]
 } -output {sram6t_col16: 16 x 1 bitcells, 6.885 x 75.44 um, 3 strap rows*} -match glob \
-    -result {1 1 20 {BL0 BLB0 VDD VSS} {WL8 WL9}}
+    -result {{1 1 1 1} 20 {BL0 BLB0 VDD VSS} {WL8 WL9}}
+
+test tile-supply-labels {the supplies are labelled on their metal2 lines in the lowest strap} -body {
+    set build [copy_build supplies]
+    mold tile -rows 2 -cols 1 -build $build
+    set text [mold::ngspice::read_file [file join $build tile sram6t_col2 sram6t_col2.mag]]
+    lsearch -all -inline -regexp [split $text \n] {^rlabel .* V(DD|SS)$}
+} -output {*} -match glob -result {{rlabel metal2 21 124 21 124 0 VDD} {rlabel metal2 231 124 231 124 0 VSS}}
 
 cleanupTests

@@ -1,0 +1,177 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require mold
+
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+set python [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set scratch [file join $root build tests lef]
+file delete -force $scratch
+file mkdir $scratch
+
+# leaves of the beta 3 cell and the three arrays of the specification
+set build [file join $scratch build]
+mold leaf -beta 3 -build $build
+foreach {rows columns} {16 1 8 8 16 16} {
+    mold tile -rows $rows -cols $columns -build $build
+}
+
+proc lef_of {name} {
+    return [file join $::build lef $name.lef]
+}
+
+proc gds_of {name} {
+    return [file join $::build gds $name.gds]
+}
+
+# The match script's exit status and output for a LEF and a GDS: 1 for
+# faults found, 2 for a check that could not run.
+proc match {lef gds} {
+    set status 0
+    if {[catch {exec $::python [file join $::root rules lef_match.py] $lef $gds 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process status
+        if {$kind ne "CHILDSTATUS"} {
+            error "the match script did not run: $output"
+        }
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
+# A copy of an array's LEF with one edit, as a regsub on its text.
+proc edited {name pattern replacement} {
+    set text [mold::ngspice::read_file [lef_of $name]]
+    if {![regsub -- $pattern $text $replacement text]} {
+        error "the edit $pattern matches nothing in [lef_of $name]"
+    }
+    set path [file join $::scratch [incr ::edits].lef]
+    mold::ngspice::write_file $path $text
+    return $path
+}
+
+# size on the site grid
+test lef-site {the kit's standard-cell site is read from its LEF} -body {
+    mold::tile::site_size
+} -result {0.48 3.78}
+
+test lef-size-whole {a size of whole sites stays as it is} -body {
+    mold::tile::lef_size 0.48 3.78 {0.48 3.78}
+} -result {0.480 3.780}
+
+test lef-size-step {one grid step past whole sites takes one site more} -body {
+    mold::tile::lef_size 0.485 3.785 {0.48 3.78}
+} -result {0.960 7.560}
+
+test lef-size-arrays {the arrays' sizes rounded up to whole sites} -body {
+    lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
+        regexp -line {^\s*SIZE (\S+) BY (\S+) ;} [mold::ngspice::read_file [lef_of $name]] -> width height
+        list $width $height
+    }
+} -result {{7.200 75.600} {23.040 41.580} {41.760 75.600}}
+
+# magic's LEF as mold tile takes it
+test lef-obsolete-statement {the statement that OpenROAD calls obsolete is dropped} -body {
+    regexp {NOWIREEXTENSIONATPIN} [mold::ngspice::read_file [lef_of sram6t_array8]]
+} -result 0
+
+test lef-taken {a LEF of the right size with every pin is taken} -body {
+    set ports [mold::tile::ports 8 8]
+    string length [mold::tile::lef [lef_of sram6t_array8] {23.040 41.580} $ports]
+} -match regexp -result {^[0-9]+$}
+
+test lef-other-size {a LEF of another size is refused} -body {
+    mold::tile::lef [lef_of sram6t_array8] {23.520 41.580} [mold::tile::ports 8 8]
+} -returnCodes error -match glob -result {the LEF * does not give the block's size of 23.520 by 41.580 um}
+
+test lef-pin-missing {a LEF without a pin of a port is refused} -body {
+    mold::tile::lef [edited sram6t_array8 {PIN WL7\n} "PIN WL_7\n"] {23.040 41.580} [mold::tile::ports 8 8]
+} -returnCodes error -match glob -result {the LEF * has no pin WL7}
+
+test lef-file-missing {a LEF that magic did not write is refused} -body {
+    mold::tile::lef [file join $scratch none.lef] {23.040 41.580} {}
+} -returnCodes error -match glob -result {magic wrote no LEF *none.lef}
+
+# size and pins against the GDS
+test lef-match-arrays {the three arrays' LEFs match their GDS} -body {
+    lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
+        match [lef_of $name] [gds_of $name]
+    }
+} -result {{0 {lef match: sram6t_col16, 20 pins, 0 faults}} {0 {lef match: sram6t_array8, 26 pins, 0 faults}} {0 {lef match: sram6t_array16, 50 pins, 0 faults}}}
+
+test lef-match-pin-moved {a pin moved off its label by 1 um fails} -body {
+    match [edited sram6t_array8 {(PIN BL0\n.*?RECT )2\.720 0\.000 2\.920} {\13.720 0.000 3.920}] [gds_of sram6t_array8]
+} -match glob -result {1 {the label BL0 on Metal2 at 2.82 1.24 lies in no rectangle of its pin on Metal2*1 faults}}
+test lef-match-pin-layer {a pin on another metal than its label fails} -body {
+    match [edited sram6t_array8 {(PIN WL3\n.*?LAYER )Metal3} {\1Metal4}] [gds_of sram6t_array8]
+} -match glob -result {1 {the label WL3 on Metal3 at * lies in no rectangle of its pin on Metal3*1 faults}}
+test lef-match-pin-missing {a label without its pin fails} -body {
+    match [edited sram6t_array8 {PIN VSS\n.*?END VSS\n} ""] [gds_of sram6t_array8]
+} -match glob -result {1 {the label VSS on Metal2 at 1.155 0.62 has no LEF pin*1 faults}}
+test lef-match-pin-extra {a pin without its label fails} -body {
+    match [edited sram6t_array8 {  PIN VSS\n} "  PIN SPARE\n  END SPARE\n  PIN VSS\n"] [gds_of sram6t_array8]
+} -match glob -result {1 {the LEF pin SPARE has no label in the GDS*1 faults}}
+test lef-match-smaller {a LEF one site narrower than the layout fails} -body {
+    match [edited sram6t_array8 {SIZE 23\.040 BY} {SIZE 22.560 BY}] [gds_of sram6t_array8]
+} -match glob -result {1 {the LEF width 22.56 um is less than the drawn 22.95 um*}}
+test lef-match-larger {a LEF one site taller than the least fails} -body {
+    match [edited sram6t_array8 {BY 41\.580} {BY 45.360}] [gds_of sram6t_array8]
+} -match glob -result {1 {the LEF height 45.36 um is not the least whole-site height 41.58 um*}}
+test lef-match-off-grid {a LEF size off the site grid fails} -body {
+    match [edited sram6t_array8 {SIZE 23\.040 BY} {SIZE 23.045 BY}] [gds_of sram6t_array8]
+} -match glob -result {1 {the LEF width 23.045 um is not a whole number of 0.48 um sites*}}
+test lef-match-origin {a LEF whose origin moves the block fails} -body {
+    match [edited sram6t_array8 {ORIGIN 0\.000 0\.000} {ORIGIN 0.025 0.000}] [gds_of sram6t_array8]
+} -match glob -result {1 {the layout starts at 0 0 and the LEF's origin is 0.025 0, not both at 0 0*}}
+test lef-match-other-block {a LEF of another block fails} -body {
+    match [lef_of sram6t_col16] [gds_of sram6t_array8]
+} -result {2 {lef match: the LEF's macro sram6t_col16 is not the GDS's top cell sram6t_array8}}
+test lef-match-no-lef {a missing LEF fails} -body {
+    match [file join $scratch none.lef] [gds_of sram6t_array8]
+} -match glob -result {2 {lef match: the LEF */none.lef is missing}}
+test lef-match-no-size {a LEF without its size fails} -body {
+    match [edited sram6t_array8 {  SIZE [^\n]*\n} ""] [gds_of sram6t_array8]
+} -match glob -result {2 {lef match: * gives no SIZE or ORIGIN for sram6t_array8}}
+test lef-match-garbled-rect {a garbled rectangle fails} -body {
+    match [edited sram6t_array8 {(PIN BL0\n.*?RECT 2\.720 0\.000 2\.920) [0-9.]+ ;} {\1 ;}] [gds_of sram6t_array8]
+} -match glob -result {2 {lef match: * has a garbled RECT in pin BL0: RECT 2.720 0.000 2.920 ;}}
+test lef-match-no-gds {a missing GDS fails} -body {
+    match [lef_of sram6t_array8] [file join $scratch none.gds]
+} -match glob -result {2 {lef match: the GDS */none.gds is missing}}
+test lef-match-garbled-gds {a GDS that KLayout cannot read fails} -body {
+    set path [file join $scratch garbled.gds]
+    mold::ngspice::write_file $path "not a GDS file\n"
+    match [lef_of sram6t_array8] $path
+} -match glob -result {2 {lef match: KLayout cannot read */garbled.gds*}}
+
+# placement in OpenROAD
+proc place {name how} {
+    set folder [file join $::scratch place_${how}_$name]
+    file mkdir $folder
+    set ::env(LEF) [lef_of $name]
+    set ::env(MACRO) $name
+    set ::env(PLACE) $how
+    set here [pwd]
+    cd $folder
+    set status [catch {exec openroad -no_init -exit [file join $::root tests cases lef place.tcl] 2>@1} output]
+    cd $here
+    set notes [lsearch -all -inline -regexp [split $output \n] {^\[(WARNING|ERROR)|^Error}]
+    set placed [lsearch -all -inline -regexp [split $output \n] {^placed }]
+    list $status $notes $placed
+}
+test lef-openroad-place {each array's LEF is read and the block placed on the site grid, with no warning or error} -body {
+    lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
+        place $name inst
+    }
+} -result {{0 {} {{placed sram6t_col16 20160 22680 27360 98280 FIRM}}} {0 {} {{placed sram6t_array8 20160 22680 43200 64260 FIRM}}} {0 {} {{placed sram6t_array16 20160 22680 61920 98280 FIRM}}}}
+
+# The macro placer aligns pins to the routing tracks, and the arrays' pins
+# lie on the bitcell's pitch, so it warns; the case is a listed miss.
+test lef-openroad-tracks {the macro placer places sram6t_array8 with its pins on the routing tracks, with no warning} -body {
+    lindex [place sram6t_array8 macro] 1
+} -result {}
+
+cleanupTests
