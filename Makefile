@@ -3,8 +3,12 @@ export PDK := ihp-sg13g2
 
 MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
+PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all leaf tile views sweep select sweep-timing mc mc-long mc-timing mc-figure column-hand test unit signoff pending clean
+LEAVES := sram6t_bitcell sram6t_edge sram6t_strap
+ARRAYS := sram6t_col16 sram6t_array8 sram6t_array16
+
+.PHONY: all leaf tile views rules sweep select sweep-timing mc mc-long mc-timing mc-figure column-hand test unit signoff pending clean
 
 all: leaf tile
 
@@ -16,13 +20,22 @@ leaf:
 # can tile the faulty leaves that mold leaf refused.
 tile:
 	$(MOLD) tile -rows 16 -cols 1
+	$(MOLD) tile -rows 8 -cols 8
+	$(MOLD) tile -rows 16 -cols 16
 
-# Copy the generated schematics over the committed ones, after a change of
+# Copy the generated views over the committed ones, after a change of
 # sizing or of the tiling; signoff's rebuilt check compares the two.
-VIEWS := sram6t_bitcell sram6t_edge sram6t_strap sram6t_col16
-
 views: leaf tile
-	for cell in $(VIEWS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+	for cell in $(LEAVES) $(ARRAYS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+	for cell in $(ARRAYS); do cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/; done
+
+# The own rule scripts on every array: the edge ring read from the GDS,
+# and the LEF's size and pins against the GDS's box and labels.
+rules: leaf tile
+	for cell in $(ARRAYS); do \
+		$(PYTHON) rules/edge_ring.py build/gds/$$cell.gds && \
+		$(PYTHON) rules/lef_match.py build/lef/$$cell.lef build/gds/$$cell.gds || exit 1; \
+	done
 
 sweep:
 	$(MOLD) sweep
@@ -61,7 +74,7 @@ column-hand: leaf tile
 	signoff sim $(SIGNOFF_CONFIG) column --corner ss_1v08_hot
 	tclsh doc/column_hand.tcl build/extracted/sram6t_col16.spice build/signoff/sram6t.sim.column/spec/column/ss_1v08_hot
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	tclsh tests/all.tcl
