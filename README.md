@@ -1,6 +1,6 @@
 # mold
 
-mold sizes 6T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays. The bitcell and the 16-row column are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
+mold sizes 6T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays and writes each array's GDS, SPICE netlist, LEF and behavioural Verilog model. The leaves, the 16-row column and the 8x8 and 16x16 arrays are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ The machine provides Tcl 8.6 with tcltest, Magic, ngspice, KLayout, netgen and t
 
 Two commands run the project from a clean clone.
 
-    make          # draws the leaves on the default sizing and tiles the 16-row column
-    make test     # runs every test, then signoff run signoff/sram6t.toml
+    make          # draws the leaves on the default sizing and tiles the three arrays
+    make test     # runs every test and the own rule scripts, then signoff run signoff/sram6t.toml
 
 `bash .ci/run` installs what the project needs, runs `make test` and prints signoff/pending.
 
@@ -20,7 +20,7 @@ Two commands run the project from a clean clone.
 | command | what it does | output |
 | --- | --- | --- |
 | `mold leaf [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-kit ihp-sg13g2] [-chosen sizing/chosen.tcl] [-build build]` | draws sram6t_bitcell, sram6t_edge and sram6t_strap in Magic and writes their schematics from the same sizing | build/mag, build/gds, build/cells |
-| `mold tile [-rows 16] [-cols 16] [-name NAME] [-build build]` | tiles the leaves of the build folder into an array with its edge ring and strap rows | build/gds/NAME.gds, build/cells/NAME.spice, build/tile/NAME/ |
+| `mold tile [-rows 16] [-cols 16] [-name NAME] [-build build]` | tiles the leaves of the build folder into an array with its edge ring and strap rows | build/gds/NAME.gds, build/cells/NAME.spice, build/lef/NAME.lef, build/verilog/NAME.v, build/tile/NAME/ |
 | `mold select [-qmin 3fC] [-tmax 200ps] [-pmax 20uW] [-results build/sweep/results.csv] [-pick snm\|area] [-choose] [-chosen sizing/chosen.tcl] [-rows signoff/selection.toml]` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
 | `mold sweep [-beta {1 1.5 2 2.5 3}] [-pu 1] [-wpg 0.15um] [-l 0.13um] [-corners {mos_tt mos_ss mos_ff mos_sf mos_fs}] [-vdd {1.08 1.2 1.32}] [-temp {-40 27 125}] [-rise {2ps 5ps}] [-fall {20ps 50ps}] [-jobs N] [-build build]` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 | `mold mc [-beta B] [-pu P] [-wpg 0.15um] [-l 0.13um] [-chosen sizing/chosen.tcl] [-runs 40] [-first 1] [-seed 7] [-corner mos_tt] [-vdd 1.08] [-temp 27] [-jobs N] [-build build]` | simulates read SNM, hold SNM and write trip of one sizing over mismatch | build/mc/results.csv, build/mc/summary.txt |
@@ -101,13 +101,66 @@ signoff's LVS stops on the strap row with "the schematic holds no device", since
 1. A strap row.
 2. For each group of at most 8 bitcell rows, a row of edge leaves, the group and another row of edge leaves, then a strap row.
 
-Each bitcell row has an edge leaf at its left and right end, and a row of edge leaves or of straps spans the whole width, so that every bitcell has a bitcell or an edge leaf on each of its eight sides. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its n-well side to the strap row. Rows therefore come in pairs, and an odd count is refused. The size is a whole number from 2 to 64 rows and from 1 to 64 columns. A size outside these bounds, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message, and no array GDS or netlist is left behind.
+Each bitcell row has an edge leaf at its left and right end, and a row of edge leaves or of straps spans the whole width, so that every bitcell has a bitcell or an edge leaf on each of its eight sides. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its n-well side to the strap row. Rows therefore come in pairs, and an odd count is refused. The size is a whole number from 2 to 64 rows and from 1 to 64 columns. A size outside these bounds, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message, and none of the array's four views is left behind, not even those of an earlier run of the same name.
 
-The array is named sram6t_colR for one column, sram6t_arrayR when rows and columns are equal and sram6t_arrayRxC otherwise, unless `-name` gives another. Its .mag in build/tile/NAME/ places the leaves by their boxes and labels the ports in the top cell: WLr on Metal3 over the left edge leaf of row r, and BLc, BLBc, VDD and VSS on Metal2 over the lowest strap row. Magic reads the leaves from their GDS and writes build/gds/NAME.gds. The netlist, build/cells/NAME.spice, is typed out from the same placement and is the LVS reference. Its ports are BL0, BLB0 and so on for each column, WL0 and so on for each row, then VDD and VSS. The dummy cells in the edge columns connect to bit lines of their own, DUMMY_BL_LEFT and so on, which no port reaches. `make tile` builds sram6t_col16, whose netlist is committed as cells/sram6t_col16.spice.
+The array is named sram6t_colR for one column, sram6t_arrayR when rows and columns are equal and sram6t_arrayRxC otherwise, unless `-name` gives another. Its .mag in build/tile/NAME/ places the leaves by their boxes and labels the ports in the top cell: WLr on Metal3 over the left edge leaf of row r, and BLc, BLBc, VDD and VSS on Metal2 over the lowest strap row. The supplies are labelled on their Metal2 lines below the strap's vias, so that each names a line and not a via. Magic reads the leaves from their GDS and writes build/gds/NAME.gds and the LEF. The netlist, build/cells/NAME.spice, is typed out from the same placement and is the LVS reference, and the Verilog model, build/verilog/NAME.v, is written from the same ports. The ports of every view are BL0, BLB0 and so on for each column, WL0 and so on for each row, then VDD and VSS. The dummy cells in the edge columns connect to bit lines of their own, DUMMY_BL_LEFT and so on, which no port reaches.
+
+`make tile` builds the three arrays of the specification, and `make views` copies their netlists to cells/, their LEF to lef/ and their models to verilog/. signoff's rebuilt check compares each committed view with the one just built. DRC, LVS and RC extraction of each array are those of `signoff run`. Density and fill are left to the finished tile that holds an array and its periphery, so no array is marked for signoff's density rules.
+
+| array | bitcells | drawn size | LEF size | strap rows | devices after merging |
+| --- | --- | --- | --- | --- | --- |
+| sram6t_col16 | 16 x 1 | 6.885 x 75.44 um | 7.20 x 75.60 um | 3 | 360 |
+| sram6t_array8 | 8 x 8 | 22.95 x 38.96 um | 23.04 x 41.58 um | 2 | 600 |
+| sram6t_array16 | 16 x 16 | 41.31 x 75.44 um | 41.76 x 75.60 um | 3 | 2160 |
 
 The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.40 um = 34.0 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 36.18 um apart, and no N+ lies further than half of that, 18.09 um, from one of them, 1.91 um inside LU.b. Ten rows would give 21.49 um. The pitch of 8 holds up to a bitcell height of 3.78 um, and `mold tile` computes the same reach from the drawn heights and refuses the array if it exceeds 20 um.
 
-sram6t_col16 measures 6.885 x 75.44 um, three leaves wide and with three strap rows (`make tile` at commit a8eca03).
+The sizes and device counts are those of `make signoff` at commit 79192fe.
+
+### LEF
+
+Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each port has one pin on the metal that carries it at the array's edge, and an obstruction covers the rest of Poly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
+
+| pins | metal | where |
+| --- | --- | --- |
+| WL0 and up | Metal3 | over the left edge leaf of each row, from the left edge |
+| BL0, BLB0 and up | Metal2 | over the lowest strap row and edge row, from the lower edge |
+| VDD | Metal2 | the line at the left edge of the lowest strap row |
+| VSS | Metal2 | the line of the left edge column in the lowest strap row, from the lower edge |
+
+The size is the drawn size rounded up to whole sites of the kit's standard-cell site CoreSite, 0.48 x 3.78 um, read from the kit's standard-cell LEF, so that the block takes whole site columns and rows beside standard cells. The margin lies at the top and the right of the layout. Magic writes the statement NOWIREEXTENSIONATPIN, which OpenROAD calls obsolete since LEF 5.6, and `mold tile` drops it. `mold tile` refuses a LEF that lacks a pin of a port or gives another size.
+
+The arrays have no Liberty view, so tests/lef.test reads the kit's technology and standard-cell LEF and the array's LEF into OpenROAD and builds its floorplan from DEF, with rows of CoreSite 20 um around the block and no netlist to link. The block is placed on the site grid with `place_inst` and passes `check_placement` with no warning or error, for each of the three arrays. OpenROAD's macro placer, `place_macro`, warns with MPL-0002 that it aligned only 1 of the 16 bit line pins and 1 of the 8 word line pins of sram6t_array8 to the routing tracks. The bit lines lie on the bitcell's pitch of 2.295 um and the word lines on its height of 3.40 um, while the kit's Metal2 and Metal3 tracks lie 0.48 and 0.42 um apart. That case stays in the tests as a listed miss with its row in signoff/pending. The periphery that abuts the lowest strap row is to carry the pins that a router reaches.
+
+### Verilog model
+
+The model holds one bit per cell and judges each column's pair while a word line is raised. It is plain Verilog-2005 with the LEF's port names, bit lines inout and word lines and supplies input.
+
+| condition | effect |
+| --- | --- |
+| every word line at 0 | the model drives no bit line |
+| one word line at 1, the pair driven to 0 and 1 or to 1 and 0 | the cell takes the value of BL |
+| one word line at 1, both lines released (z) | the model drives BL with the cell and BLB with its complement until the word line falls |
+| one word line at 1, the pair driven to 1 and 1 | the cell holds, as in a half-selected read |
+| one word line at 1, one line driven and the other released, the pair at 0 and 0, or x on a line | the cell becomes X |
+| a drive against the model's read, precharge included | the cell becomes X and the pair resolves to x |
+| two or more word lines at 1, or one at x or z | every cell of those rows becomes X and the model drives x on every pair |
+| VDD not at 1 or VSS not at 0 | every cell becomes X and the model releases every pair |
+
+The model cannot tell its own drive from that of the periphery on the same line. It therefore decides a read when the word line rises on a released pair or the pair is released under a raised word line, and when the word line moves straight from one row to another it releases its drive and judges the column 1 ps later. The periphery must therefore lower the word line before it precharges.
+
+tests/verilog.test runs tests/cases/verilog/array8_tb.v under Icarus Verilog with `-g2005`. The testbench writes the checkerboard, in which cell r, c holds (r + c) mod 2, into every row of sram6t_array8, reads each row back, does the same with the inverse and then shows each X case, 33 checks in all. A second testbench expects the checkerboard after the inverse was written and must be judged as failing. Yosys reads the models of the three arrays with `read_verilog`, `hierarchy -check` and `proc`, and reports no error. The model is not yet compared with a transistor-level run, since the pattern bench on the extracted sram6t_array8 is not written.
+
+### Rule scripts
+
+`make rules` runs two KLayout scripts on the GDS of every array, and `make test` runs them before `signoff run`.
+
+| script | check | fails on |
+| --- | --- | --- |
+| rules/edge_ring.py | every bitcell instance in the top cell has a bitcell or edge leaf instance exactly one pitch away on each of its eight sides, which closes the ring at the corners, and no two leaves overlap | a missing or shifted leaf, an overlap, a leaf below the top cell |
+| rules/lef_match.py | the LEF's size is the least whole number of sites that holds the GDS's box, its origin is the layout's, every label on a metal in the top cell lies in a rectangle of its pin on the same metal, and every pin has a label | any of these, with the pin or label named |
+
+Both exit 1 on a failure and 2 on an input they cannot judge: a missing or unreadable GDS or LEF, a GDS with no or several top cells, no bitcell instance or no label, and a garbled LEF rectangle. The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf.
 
 ## Benches
 
@@ -166,11 +219,11 @@ Each planted fault is a patch under tests/faults/ that `signoff run` applies to 
 | poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion, in the bitcell and the edge leaf | the leaves' GDS, tiled | drc |
 | select_min_max | swaps min and max where the selector takes the worst condition | none | the selector tests |
 
-`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. It draws every leaf before it stops, so their build keeps the GDS that Magic wrote before the check and tiles the column from it, so that the DRC and LVS of `signoff` judge the faulty layout.
+`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. It draws every leaf before it stops, so their build keeps the GDS that Magic wrote before the check and tiles the three arrays from it, so that the DRC and LVS of `signoff` judge the faulty layout.
 
 ## Views
 
-After a change of sizing or of the tiling, `make views` copies the generated schematics of the three leaves and of sram6t_col16 over those in cells/, which are the LVS references. The rebuilt check of `signoff run` fails while any pair differs.
+After a change of sizing or of the tiling, `make views` copies the generated schematics of the three leaves and the three arrays over those in cells/, which are the LVS references, and the arrays' LEF and Verilog models over those in lef/ and verilog/. The rebuilt check of `signoff run` fails while any pair differs.
 
 ## Layout of the repository
 
@@ -179,11 +232,13 @@ After a change of sizing or of the tiling, `make views` copies the generated sch
 | mold/ | the Tcl package: units, ngspice runner and workers, data files, SNM, write trip, N-curve and column measurement, schematic writer, the leaf, tile, sweep, select and mc commands, and the column's hand figures |
 | mold/magic/ | the Magic Tcl that draws the leaves |
 | bin/mold | shell entry point |
-| cells/ | generated schematics of the leaves and of sram6t_col16 |
+| cells/ | generated schematics of the leaves and of the three arrays |
+| lef/, verilog/ | generated LEF and Verilog models of the three arrays |
+| rules/ | the own KLayout scripts: the edge ring, and the LEF against the GDS |
 | benches/ | ngspice decks for `signoff` and their post scripts |
 | signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
-| tests/ | tcltest suites, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
+| tests/ | tcltest suites, run by tests/all.tcl, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
 | doc/ | the review table, the selection report, the Monte Carlo report with its figure generator, the column's hand check and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
