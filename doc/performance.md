@@ -39,6 +39,27 @@ The pairs spread from 6.9 to 8.1 in wall-time ratio. A sample takes 0.54 to 0.58
 
 Each transient takes about 30 s for 1420 time points. `mold tile -rows 16 -cols 1` takes 0.3 s, most of it in Magic.
 
+## Arrays and the whole CI on two cores
+
+`signoff run` on a configuration that holds the three leaves and sram6t_array16, with `--only lvs` and then `--only pex`, was run three times each under `taskset -c 2,3` at commit 4997750 on the 8-core machine. The extracted array holds 2160 devices after merging and 12746 resistors and 1147 fF of wiring. The leaves add little to either figure.
+
+| check | wall time, median of three | range |
+| --- | --- | --- |
+| LVS | 3.6 s | 3.4 to 3.8 s |
+| RC extraction | 7.2 s | 6.9 to 7.6 s |
+
+`bash .ci/run` ran once under `taskset -c 0,1` on a clean clone of commit 4997750, with an empty HOME and CI=true, while nothing else ran on those two cores. It took 9 min 6 s of wall time and 14 min 28 s of CPU time. Its signoff run printed these times for each check.
+
+| check | time |
+| --- | --- |
+| drc | 18 s |
+| lvs | 12 s |
+| pex | 20 s |
+| spec | 266 s |
+| faults | 31 s |
+
+The printed times add up to 347 s, so the unit tests, the leaves, the three arrays and the rule scripts took about 3 min 20 s or more. The 6T block thus stays inside its share of 20 minutes on two cores, and the whole CI inside the 15 minutes aimed at.
+
 ## A point against bare ngspice
 
 One point (beta 3, mos_tt, 1.08 V, 27 °C) was run five times by `mold sweep -beta 3 -corners mos_tt -vdd 1.08 -temp 27 -jobs 1` and five times by `ngspice -b sweep.sp` on the deck that the same command had written, in turn and on one core, at commit 5acb8a4. The figures are whole-process medians.
