@@ -225,8 +225,8 @@ proc mold::tile::layout {placed leaves columns} {
                 }
             }
             # The supplies are labelled on their metal2 lines below the
-            # strap's vias, where the strap's own VSS label sits on a via,
-            # so that each LEF pin is a metal2 line at the lower edge.
+            # strap's vias, since the strap's own VSS label sits on a via
+            # and its LEF pin would be that via alone.
             foreach pin {VDD VSS} use {power ground} {
                 set label_x [lindex [dict get $strap labels $pin] 1]
                 lappend labels [list $pin metal2 $label_x [expr {$height / 4}] $use]

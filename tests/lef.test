@@ -95,6 +95,27 @@ test lef-file-missing {a LEF that magic did not write is refused} -body {
     mold::tile::lef [file join $scratch none.lef] {23.040 41.580} {}
 } -returnCodes error -match glob -result {magic wrote no LEF *none.lef}
 
+# Each pin's rectangles on its metal, from a LEF.
+proc pin_rects {path pin} {
+    set text [mold::ngspice::read_file $path]
+    if {![regexp "PIN $pin\n(.*?)END $pin\n" $text -> body]} {
+        error "no pin $pin in $path"
+    }
+    regexp -all -inline -line {^\s*RECT (\S+) (\S+) (\S+) (\S+) ;} $body
+}
+
+test lef-pins-edges {the word line pins start at the left edge, the bit line and VSS pins at the lower edge} -body {
+    set path [lef_of sram6t_array8]
+    set touching {}
+    foreach pin {WL0 WL7} {
+        lappend touching [lindex [pin_rects $path $pin] 1]
+    }
+    foreach pin {BL0 BLB7 VSS} {
+        lappend touching [lindex [pin_rects $path $pin] 2]
+    }
+    set touching
+} -result {0.000 0.000 0.000 0.000 0.000}
+
 # size and pins against the GDS
 test lef-match-arrays {the three arrays' LEFs match their GDS} -body {
     lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
