@@ -13,6 +13,8 @@ Two commands run the project from a clean clone.
 
 `bash .ci/run` installs what the project needs, runs `make test` and prints signoff/pending.
 
+A failing test case that stands in signoff/pending as mold:test:NAME is a listed miss. tests/all.tcl prints it apart and does not count it as failed, and fails the run once the case passes, so that its row is removed.
+
 ## Commands
 
 `bin/mold` runs the subcommands of the Tcl ensemble `mold`, which is loaded with `package require mold`.
@@ -113,13 +115,14 @@ The array is named sram6t_colR for one column, sram6t_arrayR when rows and colum
 | sram6t_array8 | 8 x 8 | 22.95 x 38.96 um | 23.04 x 41.58 um | 2 | 600 |
 | sram6t_array16 | 16 x 16 | 41.31 x 75.44 um | 41.76 x 75.60 um | 3 | 2160 |
 
+The sizes and device counts are those of `make signoff` at commit 79192fe.
+
 The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.40 um = 34.0 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 36.18 um apart, and no N+ lies further than half of that, 18.09 um, from one of them, 1.91 um inside LU.b. Ten rows would give 21.49 um. The pitch of 8 holds up to a bitcell height of 3.78 um, and `mold tile` computes the same reach from the drawn heights and refuses the array if it exceeds 20 um.
 
-The sizes and device counts are those of `make signoff` at commit 79192fe.
 
 ### LEF
 
-Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each port has one pin on the metal that carries it at the array's edge, and an obstruction covers the rest of Poly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
+Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each port has one pin on the metal that carries it at the array's edge, and an obstruction covers the rest of GatPoly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
 
 | pins | metal | where |
 | --- | --- | --- |
