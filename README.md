@@ -119,7 +119,6 @@ The sizes and device counts are those of `make signoff` at commit 79192fe.
 
 The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.40 um = 34.0 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 36.18 um apart, and no N+ lies further than half of that, 18.09 um, from one of them, 1.91 um inside LU.b. Ten rows would give 21.49 um. The pitch of 8 holds up to a bitcell height of 3.78 um, and `mold tile` computes the same reach from the drawn heights and refuses the array if it exceeds 20 um.
 
-
 ### LEF
 
 Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each port has one pin on the metal that carries it at the array's edge, and an obstruction covers the rest of GatPoly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
