@@ -15,7 +15,7 @@ LEAF_FILES := $(foreach cell,$(LEAVES),build/mag/$(cell).mag build/gds/$(cell).g
 array_files = build/gds/$(1).gds build/cells/$(1).spice build/lef/$(1).lef build/verilog/$(1).v
 ARRAY_FILES := $(foreach cell,$(ARRAYS),$(call array_files,$(cell)))
 
-.PHONY: all leaf tile views slices rules sweep select sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff datasheet pending clean
+.PHONY: all leaf tile views slices area area-row corners rules sweep select sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff datasheet pending clean
 
 all: leaf tile
 
@@ -24,9 +24,7 @@ leaf: $(LEAF_FILES)
 $(LEAF_FILES) &: $(MOLD_SOURCES) sizing/chosen.tcl
 	$(MOLD) leaf
 
-# The arrays that signoff checks, from the leaves that mold leaf drew. The
-# leaf files are targets that a failed mold leaf leaves in place, so a
-# planted fault's build can tile the faulty leaves that mold leaf refused.
+# The arrays that signoff checks, from the leaves that mold leaf drew.
 tile: $(ARRAY_FILES)
 
 $(call array_files,sram6t_col16) &: $(LEAF_FILES)
@@ -47,6 +45,25 @@ views: leaf tile
 # The slice table of the bitcell at beta 2 and 3, from the drawing code.
 slices:
 	tclsh doc/bitcell_slices.tcl doc/bitcell_slices.md
+
+# The bitcell's drawn area over beta and PG width, each sizing drawn by
+# mold leaf.
+area:
+	tclsh doc/area_table.tcl doc/area_table.md
+
+# The area table's row of the chosen sizing against signoff's report.
+area-row: signoff
+	tclsh rules/area_row.tcl doc/area_table.md build/signoff/sram6t/report.json sizing/chosen.tcl
+
+# The two far corners of the leaf's range, each drawn, tiled into an 8x8
+# array and run through signoff on a configuration of their own. Not in CI.
+corners:
+	$(MOLD) leaf -beta 1 -pu 1 -wpg 0.15um -l 0.13um -build build/corners/least
+	$(MOLD) tile -rows 8 -cols 8 -build build/corners/least
+	$(MOLD) leaf -beta 3 -pu 2 -wpg 0.40um -l 0.20um -build build/corners/most
+	$(MOLD) tile -rows 8 -cols 8 -build build/corners/most
+	signoff run signoff/leaf_corners.toml -D corner=least --only drc,lvs
+	signoff run signoff/leaf_corners.toml -D corner=most --only drc,lvs
 
 # The own rule scripts on every array: the edge ring read from the GDS,
 # the LEF's size and pins against the GDS's box and labels, and the nets
@@ -113,7 +130,7 @@ pattern-solver: leaf tile
 	signoff sim $(SIGNOFF_CONFIG) pattern --corner typical --out build/pattern_solver/signoff
 	tclsh doc/pattern_solver.tcl build/pattern_solver/signoff/spec/pattern/typical build/pattern_solver
 
-test: unit rules signoff pattern-model
+test: unit rules signoff pattern-model area-row
 
 unit:
 	tclsh tests/all.tcl

@@ -101,24 +101,37 @@ proc mold::leaf {args} {
         file mkdir [file join $build $folder]
     }
 
-    # schematics from their own writer
+    # Every view is made in a staging folder and moved into place only when
+    # all three leaves are clean in magic's check, so that a failed sizing
+    # leaves the earlier clean views as they were.
+    set staging [file join $build leaf.new]
+    file delete -force $staging
+    file mkdir $staging
     foreach {cell draw} $leaves {
-        mold::ngspice::write_file [file join $build cells $cell.spice] [mold::schematic::$cell $size]
+        mold::ngspice::write_file [file join $staging $cell.spice] [mold::schematic::$cell $size]
     }
-
-    # Every leaf is drawn before any failure is raised, so that a leaf with
-    # errors in magic's check still leaves the GDS of all three.
     set failures {}
+    set extents {}
     foreach {cell draw} $leaves {
-        if {[catch {mold::leaf::draw $cell $draw $size $build} message]} {
+        if {[catch {mold::leaf::draw $cell $draw $size $build $staging} message]} {
             lappend failures $message
         } else {
-            lassign $message width height
-            puts "$cell: [mold::units::format_um $width] x [mold::units::format_um $height] um"
+            lappend extents $cell $message
         }
     }
     if {[llength $failures]} {
+        file delete -force $staging
         error [join $failures "\n"]
+    }
+    foreach {cell draw} $leaves {
+        foreach {name folder} [list $cell.mag mag $cell.gds gds $cell.spice cells] {
+            file rename -force [file join $staging $name] [file join $build $folder $name]
+        }
+    }
+    file delete -force $staging
+    foreach {cell extent} $extents {
+        lassign $extent width height
+        puts "$cell: [mold::units::format_um $width] x [mold::units::format_um $height] um"
     }
     puts "sizing: beta [mold::sweep::number [dict get $size beta]], pg [mold::units::format_um [dict get $size pg]] um, pd [mold::units::format_um [dict get $size pd]] um, pu [mold::units::format_um [dict get $size pu]] um, l [mold::units::format_um [dict get $size length]] um"
     return $size
@@ -135,31 +148,32 @@ proc mold::leaf::magic {folder script log} {
     return [expr {[file isfile $log] ? [mold::ngspice::read_file $log] : ""}]
 }
 
-# One leaf drawn by magic into build/mag and build/gds, with its width and
-# height in um. Any error in magic's rule check fails the leaf.
-proc mold::leaf::draw {cell draw size build} {
+# One leaf drawn by magic into the staging folder, with its width and
+# height in um. Any error in magic's rule check fails the leaf and removes
+# its views. The script and the log stay in build/mag.
+proc mold::leaf::draw {cell draw size build staging} {
     set script [file join $build mag $cell.tcl]
-    mold::ngspice::write_file $script [magic_script $cell $draw $size $build]
+    mold::ngspice::write_file $script [magic_script $cell $draw $size $staging]
     set log [file join $build mag $cell.log]
-    foreach view [list mag/$cell.mag gds/$cell.gds] {
-        file delete [file join $build $view]
-    }
-    set text [magic [file join $build mag] $script $log]
+    set views [list [file join $staging $cell.mag] [file join $staging $cell.gds]]
+    set text [magic $staging $script $log]
     if {![regexp {leaf drawn ([0-9.]+) ([0-9.]+) errors ([0-9]+)} $text -> width height errors]} {
+        file delete {*}$views
         error "magic did not finish drawing $cell; see $log"
     }
     if {$errors != 0} {
+        file delete {*}$views
         error "$cell has $errors errors in magic's rule check; see $log"
     }
-    foreach view [list mag/$cell.mag gds/$cell.gds] {
-        if {![file isfile [file join $build $view]]} {
-            error "magic wrote no [file join $build $view]; see $log"
+    foreach view $views {
+        if {![file isfile $view]} {
+            error "magic wrote no $view; see $log"
         }
     }
     return [list $width $height]
 }
 
-proc mold::leaf::magic_script {cell draw size build} {
+proc mold::leaf::magic_script {cell draw size staging} {
     set library [file join $mold::root mold magic]
     return [join [list \
         "source [file join $library common.tcl]" \
@@ -178,7 +192,7 @@ proc mold::leaf::magic_script {cell draw size build} {
         "select top cell" \
         "puts \[drc listall why\]" \
         "save $cell" \
-        "gds write [file join $build gds $cell.gds]" \
+        "gds write [file join $staging $cell.gds]" \
         "puts \"leaf drawn \[lindex \$extent 0\] \[lindex \$extent 1\] errors \$errors\"" \
         "quit -noprompt"] \n]\n
 }

@@ -274,6 +274,12 @@ proc mold::options::help {command} {
     foreach row $rows {
         lappend lines [string trimright [format "$format  %s" {*}$row]]
     }
+    if {$command eq "leaf"} {
+        variable ranges
+        set drawn [lmap name {beta pu wpg l} {string cat [lindex [dict get $ranges $name] 0] " to " [lindex [dict get $ranges $name] 1]}]
+        lappend lines "" "mold leaf draws leaves clean in magic's rule check at every combination of beta [lindex $drawn 0], pu [lindex $drawn 1],\
+            PG width [lindex $drawn 2] um and length [lindex $drawn 3] um, with widths on the 5 nm grid."
+    }
     if {$command in {leaf mc}} {
         lappend lines "" "With -beta, the sizing options not given take [join [dict values [dict filter [mold::leaf::defaults] key -pu -wpg -l]] {, }] for -pu, -wpg and -l."
     }

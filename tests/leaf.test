@@ -96,6 +96,66 @@ test leaf-draws {the leaf is drawn clean in magic's rule check at beta 3} -body 
     list [file isfile $scratch/beta3/gds/sram6t_bitcell.gds] [file isfile $scratch/beta3/cells/sram6t_bitcell.spice]
 } -output {*beta 3*} -match glob -result {1 1}
 
+# A copy of the tool with the planted spacing error of
+# tests/faults/poly_active_space.patch, whose leaves magic's check refuses.
+proc faulty_copy {} {
+    set copy [file join $::scratch faulty]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {bin mold sizing} {
+        file copy [file join $::root $folder] $copy
+    }
+    exec patch -d $copy -p1 -s -i [file join $::root tests faults poly_active_space.patch]
+    return $copy
+}
+
+proc views {build} {
+    set found {}
+    foreach folder {mag gds cells} pattern {*.mag *.gds *.spice} {
+        foreach path [lsort [glob -nocomplain -directory [file join $build $folder] $pattern]] {
+            lappend found [file join $folder [file tail $path]] [mold::ngspice::read_file $path]
+        }
+    }
+    return $found
+}
+
+test leaf-refused-none {a sizing that fails magic's check leaves no view in a new build folder} -body {
+    set copy [faulty_copy]
+    set build [file join $scratch refused_new]
+    set status [catch {exec [info nameofexecutable] [file join $copy bin mold] leaf -beta 3 -build $build 2>@1} output]
+    list $status [regexp {sram6t_bitcell has [0-9]+ errors in magic's rule check} $output] [views $build] [file exists [file join $build leaf.new]]
+} -result {1 1 {} 0}
+
+test leaf-refused-kept {a sizing that fails magic's check leaves the earlier clean views as they were} -body {
+    set copy [faulty_copy]
+    set build [file join $scratch refused_kept]
+    mold leaf -beta 2 -build $build
+    set before [views $build]
+    set status [catch {exec [info nameofexecutable] [file join $copy bin mold] leaf -beta 3 -build $build 2>@1} output]
+    list $status [regexp {errors in magic's rule check} $output] [expr {[views $build] eq $before}] [llength $before] [file exists [file join $build leaf.new]]
+} -output {*beta 2*} -match glob -result {1 1 1 18 0}
+
+# Magic stamps each .mag with the time it was saved, and the GDS with the
+# date, so those are left out of the comparison.
+proc drawn_views {build} {
+    set found {}
+    foreach {name text} [views $build] {
+        if {[file extension $name] ne ".gds"} {
+            dict set found $name [regsub -all -line {^timestamp .*$} $text ""]
+        }
+    }
+    return $found
+}
+
+test leaf-replaced {a clean sizing replaces every view of the earlier one} -body {
+    set build [file join $scratch replaced]
+    mold leaf -beta 2 -build $build
+    mold leaf -beta 3 -build $build
+    set fresh [file join $scratch replaced_fresh]
+    mold leaf -beta 3 -build $fresh
+    list [expr {[drawn_views $build] eq [drawn_views $fresh]}] [llength [glob -directory $build/gds *.gds]]
+} -output {*beta 3*} -match glob -result {1 3}
+
 test leaf-labels {pins and the storage nodes are labelled on metal in the top cell} -body {
     set channel [open $scratch/beta3/mag/sram6t_bitcell.mag]
     set text [read $channel]

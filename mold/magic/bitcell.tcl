@@ -3,18 +3,43 @@
 # and everything drawn by draw_core, so that the edge has the bitcell's
 # diffusion and poly.
 
-# The slices of the cell's width and height, each {key size rule what}
-# with the key of the edge that the slice reaches, or an empty key where
-# the edge is no position of the plan. Each size is a rule of the table in
-# common.tcl, a sum of them, a device width or the length.
-proc bitcell_slices {size} {
+# The slices of the cell's width, each {key size rule what} with the key
+# of the edge that the slice reaches, or an empty key where the edge is no
+# position of the plan. Each size is a rule of the table in common.tcl, a
+# sum of them, a device width or the length, or the larger of two such.
+proc bitcell_width_slices {size} {
     set l [dict get $size length]
-    set wpd [dict get $size pd]
-    set wpu [dict get $size pu]
+    set wpg [dict get $size pg]
     set c [expr {$::contact / 2}]
     set half_via [expr {$::via / 2}]
+    set stack_half [expr {$half_via + $::rule(Mn.c)}]
     set pad_half [expr {$c + $::rule(Cnt.d)}]
     set contacted $::diff_contacted
+    set d [expr {$contacted / 2}]
+
+    # An access leg is the contacted diffusion wide at its bit line contact
+    # and PG wide at its gate. A leg wider than the contact grows outward,
+    # because its inner edge may come no nearer than Gat.d to the end cap of
+    # the inverter gate, and the word line pad keeps Gat.d from its outer
+    # edge.
+    set reach [expr {max($wpg, $contacted)}]
+    set inner [expr {min($wpg, $contacted) - $d}]
+    set metal_reach [expr {2 * $stack_half + $::rule(Mn.a) / 2}]
+    set poly_reach [expr {2 * $pad_half + $::rule(Gat.d) + $reach - $d}]
+
+    # The ground column keeps three distances from each storage node
+    # column: the poly pads' space, the gate and both contacts of a strip,
+    # and the substrate tie's space to the access gate. A strip narrower
+    # than a contact keeps the gate width for Gat.d past the gate, so its
+    # contact sits Cnt.c further on.
+    set narrow [expr {min([dict get $size pd], [dict get $size pu]) < $contacted}]
+    set after_gate [expr {$narrow ? $::rule(Gat.d) + $::rule(Cnt.c) : $::rule(Cnt.f)}]
+    set track [expr {2 * $c + $::rule(M1.b) + $::rule(M1.c1)}]
+    set pads [expr {$pad_half + $::rule(Gat.b) / 2}]
+    set gates [expr {$c + $::rule(Cnt.c) + $::rule(Gat.d) + $l + $after_gate + $c - $track}]
+    set tie [expr {$inner + $::rule(pSD.j) + $::rule(pSD.c1) + $c + $::rule(Cnt.c) - $track}]
+    set ground [snap_up [expr {max($pads, $gates, $tie)}]]
+    set ground_rule "Cnt.a / 2 + Cnt.d + Gat.b / 2, or a strip's gate and contacts, or the substrate tie's pSD.j + pSD.c1 from the access gate"
 
     # Columns abut unmirrored, and only the left side carries the word line
     # stack. The cross-coupling tracks end a metal space from the storage
@@ -23,18 +48,55 @@ proc bitcell_slices {size} {
     # the right diffusion by NW.c at the right edge, and the word line poly
     # runs to that edge, where it meets the pad of the next cell, so that
     # the poly of a row is one word line.
-    set width [list \
-        [list stack [expr {$half_via + $::rule(Mn.c)}] "via / 2 + Mn.c" "word line stack, left half of its metal2 pad"] \
-        [list {} [expr {$half_via + $::rule(Mn.c)}] "via / 2 + Mn.c" "word line stack, right half of its metal2 pad"] \
-        [list {} $::rule(Mn.b) "Mn.b" "metal2 space to the bit line"] \
+    return [list \
+        [list stack $stack_half "via / 2 + Mn.c" "word line stack, left half of its metal2 pad"] \
+        [list {} $stack_half "via / 2 + Mn.c" "word line stack, right half of its metal2 pad"] \
+        [list {} [expr {max($::rule(Mn.b), $poly_reach - $metal_reach)}] "Mn.b, or the word line pad's Gat.d from a leg wider than the contact" "metal2 space to the bit line"] \
         [list x_q [expr {$::rule(Mn.a) / 2}] "Mn.a / 2" "bit line BL, left half"] \
         [list {} [expr {$c + $::rule(M1.b) + $::rule(M1.c1)}] "Cnt.a / 2 + M1.b + M1.c1" "storage node column to the end of the cross-coupling track"] \
         [list x2 $c "Cnt.a / 2" "cross-coupling contact, half"] \
-        [list x_vss [expr {$pad_half + $::rule(Gat.b) / 2}] "Cnt.a / 2 + Cnt.d + Gat.b / 2" "cross-coupling pad to the ground column"] \
-        [list x1 [expr {$pad_half + $::rule(Gat.b) / 2}] "Cnt.a / 2 + Cnt.d + Gat.b / 2" "ground column to the other pad"] \
+        [list x_vss $ground $ground_rule "cross-coupling pad to the ground column"] \
+        [list x1 $ground $ground_rule "ground column to the other pad"] \
         [list {} $c "Cnt.a / 2" "cross-coupling contact, half"] \
         [list x_qb [expr {$c + $::rule(M1.b) + $::rule(M1.c1)}] "Cnt.a / 2 + M1.b + M1.c1" "end of the other track to the storage node column QB"] \
-        [list width [expr {$contacted / 2 + $::rule(NW.c)}] "Cnt.a / 2 + Cnt.c + NW.c" "diffusion and n-well to the right edge"]]
+        [list width [expr {$d + $::rule(NW.c)}] "Cnt.a / 2 + Cnt.c + NW.c" "diffusion and n-well to the right edge"]]
+}
+
+# The position that a list of slices reaches at a key.
+proc slice_position {slices name} {
+    set at 0.0
+    foreach slice $slices {
+        lassign $slice key length
+        set at [expr {$at + $length}]
+        if {$key eq $name} {
+            return $at
+        }
+    }
+    error "no slice reaches $name"
+}
+
+# Half the width of the substrate tie. It is as wide as Act.d asks of a
+# tie of contacted height, but keeps pSD.j + pSD.c1 from the access gate,
+# and never narrower than its contact needs.
+proc bitcell_tie_half {size} {
+    set slices [bitcell_width_slices $size]
+    set contacted $::diff_contacted
+    set inner [expr {[slice_position $slices x_q] + min([dict get $size pg], $contacted) - $contacted / 2}]
+    set room [expr {[slice_position $slices x_vss] - $inner - $::rule(pSD.j) - $::rule(pSD.c1)}]
+    set wanted [snap_up [expr {$::rule(Act.d) / $contacted / 2}]]
+    return [expr {max($contacted / 2, min($wanted, [snap_down $room]))}]
+}
+
+# The slices of the cell's width and height, as dictionary entries width
+# and height.
+proc bitcell_slices {size} {
+    set l [dict get $size length]
+    set wpd [dict get $size pd]
+    set wpu [dict get $size pu]
+    set contacted $::diff_contacted
+
+    # A tie narrowed for the access gate grows in height for Act.d.
+    set tie_height [expr {max($contacted, [snap_up [expr {$::rule(Act.d) / (2 * [bitcell_tie_half $size])}]])}]
 
     # Rows abut mirrored. At the lower edge the substrate tie sits half the
     # diffusion space in, since its implant may not pass the edge, and the
@@ -44,7 +106,7 @@ proc bitcell_slices {size} {
         [list tie_bottom [expr {$::rule(Act.b) / 2}] "Act.b / 2" "substrate tie, half the diffusion space from the mirrored row's"] \
         [list {} $::rule(Cnt.c) "Cnt.c" "tie diffusion below its contact"] \
         [list {} $::contact "Cnt.a" "tie contact"] \
-        [list tie_top $::rule(Cnt.c) "Cnt.c" "tie diffusion above its contact"] \
+        [list tie_top [expr {$tie_height - $::contact - $::rule(Cnt.c)}] "Cnt.c, or more for Act.d of a narrowed tie" "tie diffusion above its contact"] \
         [list y_wl $::rule(Gat.d) "Gat.d" "word line poly to the tie diffusion"] \
         [list {} $l "length" "word line gate"] \
         [list {} $::rule(Gat.b) "Gat.b" "word line poly to the inverter gates"] \
@@ -61,29 +123,31 @@ proc bitcell_slices {size} {
         [list tap_top $contacted "Cnt.a + 2 Cnt.c" "n-well tie"] \
         [list height $::rule(NW.e) "NW.e" "n-well enclosure of the tie"]]
 
-    return [dict create width $width height $height]
+    return [dict create width [bitcell_width_slices $size] height $height]
 }
 
 proc bitcell_plan {size} {
     set l [dict get $size length]
+    set wpg [dict get $size pg]
     set c [expr {$::contact / 2}]
+    set d [expr {$::diff_contacted / 2}]
 
     # positions from the slices
     dict for {axis slices} [bitcell_slices $size] {
         set at 0.0
         foreach slice $slices {
-            lassign $slice key size
-            set at [expr {$at + $size}]
+            lassign $slice key length
+            set at [expr {$at + $length}]
             if {$key ne ""} {
                 set p($key) $at
             }
         }
     }
 
-    # The gates sit the narrow diffusion's Gat.d beyond the contacted
-    # diffusion's Cnt.c, on the storage node side of each strip.
-    set p(x_pdl) [expr {$p(x_q) + $c + $::rule(Cnt.c) + $::rule(Gat.d) + $l / 2}]
-    set p(x_pdr) [expr {$p(x_qb) - $c - $::rule(Cnt.c) - $::rule(Gat.d) - $l / 2}]
+    # A leg wider than the contact reaches past it on the outer side, and
+    # the word line pad keeps Gat.d from that edge.
+    set p(leg_reach) [expr {max($wpg, $::diff_contacted) - $d}]
+    set p(pad) [expr {$p(x_q) - $p(leg_reach) - $::rule(Gat.d) - $c - $::rule(Cnt.d)}]
 
     # At the lower edge the bit line contacts of two rows meet in one
     # diffusion, each contact half the contact space and each via half the
@@ -93,18 +157,26 @@ proc bitcell_plan {size} {
     set p(bl_via) [expr {$::rule(Vn.b) / 2 + $::via / 2}]
     set p(y_pc) [expr {$p(y_wl) + $l / 2}]
 
-    # The substrate tie is as wide as Act.d asks of it alone, and its
-    # implant reaches as high as pSD.k asks, keeping pSD.d to the access
-    # diffusion.
+    # The implant of the substrate tie keeps pSD.d from the access
+    # diffusion and pSD.j from the access gate, and reaches as high as pSD.k
+    # asks.
     set p(tie_contact) [expr {$p(tie_bottom) + $::rule(Cnt.c) + $c}]
-    set p(tie_half) [expr {ceil($::rule(Act.d) / ($p(tie_top) - $p(tie_bottom)) / 2 / 0.005) * 0.005}]
-    set p(implant_half) [expr {$p(x_vss) - $p(x_q) - $::diff_contacted / 2 - $::rule(pSD.d)}]
-    set p(implant_top) [expr {max($p(tie_top), ceil($::rule(pSD.k) / (2 * $p(implant_half)) / 0.005) * 0.005)}]
+    set p(tie_half) [bitcell_tie_half $size]
+    set gate_inner [expr {min($wpg, $::diff_contacted) - $d}]
+    set p(implant_half) [expr {$p(x_vss) - $p(x_q) - max($d + $::rule(pSD.d), $gate_inner + $::rule(pSD.j))}]
+    set p(implant_top) [expr {max($p(tie_top), [snap_up [expr {$::rule(pSD.k) / (2 * $p(implant_half))}]])}]
     set p(nwell_bottom) [expr {$p(p_bottom) - $::rule(NW.c)}]
 
     foreach key [array names p] {
         set p($key) [snap $p($key)]
     }
+
+    # The gates sit the narrow diffusion's Gat.d beyond the contacted
+    # diffusion's Cnt.c, on the storage node side of each strip. Their
+    # centres are left off the grid, so that the edges of a gate of odd
+    # length stay on it.
+    set p(x_pdl) [expr {$p(x_q) + $c + $::rule(Cnt.c) + $::rule(Gat.d) + $l / 2}]
+    set p(x_pdr) [expr {$p(x_qb) - $c - $::rule(Cnt.c) - $::rule(Gat.d) - $l / 2}]
     return [array get p]
 }
 
@@ -125,9 +197,9 @@ proc draw_core {size} {
     set width $p(width)
     set height $p(height)
 
-    # access legs, bit line contact below, narrow gate, storage node above
+    # access legs, bit line contact below, gate, storage node above
     foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
-        set outer [expr {$x - $side * $d}]
+        set outer [expr {$x - $side * $p(leg_reach)}]
         set inner [expr {$outer + $side * $wpg}]
         rect ndiff [expr {$x - $d}] 0 [expr {$x + $d}] $p(bl_top)
         rect ndiff $outer $p(bl_top) $inner $p(n_bottom)
@@ -169,7 +241,7 @@ proc draw_core {size} {
 
     # word line poly with a contacted pad at its left end
     rect poly 0 $p(y_wl) $width [expr {$p(y_wl) + $l}]
-    set pad [expr {$p(x_q) - $d - $::rule(Gat.d) - $pad_half}]
+    set pad $p(pad)
     rect poly 0 [expr {$p(y_pc) - $pad_half}] [expr {$pad + $pad_half}] [expr {$p(y_pc) + $pad_half}]
     rect pc [expr {$pad - $c}] [expr {$p(y_pc) - $c}] [expr {$pad + $c}] [expr {$p(y_pc) + $c}]
 

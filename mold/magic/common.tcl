@@ -10,6 +10,7 @@ array set rule {
     Cnt.b 0.18
     Cnt.c 0.07
     Cnt.d 0.07
+    Cnt.f 0.11
     Gat.b 0.18
     Gat.c 0.18
     Gat.d 0.07
@@ -23,9 +24,11 @@ array set rule {
     NW.c 0.31
     NW.e 0.24
     pSD.c 0.18
+    pSD.c1 0.03
     pSD.d 0.18
     pSD.d1 0.03
     pSD.i 0.30
+    pSD.j 0.30
     pSD.k 0.25
 }
 
@@ -40,6 +43,15 @@ set diff_contacted [expr {$rule(Cnt.a) + 2 * $rule(Cnt.c)}]
 # to the grid value, so that a size prints without a tail of digits.
 proc snap {value} {
     return [expr {round($value / 0.005) / 200.0}]
+}
+
+# a length rounded up or down to the grid
+proc snap_up {value} {
+    return [expr {ceil($value / 0.005 - 1e-6) / 200.0}]
+}
+
+proc snap_down {value} {
+    return [expr {floor($value / 0.005 + 1e-6) / 200.0}]
 }
 
 proc internal {value} {

@@ -26,7 +26,7 @@ proc draw_edge {size} {
     rect m1 0 [expr {$tap_contact - 0.15}] 0.255 [expr {$tap_contact + 0.15}]
     rect v1 0.005 [expr {$tap_contact - 0.1}] 0.205 [expr {$tap_contact + 0.1}]
 
-    pin WL m1 [expr {($p(x_q) - $d - $::rule(Gat.d) - $::contact / 2 - $::rule(Cnt.d)) / 2}] $p(y_pc)
+    pin WL m1 [expr {$p(pad) / 2}] $p(y_pc)
     pin BL m2 $p(x_q) [expr {$height / 2}]
     pin BLB m2 $p(x_qb) [expr {$height / 2}]
     pin VSS m2 $p(x_vss) [expr {$height / 2}]
