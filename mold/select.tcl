@@ -87,6 +87,25 @@ proc mold::select::read_table {path {needed ""}} {
     return $rows
 }
 
+# Every sizing of the table must lie in the range that mold leaf draws,
+# since the pick is drawn and -pick area reads the drawing's plan.
+proc mold::select::check_sizes {rows path} {
+    set table [mold::options::table leaf]
+    set index 0
+    foreach row $rows {
+        incr index
+        foreach {column option unit} {beta -beta {} pu -pu {} wpg_um -wpg um l_um -l um} {
+            if {![dict exists $row $column]} {
+                continue
+            }
+            set value [dict get $row $column]$unit
+            if {[catch {mold::options::check $option [dict get $table $option] $value} message]} {
+                error "$path, data row $index: $column: [string range $message [string length "$option: "] end]"
+            }
+        }
+    }
+}
+
 proc mold::select::key {row} {
     variable sizing_columns
     set key {}
@@ -359,6 +378,7 @@ proc mold::select {args} {
     set how [dict get $options -pick]
     set results [dict get $options -results]
     set rows [mold::select::read_table $results]
+    mold::select::check_sizes $rows $results
     if {$choose} {
         foreach name {corner vdd_v temp_c} {
             if {![dict exists [lindex $rows 0] $name]} {

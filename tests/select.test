@@ -381,4 +381,36 @@ test select-leaf-mixed {an explicit pu without -beta is refused} -body {
     mold leaf -pu 2 -chosen [file join $scratch full.tcl] -build [file join $scratch mixed]
 } -returnCodes error -match glob -result {-pu needs -beta*}
 
+# the ends of each range that mold leaf draws, accepted by both picks
+foreach pick {snm area} {
+    test select-sizes-ends-$pick "sizings at the ends of every range are read and picked by $pick" -body {
+        lindex [mold_run select -results [file join $cases sizes_ends.csv] -pick $pick] 0
+    } -result 0
+}
+
+# one field just past an end, in the first or the second row
+foreach {column row value range} {
+    beta 1 0.99 {1 to 3}
+    beta 2 3.01 {1 to 3}
+    pu 1 0.99 {1 to 2}
+    pu 2 2.01 {1 to 2}
+    wpg_um 1 0.145 {0.15 to 0.40 um}
+    wpg_um 2 0.405 {0.15 to 0.40 um}
+    l_um 1 0.125 {0.13 to 0.20 um}
+    l_um 2 0.205 {0.13 to 0.20 um}
+} {
+    test select-sizes-past-$column-$row "a $column of $value in a results table is refused" -body {
+        set lines [split [string trim [mold::ngspice::read_file [file join $cases sizes_ends.csv]]] \n]
+        set header [split [lindex $lines 2] ,]
+        set line [expr {2 + $row}]
+        set fields [split [lindex $lines $line] ,]
+        lset fields [lsearch $header $column] $value
+        lset lines $line [join $fields ,]
+        set path [file join $scratch past_$column$row.csv]
+        mold::ngspice::write_file $path [join $lines \n]\n
+        lassign [mold_run select -results $path] status output
+        list $status [lindex [split $output \n] 0]
+    } -result [list 1 "mold select: [file join $scratch past_$column$row.csv], data row $row: $column: $value[expr {[string match *um $range] ? "um" : ""}] is outside the range $range"]
+}
+
 cleanupTests
