@@ -1,5 +1,5 @@
 namespace eval mold::tile {
-    # bitcell rows between two strap rows
+    # the most bitcell rows between two strap rows
     variable strap_pitch 8
 
     # LU.b of the kit: the farthest N+ area outside a well from a substrate
@@ -38,15 +38,18 @@ proc mold::tile::name {rows columns} {
 # groups. A bitcell row is mirrored every other row, so that two rows share
 # the bit line contacts at one side and the n-well at the other. Every edge
 # row turns its bit line side to the group and its n-well side to the strap.
-proc mold::tile::plan {rows} {
+proc mold::tile::plan {rows {pitch ""}} {
     variable strap_pitch
+    if {$pitch eq ""} {
+        set pitch $strap_pitch
+    }
     if {$rows % 2} {
         error "-rows: $rows is odd; rows come in mirrored pairs"
     }
     set plan [list {strap R0 -}]
     set row 0
     while {$row < $rows} {
-        set size [expr {min($strap_pitch, $rows - $row)}]
+        set size [expr {min($pitch, $rows - $row)}]
         lappend plan {edge MX -}
         for {set index 0} {$index < $size} {incr index} {
             lappend plan [list bitcell [expr {$index % 2 ? "MX" : "R0"}] $row]
@@ -118,6 +121,22 @@ proc mold::tile::reach {plan heights tie} {
         }
     }
     return [expr {$largest * $grid / 2.0}]
+}
+
+# The strap pitch of an array: the most rows, an even number up to the
+# strap pitch, that keep the LU.b reckoning on the strap ties within reach.
+# A tall bitcell gets straps more often.
+proc mold::tile::pitch {rows heights tie} {
+    variable strap_pitch
+    variable latch_up_reach
+    for {set pitch $strap_pitch} {$pitch >= 2} {incr pitch -2} {
+        set reach [reach [plan $rows $pitch] $heights $tie]
+        if {$reach <= $latch_up_reach} {
+            return $pitch
+        }
+    }
+    error [format "N+ lies up to %.2f um from a strap tie at a strap pitch of 2 rows, beyond LU.b's %.1f um; this bitcell is too tall to tile" \
+        $reach $latch_up_reach]
 }
 
 # The array's ports in the order of every view.
@@ -436,11 +455,8 @@ proc mold::tile {args} {
     if {$tie eq ""} {
         error "sram6t_strap has no substrate tie in [file join $build mag sram6t_strap.mag]"
     }
+    set plan [tile::plan $rows [tile::pitch $rows $heights $tie]]
     set reach [tile::reach $plan $heights $tie]
-    if {$reach > $tile::latch_up_reach} {
-        error [format "N+ lies up to %.2f um from a strap tie, beyond LU.b's %.1f um; the strap pitch of %d rows is too wide for this bitcell" \
-            $reach $tile::latch_up_reach $tile::strap_pitch]
-    }
 
     # layout and LEF through magic, then the netlist and the model
     lassign [tile::stack $plan $heights] placed height

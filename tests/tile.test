@@ -153,6 +153,42 @@ test tile-reach-limit {a cell of 3.78 um keeps within LU.b, one of 3.785 um does
     list [expr {[reach_for 3.78] <= 20}] [expr {[reach_for 3.785] <= 20}]
 } -result {1 0}
 
+# The strap pitch: the most rows up to 8 that keep within LU.b.
+proc pitch_for {height {rows 16}} {
+    set unit [expr {round($height / 0.005)}]
+    mold::tile::pitch $rows [dict create bitcell $unit edge $unit strap 496] {218 278}
+}
+
+test tile-pitch-limit {a cell of 3.78 um keeps a strap every 8 rows, one of 3.785 um every 6} -body {
+    list [pitch_for 3.78] [pitch_for 3.785]
+} -result {8 6}
+
+test tile-pitch-largest {the largest drawn cell, 4.795 um tall, gets a strap every 4 rows} -body {
+    pitch_for 4.795
+} -result 4
+
+test tile-pitch-short-array {an array of 4 rows of the largest cell keeps the full pitch, as its one group is short} -body {
+    pitch_for 4.795 4
+} -result 8
+
+test tile-pitch-too-tall {a cell too tall even for a strap every 2 rows is refused} -body {
+    pitch_for 14
+} -returnCodes error -match glob -result {N+ lies up to * um from a strap tie at a strap pitch of 2 rows, beyond LU.b's 20.0 um; this bitcell is too tall to tile}
+
+test tile-plan-pitch {16 rows at a pitch of 6: groups of 6, 6 and 4} -body {
+    set groups {}
+    set count 0
+    foreach entry [mold::tile::plan 16 6] {
+        if {[lindex $entry 0] eq "bitcell"} {
+            incr count
+        } elseif {$count} {
+            lappend groups $count
+            set count 0
+        }
+    }
+    set groups
+} -result {6 6 4}
+
 # netlist
 test tile-netlist-column {the column's netlist has its ports and leaves} -body {
     set text [mold::tile::netlist sram6t_col16 [mold::tile::plan 16] 16 1]
