@@ -40,7 +40,7 @@ Without `-beta` the whole sizing of the `-chosen` file is drawn or simulated (be
 
 ### Ranges
 
-Every physical option has a range, and each end belongs to it. The leaf, the sweep and Monte Carlo refuse a value outside it before any work, as they do a sizing file that holds one, and the message names the command, the option, the value and the range.
+Every physical option has a range, and each end belongs to it. The leaf, the sweep and Monte Carlo refuse a value outside it before any work, as they do a sizing file that holds one, and the message names the command, the option, the value and the range. The selector refuses a results table with a sizing outside the ranges of beta, pu, PG width and length, naming the data row and the column. These four ranges are the drawable range. `mold leaf` draws its three leaves clean in Magic's rule check at every combination of them, and a size inside them that fails the check is a defect of the generator.
 
 | quantity | options | range | source |
 | --- | --- | --- | --- |
@@ -123,6 +123,32 @@ In the edge leaf Q is tied to VSS and QB to VDD, so that the inverters' off devi
 
 The cell's width and height are sums of slices, each a rule of the kit or a sum of rules, a device width or the length. The rule values are named once, in the table of mold/magic/common.tcl, and doc/bitcell_slices.md lists the slices at beta 2 and 3, written by doc/bitcell_slices.tcl from the procedure that gives the drawn positions. At beta 3 the bitcell measures 2.24 x 3.245 um, 7.2688 um2 against the limit of 8 um2, and 2.24 x 3.095 um at beta 2. doc/selection.md gives the run that measured it and the figures before and after the cell was compacted from 2.295 x 3.40 um. Before commit a8eca03 the bitcell was 2.31 um wide, as `bin/mold leaf` at commit a7ffd84 prints. The strap row is 2.48 um tall, as `mold leaf` prints in `bash .ci/run` at commit 5dffb15.
 
+### Sizes across the range
+
+The slices that depend on the sizing are worked out from the rules of the table, so that every size of the drawable range draws clean.
+
+| sizing | what moves | rule |
+| --- | --- | --- |
+| PG wider than a contacted diffusion, 0.30 um | The access leg grows outward, away from the inverter gate's end cap, and the bit line and all right of it move right by the excess, which widens the cell by as much. | Gat.d from the pad to the leg |
+| PG wider than the contact leaves room for | The substrate tie narrows to keep pSD.j + pSD.c1 from the access gate, down to its contact's width, and grows taller for Act.d. Its implant keeps pSD.j from the gate. | pSD.j, pSD.c1, Act.d |
+| a long gate on a PD or PU narrower than a contacted diffusion | The ground column moves out, so that the strip's contact keeps Cnt.c from the part that keeps the gate width for Gat.d. | Gat.d, Cnt.c, Cnt.f |
+| a length of an odd number of grid steps | The gates are placed by their edges, which stay on the 5 nm grid. | the grid |
+
+tests/leaf_grid.test draws every size in tests/cases/leaf/grid.txt, the 16 corners of the range and 17 sizes inside it, each in a process of its own and as many at a time as there are cores. Each size must pass Magic's rule check, and its extracted bitcell must hold the six devices of the schematic at the sizing's widths and length.
+
+mold leaf makes every view in build/leaf.new/ and moves the three leaves' .mag, GDS and schematic into build/mag, build/gds and build/cells only when all three leaves pass Magic's rule check. A sizing with an error leaves no view of its own, and the views of an earlier clean run stay as they were. Magic's script and log of each leaf stay in build/mag.
+
+doc/area_table.md gives the drawn bitcell at beta 1 to 3 and PG widths of 0.15, 0.20 and 0.30 um, with pu 1 and the shortest length. `make area` writes it with doc/area_table.tcl, which draws each sizing and stops if Magic's drawn size differs from the plan. `mold select -pick area` takes its area from that plan. `make area-row`, part of `make test`, compares the table's row of the chosen sizing with the bitcell area in signoff's report with rules/area_row.tcl.
+
+`make corners` draws the two far corners of the drawable range, tiles each into an 8x8 array and runs DRC with the kit's KLayout deck and LVS with device sizes through signoff/leaf_corners.toml.
+
+| corner | beta | pu | PG width | length | bitcell | DRC | LVS |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| least | 1 | 1 | 0.15 um | 0.13 um | 2.24 x 3.095 um | pass | pass |
+| most | 3 | 2 | 0.40 um | 0.20 um | 2.34 x 4.795 um | pass | pass |
+
+The verdicts are those of `make corners` at commit 44660f5. In each run the kit's deck passed the bitcell, the edge leaf, the strap row and the array, and LVS matched the bitcell, the edge leaf and the array with their device sizes. LVS stopped on the strap row as it does in signoff/sram6t.toml, which the pending list holds as a tool row. The 8x8 array measures 22.4 x 35.91 um with 2 strap rows at the least corner and 23.4 x 64.98 um with 3 strap rows at the most, where the strap pitch is 4 rows. Before the implant of the substrate tie kept pSD.j from the access gate, the kit's deck failed the bitcell and the edge leaf of the most corner on pSD.j, which Magic's deck does not check on an implant.
+
 signoff's LVS stops on the strap row with "the schematic holds no device", since the strap is wells, ties and wires by design. The item stands in signoff/pending with a reason that starts with 'tool:'. In its place tests/leaf.test extracts the strap with Magic and requires its two supplies on separate ports and no device, and the wiring of the straps is matched in the LVS of sram6t_col16.
 
 ## Arrays
@@ -130,7 +156,7 @@ signoff's LVS stops on the strap row with "the schematic holds no device", since
 `mold tile -rows R -cols C` reads the three leaves from build/mag and build/gds and places them as below, from the bottom.
 
 1. A strap row.
-2. For each group of at most 8 bitcell rows, a row of edge leaves, the group and another row of edge leaves, then a strap row.
+2. For each group of at most the strap pitch of bitcell rows, a row of edge leaves, the group and another row of edge leaves, then a strap row.
 
 Each bitcell row has an edge leaf at its left and right end, and a row of edge leaves or of straps spans the whole width, so that every bitcell has a bitcell or an edge leaf on each of its eight sides. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its n-well side to the strap row. Rows therefore come in pairs, and an odd count is refused. The size must lie in the ranges given under Commands. A size outside them, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message.
 
@@ -148,7 +174,7 @@ The array is named sram6t_colR for one column, sram6t_arrayR when rows and colum
 
 The sizes and device counts are those of the signoff run of `bash .ci/run` on a clean clone at commit da8fde5, where each array's extracted netlist holds the devices of the table.
 
-The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.245 um = 32.45 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 34.63 um apart, and no N+ lies further than half of that, 17.32 um, from one of them, 2.68 um inside LU.b. Ten rows would give 20.56 um. The pitch of 8 holds up to a bitcell height of 3.78 um, and `mold tile` computes the same reach from the drawn heights and refuses the array if it exceeds 20 um. `make tile` prints 17.32 um for each of the three arrays on the drawing of 3.245 um.
+The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.245 um = 32.45 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 34.63 um apart, and no N+ lies further than half of that, 17.32 um, from one of them, 2.68 um inside LU.b. Ten rows would give 20.56 um. The pitch of 8 holds up to a bitcell height of 3.78 um. `mold tile` computes the same reach from the drawn heights and takes the largest even pitch up to 8 that keeps it within 20 um, so that a taller bitcell of the drawable range gets straps more often. The tallest, 4.795 um at beta 3, pu 2, PG 0.40 um and length 0.20 um, gets a strap every 4 rows. A bitcell too tall even for a pitch of 2 is refused. `make tile` prints 17.32 um for each of the three arrays on the drawing of 3.245 um.
 
 ### LEF
 
@@ -197,6 +223,8 @@ tests/verilog.test runs tests/cases/verilog/array8_tb.v under Icarus Verilog wit
 The two KLayout scripts exit 1 on a failure and 2 on an input they cannot judge: a missing or unreadable GDS or LEF, a GDS with no or several top cells, no bitcell instance or no label, and a garbled LEF rectangle. The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf.
 
 rules/floating_nets.tcl takes the LEF and the GDS, in the order of lef_match.py, and runs Magic in batch with the kit's start-up file in a work folder, build/nets/NAME unless `-work` gives another. A GDS carries no mark of a port, so the pins of the LEF are the ports. The script exits 1 on a floating net and 2 on an input it cannot judge: a missing or unreadable GDS or LEF, a LEF pin without its END, a GDS with no or several top cells or whose top cell is not the LEF's macro, an extraction with no device or with a line that it cannot read, a label on two separate nets, whose device terminals cannot be told apart, and a missing Magic or kit. Its tests in tests/nets.test write the hand-made layouts of tests/cases/nets/ to GDS with Magic. A transistor with a net that reaches only a port and one that reaches only a device passes. The same fails without the pin, or with the drain one grid step short of the gate, and so does a floating strip with or without a label. The tests also tile sram6t_col16 and sram6t_array8, which pass, and the same arrays without the vias of their edge rows, which fail on the strip of each edge row.
+
+rules/area_row.tcl takes the area table, signoff's report and the sizing file, finds the table's one row of that sizing and compares its area with the report's sram6t_bitcell.area_um2. The table prints the product of two lengths on the grid in full, so the two must agree to 5e-7 um2. The script exits 1 when they differ and 2 on an input it cannot judge: a missing or garbled table, report or sizing file, a table row that does not hold seven numbers, a sizing with no row or with several, and a report without the figure. tests/area_row.test runs it on the inputs of tests/cases/area/, among them reports 0.0001 um2 above and below the row and a sizing whose row is smaller, with the table in both orders.
 
 ## Benches
 
@@ -286,12 +314,12 @@ Each planted fault is a patch under tests/faults/ that `signoff run` applies to 
 | fault | what the patch does | build | must fail |
 | --- | --- | --- | --- |
 | pd_half_width | halves PD in the leaf sizing and in cells/sram6t_bitcell.spice | `make leaf` | spec:read_snm_guarantee_fs |
-| bl_q_short | adds a via from BL on Metal2 to Q in the bitcell layout | the leaves' GDS, tiled | lvs |
-| bl_q_short_pattern | the patch of bl_q_short | the leaves' GDS, tiled | spec:pattern_errors |
-| poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion, in the bitcell and the edge leaf | the leaves' GDS, tiled | drc |
+| bl_q_short | adds a via from BL on Metal2 to Q at the pull-up contact of the bitcell, on a Metal1 pad drawn to the rules | `make leaf` and `make tile` | lvs |
+| bl_q_short_pattern | the patch of bl_q_short | `make leaf` and `make tile` | spec:pattern_errors |
+| poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion, in the bitcell and the edge leaf | none | `mold leaf`, which must stop on the errors of Magic's rule check |
 | select_min_max | swaps min and max where the selector takes the worst condition | none | the selector tests |
 
-`mold leaf` stops on any error in Magic's rule check, and both layout faults cause such errors. It draws every leaf before it stops, so their build keeps the GDS that Magic wrote before the check and tiles the three arrays from it, so that the DRC and LVS of `signoff` judge the faulty layout.
+The short of BL to Q passes Magic's rule check, so mold leaf writes the faulty leaves and the LVS of `signoff` judges them. A spacing error never reaches signoff's DRC, because mold leaf writes no view of a leaf with errors. tests/leaf.test applies the patch of poly_active_space to a copy of the tool and requires that the refused run leaves no view in a new build folder and the earlier views unchanged in a used one.
 
 Under the short of BL to Q the layout no longer matches its schematic, so signoff names the extracted nets by the labels of the top cell alone. The pattern bench reads only the ports and the QB labels, which the short leaves apart, and so it runs on that layout and counts its errors.
 
@@ -350,11 +378,11 @@ The squares of the butterflies and the 100 mV points of the column are taken by 
 | bin/mold | shell entry point |
 | cells/ | generated schematics of the leaves and of the three arrays |
 | lef/, verilog/ | generated LEF and Verilog models of the three arrays |
-| rules/ | the own rule scripts: the edge ring and the LEF against the GDS in KLayout, and the floating nets through Magic |
+| rules/ | the own rule scripts: the edge ring and the LEF against the GDS in KLayout, the floating nets through Magic, and the area table's row against signoff's report |
 | benches/ | ngspice decks for `signoff`, their post scripts, and the Verilog bench and script that compare the model with the pattern run |
-| signoff/ | sram6t.toml, the copied limits, the rows that `mold select` wrote and the pending list |
+| signoff/ | sram6t.toml, leaf_corners.toml for the far corners of the drawable range, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
 | tests/ | tcltest suites, run by tests/all.tcl, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the review table, the bitcell's slice table with its generator, the selection report, the Monte Carlo report, the generator of the plots and the plots, the column's hand check, the pattern bench's solver comparison and the performance record |
+| doc/ | the datasheet, the review table, the bitcell's slice table and area table with their generators, the selection report, the Monte Carlo report, the generator of the plots and the plots, the column's hand check, the pattern bench's solver comparison and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.

@@ -130,11 +130,11 @@ These rows of signoff/pending name what is not built or not met yet besides the 
 
 | row | reason |
 | --- | --- |
+| leaf_corners:lvs:sram6t_strap | tool: the same stop of signoff's lvs on the strap row as in sram6t:lvs:sram6t_strap, in the far-corner runs of make corners, which are not part of CI; the strap's own extraction test stands in |
 | mold:test:lef-openroad-tracks | OpenROAD's place_macro warns MPL-0002 on sram6t_array8, with 3 of its 16 bit line pins and 1 of its 8 word line pins on the routing tracks: the bit lines lie on the bitcell's pitch of 2.24 um and the word lines on 3.245 um, off the kit's 0.48 um and 0.42 um tracks; the arrays are placed with place_inst, and the periphery that abuts the bottom strap row is to carry the pins that a router reaches |
 | mold:rules:latch_up | the KLayout reach check of LU.b is not written yet |
 | mold:rules:wide_metal | the KLayout wide-metal spacing check is not written yet |
 | mold:study:corner_crossings | each block's shortest bench has not been run at the crossings that the ranges allow, slow and cold and fast and hot at low supply |
-| mold:leaf:drawable_range | mold leaf accepts PG widths of 0.15 to 0.40 um and lengths of 0.13 to 0.20 um but fails Magic's rule check at the widths of 0.30 and 0.40 um that were tried, where the access gates come within pSD.j of the substrate tie, and at a length of 0.135 um at beta 2, where the pull-up strip misses Cnt.c; the grid test and the repair are those of the leaf-range issue |
 | sram8t:spec:* | the 8T configuration and its cells are not built yet, so none of the 14 rows of the locked 8T limits is measured |
 | sram_periph:spec:* | the periphery configuration and sram6t_slice16 are not built yet, so none of the 4 rows of the locked periphery limits is measured |
 | mold:cell:sram8t | the 8T read-decoupled cell with its own leaves is not designed yet |
