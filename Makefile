@@ -21,7 +21,7 @@ all: leaf tile
 
 leaf: $(LEAF_FILES)
 
-$(LEAF_FILES) &: $(MOLD_SOURCES) sizing/chosen.tcl
+$(LEAF_FILES) &: $(MOLD_SOURCES) sizing/sram6t.tcl
 	$(MOLD) leaf
 
 # The arrays that signoff checks, from the leaves that mold leaf drew.
@@ -53,7 +53,7 @@ area:
 
 # The area table's row of the chosen sizing against signoff's report.
 area-row: signoff
-	tclsh rules/area_row.tcl doc/area_table.md build/signoff/sram6t/report.json sizing/chosen.tcl
+	tclsh rules/area_row.tcl doc/area_table.md build/signoff/sram6t/report.json sizing/sram6t.tcl
 
 # The two far corners of the leaf's range, each drawn, tiled into an 8x8
 # array and run through signoff on a configuration of their own. Not in CI.

@@ -18,7 +18,7 @@ if {[catch {
     if {![file isfile $reads]} {
         error "the transistor-level reads $reads do not exist"
     }
-    set circuit [mold::pattern::parse_words [mold::ngspice::read_file $reads] $reads]
+    set circuit [mold::pattern::parse_words [mold::files::read $reads] $reads]
 
     # the model through the bench's sequence
     set folder [file join $root build pattern_model]

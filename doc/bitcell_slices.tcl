@@ -10,7 +10,7 @@ if {$out eq ""} {
 set betas {2 3}
 set slices {}
 foreach beta $betas {
-    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] [list -beta $beta]]]
+    set size [mold::sizing::size [dict merge [mold::sizing::defaults] [list -beta $beta]]]
     dict set slices $beta [mold::leaf::slices $size]
 }
 
@@ -39,4 +39,4 @@ foreach axis {width height} title {"Width, from the left edge" "Height, from the
     }
     lappend lines "| total | | [join [lmap beta $betas {mold::units::format_um [dict get $totals $beta]}] { | }] | | |" ""
 }
-mold::ngspice::write_file $out [join [lrange $lines 0 end-1] \n]\n
+mold::files::write $out [join [lrange $lines 0 end-1] \n]\n

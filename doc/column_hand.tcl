@@ -12,7 +12,7 @@ set ::env(PDK) ihp-sg13g2
 
 if {[catch {
     # the load as the bench states it
-    set deck [mold::ngspice::read_file [file join $root benches column.sp]]
+    set deck [mold::files::read [file join $root benches column.sp]]
     if {![regexp -line {^\.param load=(\S+)$} $deck -> load]} {
         error "benches/column.sp states no load"
     }

@@ -27,7 +27,7 @@ foreach path [list [file join $source run.sp] [file join $source cells.spice] $s
         fail "$path does not exist"
     }
 }
-set deck [mold::ngspice::read_file [file join $source run.sp]]
+set deck [mold::files::read [file join $source run.sp]]
 if {![regexp -line {^\.param vdd=([0-9.]+)$} $deck -> vdd]} {
     fail "[file join $source run.sp] sets no vdd"
 }
@@ -55,7 +55,7 @@ foreach {name solver step cycles} $variants {
         regsub $option_pattern $text ".option rshunt=1e12" text
     }
     regsub $tran_pattern $text ".tran 1p {$cycles * cycle} 0 $step" text
-    mold::ngspice::write_file [file join $folder run.sp] $text
+    mold::files::write [file join $folder run.sp] $text
 }
 
 # all runs at once
@@ -72,7 +72,7 @@ foreach {name solver step cycles} $variants {
         fail "ngspice failed in [file join $out $name]: $reason"
     }
     set seconds($name) [expr {([clock milliseconds] - $start($name)) / 1000.0}]
-    mold::ngspice::write_file [file join $out $name run.log] $log
+    mold::files::write [file join $out $name run.log] $log
 }
 
 # bit lines at each read strobe

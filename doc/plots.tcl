@@ -41,7 +41,7 @@ proc plots::tables {path kind} {
     set current {}
     set inside 0
     set number 0
-    foreach line [split [mold::ngspice::read_file $path] \n] {
+    foreach line [split [mold::files::read $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -95,7 +95,7 @@ proc plots::logged {folder names} {
         error "the post log $path does not exist"
     }
     set figures {}
-    foreach line [split [mold::ngspice::read_file $path] \n] {
+    foreach line [split [mold::files::read $path] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             if {[mold::table::fault $value] ne ""} {
                 error "$path: $name '$value' is not a number"
@@ -173,9 +173,9 @@ proc plots::butterfly {folder work} {
         agree "$mode SNM" $snm $folder $figures ${mode}_snm_mv
 
         # Q across, QB up: the reverse curve with its columns exchanged
-        mold::ngspice::write_file [file join $work ${mode}_forward.dat] \
+        mold::files::write [file join $work ${mode}_forward.dat] \
             "# q_v qb_v\n[join [lmap point $forward {join $point { }}] \n]\n"
-        mold::ngspice::write_file [file join $work ${mode}_reverse.dat] \
+        mold::files::write [file join $work ${mode}_reverse.dat] \
             "# q_v qb_v\n[join [lmap point $reverse {join [lreverse $point] { }}] \n]\n"
 
         set lines [list "# $mode squares, above-left then below-right, each with its side in mV"]
@@ -188,7 +188,7 @@ proc plots::butterfly {folder work} {
             lappend lines "# $mode $lobe [format %.3f [expr {1000 * ($x1 - $x0)}]]" \
                 "$x0 $y0" "$x1 $y0" "$x1 $y1" "$x0 $y1" "$x0 $y0" "" ""
         }
-        mold::ngspice::write_file [file join $work ${mode}_squares.dat] [join $lines \n]
+        mold::files::write [file join $work ${mode}_squares.dat] [join $lines \n]
         dict set result $mode [dict create snm $snm squares $squares]
     }
     return $result
@@ -269,7 +269,7 @@ proc plots::mc_samples {path} {
     if {![file isfile $summary]} {
         error "the Monte Carlo summary $summary does not exist"
     }
-    set first [lindex [split [mold::ngspice::read_file $summary] \n] 0]
+    set first [lindex [split [mold::files::read $summary] \n] 0]
     if {![regexp {^beta (\S+), pu (\S+), wpg (\S+) um, l (\S+) um, (mos_(\w+)_mismatch), (\S+) V, (\S+) C, seed (\d+), samples (\d+) to (\d+)$} \
             $first -> beta pu wpg length section process vdd temp seed from to]} {
         error "$summary line 1 names no sizing and condition: '$first'"
@@ -311,7 +311,7 @@ proc plots::column {folder vdd work} {
             }
             set previous [list $now $value]
         }
-        mold::ngspice::write_file [file join $work column_$data.dat] \
+        mold::files::write [file join $work column_$data.dat] \
             "# time_ps wl15_v bl_v blb_v\n[join [lmap row $rows {format {%.4f %.6f %.6f %.6f} \
                 [expr {1e12 * [lindex $row 0]}] {*}[lrange $row 1 3]}] \n]\n"
         dict set result $data [dict create wordline_ps [expr {1e12 * $wordline}] time_ps [expr {1e12 * $time}] \
@@ -410,7 +410,7 @@ proc plots::beta_script {work svg title curves run} {
         lappend plot "[quoted [file join $work read_snm_beta.dat]] index $index using 1:2 with linespoints lw 2 pt [expr {5 + 2 * $index}] lc rgb '[lindex $colours [expr {$index % [llength $colours]}]]' title '$label'"
         incr index
     }
-    mold::ngspice::write_file [file join $work read_snm_beta.dat] [join $data \n]
+    mold::files::write [file join $work read_snm_beta.dat] [join $data \n]
     lappend lines "plot [join $plot {, }]"
     return $lines
 }
@@ -421,7 +421,7 @@ proc plots::mc_script {work svg title samples limit run} {
     set values [dict get $samples values]
     set statistics [mold::mc::statistics $values]
     set bins [mold::mc::histogram $values $bin_width]
-    mold::ngspice::write_file [file join $work mc_bins.dat] \
+    mold::files::write [file join $work mc_bins.dat] \
         "# low_mv samples\n[join [lmap bin $bins {join $bin { }}] \n]\n"
 
     set mean [dict get $statistics mean]
@@ -485,7 +485,7 @@ proc plots::column_script {work svg title column corner run} {
 # replaces gnuplot's own in the title element.
 proc plots::draw {work name title lines run} {
     set script [file join $work $name.gp]
-    mold::ngspice::write_file $script [join $lines \n]\n
+    mold::files::write $script [join $lines \n]\n
     # gnuplot warns on the degree sign under a locale without UTF-8, as an
     # empty environment gives, so it runs under C.UTF-8.
     if {[catch {exec env LC_ALL=C.UTF-8 gnuplot $script 2>@1} output] || $output ne ""} {
@@ -495,13 +495,13 @@ proc plots::draw {work name title lines run} {
     if {![file isfile $svg]} {
         error "gnuplot wrote no $svg"
     }
-    set text [mold::ngspice::read_file $svg]
+    set text [mold::files::read $svg]
     if {![regexp {^(<\?xml[^>]*\?>\n)(.*)$} $text -> declaration body] || ![string match *</svg>* $body]} {
         error "gnuplot wrote $svg without an XML declaration or the end of the svg"
     }
     set comment "<!-- generated by doc/plots.tcl from [string map {-- {- -}} $run]; do not edit -->"
     set body [string map [list <title>Gnuplot</title> <title>[string map {& &amp; < &lt; > &gt;} $title]</title>] $body]
-    mold::ngspice::write_file $svg $declaration$comment\n$body
+    mold::files::write $svg $declaration$comment\n$body
 }
 
 proc plots::main {arguments} {

@@ -11,7 +11,7 @@ proc mold::bench::run {name netlist corner vdd temp folder} {
     file delete -force $folder
     file mkdir $folder
     set deck [file join $folder run.sp]
-    mold::ngspice::write_file $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
+    mold::files::write $deck [mold::ngspice::bench_deck $bench $netlist $corner $vdd $temp]
     mold::ngspice::run $folder $deck
     return [mold::measure::bench $name $folder $vdd]
 }

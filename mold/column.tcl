@@ -26,7 +26,7 @@ proc mold::column::lines {netlist} {
         error "the extracted netlist $netlist does not exist"
     }
     set joined {}
-    foreach line [split [mold::ngspice::read_file $netlist] \n] {
+    foreach line [split [mold::files::read $netlist] \n] {
         if {[string index $line 0] eq "+" && [llength $joined]} {
             lset joined end "[lindex $joined end] [string range $line 1 end]"
         } else {
@@ -121,7 +121,7 @@ proc mold::column::operating_point {schematic diffusions corner vdd temp folder}
     lappend lines "print total" ".endc" ".end"
     file mkdir $folder
     set deck [file join $folder junction.sp]
-    mold::ngspice::write_file $deck [join $lines \n]\n
+    mold::files::write $deck [join $lines \n]\n
     set text [mold::ngspice::run $folder $deck]
     if {![regexp -line {^-i\(vblb\) = (\S+)} $text -> current]} {
         error "the operating point in $folder printed no read current"

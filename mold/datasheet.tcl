@@ -40,7 +40,7 @@ proc mold::datasheet::shown {path} {
 proc mold::datasheet::number {value} {
     set text [format %.5g $value]
     if {[string match -nocase *e* $text]} {
-        set text [mold::sweep::number $text]
+        set text [mold::format::number $text]
     }
     if {$text eq "-0"} {
         set text 0
@@ -119,7 +119,7 @@ proc mold::datasheet::read_report {path} {
     if {![file isfile $path]} {
         error "the report $path is missing"
     }
-    set text [string trim [mold::ngspice::read_file $path]]
+    set text [string trim [mold::files::read $path]]
     if {[string index $text 0] ne "\{" || [catch {json::json2dict $text} report]} {
         error "the report $path cannot be read as a report of signoff run"
     }
@@ -138,7 +138,7 @@ proc mold::datasheet::read_values {path} {
     if {![file exists $path]} {
         return $values
     }
-    set lines [split [mold::ngspice::read_file $path] \n]
+    set lines [split [mold::files::read $path] \n]
     if {[lrange [split [lindex $lines 0] ,] 0 2] ne {row where value}} {
         error "$path line 1: the header is not row,where,value"
     }
@@ -375,7 +375,7 @@ proc mold::datasheet::run_file {folder name} {
     if {![file isfile $path]} {
         return missing
     }
-    set text [string trim [mold::ngspice::read_file $path]]
+    set text [string trim [mold::files::read $path]]
     if {$text eq ""} {
         return missing
     }
@@ -431,7 +431,7 @@ proc mold::datasheet::spec_table {config rows} {
 }
 
 # The datasheet as text.
-proc mold::datasheet::text {config report values_path values report_path chosen pending_file} {
+proc mold::datasheet::text {config report values_path values report_path chosen pending_file {cell sram6t}} {
     variable plots
     set folder [file dirname $report_path]
     set name [get $report missing name]
@@ -459,9 +459,9 @@ proc mold::datasheet::text {config report values_path values report_path chosen 
     lappend lines "signoff ended its output with the line below." "" "    $last_line" ""
 
     # the cell
-    set size [mold::leaf::sizing [dict merge {-kit ihp-sg13g2} [mold::leaf::chosen $chosen]]]
+    set size [mold::sizing::size [mold::sizing::read $chosen $cell] $cell]
     lassign [mold::leaf::extent $size] width height
-    set area_key sram6t_bitcell.area_um2
+    set area_key ${cell}_bitcell.area_um2
     set area missing
     if {[dict exists $figures $area_key]} {
         set area [dict get $figures $area_key]
@@ -475,8 +475,8 @@ proc mold::datasheet::text {config report values_path values report_path chosen 
     lappend lines "The sizing is that of [shown $chosen], with every width on the 5 nm grid. The drawn width and height come\
         from the plan of the Magic drawing code and the area from the report." ""
     lappend lines [table {quantity value} [list \
-        [list "beta, PD width over PG width" [mold::sweep::number [dict get $size beta]]] \
-        [list "pu, PU width over PG width" [mold::sweep::number [dict get $size ratio_pu]]] \
+        [list "beta, PD width over PG width" [mold::format::number [dict get $size beta]]] \
+        [list "pu, PU width over PG width" [mold::format::number [dict get $size ratio_pu]]] \
         [list "PG width" "[mold::units::format_um [dict get $size pg]] um"] \
         [list "PD width" "[mold::units::format_um [dict get $size pd]] um"] \
         [list "PU width" "[mold::units::format_um [dict get $size pu]] um"] \
@@ -576,7 +576,7 @@ proc mold::datasheet::project_rows {path} {
     }
     set rows {}
     set number 0
-    foreach line [split [mold::ngspice::read_file $path] \n] {
+    foreach line [split [mold::files::read $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} {
             continue
@@ -591,13 +591,20 @@ proc mold::datasheet::project_rows {path} {
 
 proc mold::datasheet {args} {
     set options [mold::options::parse datasheet $args]
+    set cell [dict get $options -cell]
+    foreach {name value} [list -report build/signoff/$cell/report.json -config [mold::cells::get $cell signoff] \
+            -chosen [mold::cells::get $cell sizing_file] -out [mold::cells::get $cell datasheet]] {
+        if {[dict get $options $name] eq ""} {
+            dict set options $name $value
+        }
+    }
     set report_path [dict get $options -report]
     set report [mold::datasheet::read_report $report_path]
     set config [mold::datasheet::read_config [dict get $options -config]]
     set values_path [file join [file dirname $report_path] spec values.csv]
     set values [mold::datasheet::read_values $values_path]
     set pending_file [dict get $options -pending]
-    set text [mold::datasheet::text $config $report $values_path $values $report_path [dict get $options -chosen] $pending_file]
+    set text [mold::datasheet::text $config $report $values_path $values $report_path [dict get $options -chosen] $pending_file $cell]
     set out [dict get $options -out]
     mold::select::write_together [list $out $text]
     puts "datasheet: $out from $report_path"

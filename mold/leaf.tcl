@@ -1,87 +1,5 @@
 namespace eval mold::leaf {}
 
-# The sizing that mold select wrote, as options of mold leaf. The file is
-# read in an interpreter of its own, so that nothing of an earlier one stays.
-proc mold::leaf::chosen {path} {
-    if {![file isfile $path]} {
-        error "no -beta given and $path is missing; run mold select -choose or give -beta"
-    }
-    set child [interp create]
-    try {
-        if {[catch {$child eval [list source $path]} message]} {
-            error "$path cannot be read: $message"
-        }
-        set options {}
-        foreach name {beta pu wpg l} {
-            if {![$child eval [list info exists $name]]} {
-                error "$path sets no $name"
-            }
-            lappend options -$name [$child eval [list set $name]]
-        }
-        set table [mold::options::table leaf]
-        foreach {name value} $options {
-            if {[catch {mold::options::check $name [dict get $table $name] $value} message]} {
-                error "$path: $message"
-            }
-        }
-    } finally {
-        interp delete $child
-    }
-    return $options
-}
-
-# The sizing from the ratios, each within the range that the leaf draws,
-# with every width snapped to the 5 nm grid.
-proc mold::leaf::sizing {options} {
-    set table [mold::options::table leaf]
-    set kits [mold::options::bounds [dict get $table -kit]]
-    set kit [dict get $options -kit]
-    if {$kit ni $kits} {
-        error "-kit: '$kit' is not a kit that mold draws for; it draws for [join $kits {, }]"
-    }
-    foreach name {-beta -pu -wpg -l} {
-        mold::options::check $name [dict get $table $name] [dict get $options $name]
-    }
-    set beta [expr {double([dict get $options -beta])}]
-    set ratio_pu [expr {double([dict get $options -pu])}]
-    set wpg [mold::units::parse -wpg [dict get $options -wpg] m 0.15um u]
-    set length [mold::units::parse -l [dict get $options -l] m 0.13um u]
-    set size [dict create beta $beta ratio_pu $ratio_pu length [mold::units::snap $length]]
-    foreach {name ratio} [list pg 1 pd $beta pu $ratio_pu] {
-        dict set size $name [mold::units::snap [expr {$ratio * $wpg}]]
-    }
-    return $size
-}
-
-proc mold::leaf::defaults {} {
-    return {-beta 2 -pu 1 -wpg 0.15um -l 0.13um -kit ihp-sg13g2 -build build}
-}
-
-# Without -beta the whole sizing comes from sizing/chosen.tcl, so that the
-# cell is the one that was selected; with -beta the others default. The
-# options given hold -beta, -pu, -wpg, -l and -chosen, empty where not given.
-proc mold::leaf::resolve {given} {
-    set chosen [dict get $given -chosen]
-    if {$chosen eq ""} {
-        set chosen [file join $mold::root sizing chosen.tcl]
-    }
-    set options [dict remove $given -chosen]
-    if {[dict get $given -beta] eq ""} {
-        foreach name {-pu -wpg -l} {
-            if {[dict get $given $name] ne ""} {
-                error "$name needs -beta; without it the whole sizing comes from $chosen"
-            }
-        }
-        return [dict merge $options [chosen $chosen]]
-    }
-    dict for {name value} [defaults] {
-        if {![dict exists $options $name] || [dict get $options $name] eq ""} {
-            dict set options $name $value
-        }
-    }
-    return $options
-}
-
 namespace eval mold::leaf {
     # each leaf with the procedure of mold/magic that draws it
     variable leaves {
@@ -94,8 +12,15 @@ namespace eval mold::leaf {
 proc mold::leaf {args} {
     variable leaf::leaves
     set given [mold::options::parse leaf $args]
-    set options [mold::leaf::resolve $given]
-    set size [mold::leaf::sizing $options]
+    if {[dict get $given -cell] ne "sram6t"} {
+        error "-cell: [dict get $given -cell] has no leaves yet; mold leaf draws sram6t"
+    }
+    set kits [mold::options::bounds [dict get [mold::options::table leaf] -kit]]
+    if {[dict get $given -kit] ni $kits} {
+        error "-kit: '[dict get $given -kit]' is not a kit that mold draws for; it draws for [join $kits {, }]"
+    }
+    set options [dict merge $given [mold::sizing::resolve [dict filter $given key -beta -pu -wpg -l -chosen]]]
+    set size [mold::sizing::size $options]
     set build [file normalize [dict get $options -build]]
     foreach folder {mag gds cells} {
         file mkdir [file join $build $folder]
@@ -108,7 +33,7 @@ proc mold::leaf {args} {
     file delete -force $staging
     file mkdir $staging
     foreach {cell draw} $leaves {
-        mold::ngspice::write_file [file join $staging $cell.spice] [mold::schematic::$cell $size]
+        mold::files::write [file join $staging $cell.spice] [mold::schematic::$cell $size]
     }
     set failures {}
     set extents {}
@@ -133,7 +58,7 @@ proc mold::leaf {args} {
         lassign $extent width height
         puts "$cell: [mold::units::format_um $width] x [mold::units::format_um $height] um"
     }
-    puts "sizing: beta [mold::sweep::number [dict get $size beta]], pg [mold::units::format_um [dict get $size pg]] um, pd [mold::units::format_um [dict get $size pd]] um, pu [mold::units::format_um [dict get $size pu]] um, l [mold::units::format_um [dict get $size length]] um"
+    puts "sizing: beta [mold::format::number [dict get $size beta]], pg [mold::units::format_um [dict get $size pg]] um, pd [mold::units::format_um [dict get $size pd]] um, pu [mold::units::format_um [dict get $size pu]] um, l [mold::units::format_um [dict get $size length]] um"
     return $size
 }
 
@@ -145,7 +70,7 @@ proc mold::leaf::magic {folder script log} {
     cd $folder
     catch {exec magic -dnull -noconsole -rcfile [file join $root libs.tech magic ihp-sg13g2.magicrc] $script >& $log}
     cd $here
-    return [expr {[file isfile $log] ? [mold::ngspice::read_file $log] : ""}]
+    return [expr {[file isfile $log] ? [mold::files::read $log] : ""}]
 }
 
 # One leaf drawn by magic into the staging folder, with its width and
@@ -153,7 +78,7 @@ proc mold::leaf::magic {folder script log} {
 # its views. The script and the log stay in build/mag.
 proc mold::leaf::draw {cell draw size build staging} {
     set script [file join $build mag $cell.tcl]
-    mold::ngspice::write_file $script [magic_script $cell $draw $size $staging]
+    mold::files::write $script [magic_script $cell $draw $size $staging]
     set log [file join $build mag $cell.log]
     set views [list [file join $staging $cell.mag] [file join $staging $cell.gds]]
     set text [magic $staging $script $log]
@@ -210,7 +135,7 @@ proc mold::leaf::magic_extract {build cell} {
     set netlist [file join $folder $cell.spice]
     file delete $netlist
     set script [file join $folder $cell.tcl]
-    mold::ngspice::write_file $script [join [list \
+    mold::files::write $script [join [list \
         "path search [file join $build mag]" \
         "load $cell" \
         "select top cell" \
@@ -233,7 +158,7 @@ proc mold::leaf::magic_extract {build cell} {
 # refuses the strap row, whose schematic holds no device, so this stands in
 # for it: the strap must show its two supplies apart and no device.
 proc mold::leaf::connectivity {build cell} {
-    set text [mold::ngspice::read_file [magic_extract $build $cell]]
+    set text [mold::files::read [magic_extract $build $cell]]
     if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> ports]} {
         error "the extraction of $cell holds no subcircuit $cell"
     }
@@ -248,7 +173,7 @@ proc mold::leaf::extract {build} {
 
     # Magic orders the ports as it finds them; the benches connect them in
     # the schematic's order, so the ports are put in that order by name.
-    set text [mold::ngspice::read_file $netlist]
+    set text [mold::files::read $netlist]
     set header {.subckt sram6t_bitcell BL BLB WL VDD VSS}
     if {![regexp -line {^\.subckt sram6t_bitcell (.*)$} $text line ports]
         || [lsort [string toupper $ports]] ne [lsort [lrange $header 2 end]]} {
@@ -265,7 +190,7 @@ proc mold::leaf::extract {build} {
         }
         lappend lines $device
     }
-    mold::ngspice::write_file $netlist [join $lines \n]
+    mold::files::write $netlist [join $lines \n]
     return $netlist
 }
 
@@ -275,17 +200,22 @@ proc mold::leaf::drawing {procedure size} {
     set library [file join $mold::root mold magic]
     set child [interp create]
     try {
-        $child eval [list source [file join $library common.tcl]]
-        $child eval [list source [file join $library bitcell.tcl]]
-        return [$child eval [list $procedure [dict filter $size key pg pd pu length]]]
+        foreach part {common bitcell sram8t} {
+            $child eval [list source [file join $library $part.tcl]]
+        }
+        return [$child eval [list $procedure [dict filter $size key pg pd pu length wread]]]
     } finally {
         interp delete $child
     }
 }
 
-# The drawn width and height of the leaf in um, from the plan that the
-# Magic script draws.
+# The drawn width and height of the bitcell in um, from the plan that the
+# Magic script draws. The 8T has no leaf yet, and its size is the estimate
+# of mold/magic/sram8t.tcl.
 proc mold::leaf::extent {size} {
+    if {[dict exists $size cell] && [dict get $size cell] eq "sram8t"} {
+        return [drawing sram8t_estimate $size]
+    }
     array set plan [drawing bitcell_plan $size]
     return [list $plan(width) $plan(height)]
 }

@@ -31,7 +31,7 @@ proc mold::mc::section {corner library} {
         error "the corner library $library is missing"
     }
     set wanted ${corner}_mismatch
-    foreach line [split [mold::ngspice::read_file $library] \n] {
+    foreach line [split [mold::files::read $library] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name] && [string equal -nocase $name $wanted]} {
             return $name
         }
@@ -60,9 +60,14 @@ proc mold::mc::plan {options} {
     set jobs [mold::sweep::jobs [dict get $options -jobs]]
 
     # sizing, in the range that the leaf draws
-    set given [dict filter $options key -beta -pu -wpg -l -chosen]
-    set sizing [mold::leaf::resolve $given]
-    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] $sizing]]
+    set cell [dict get $options -cell]
+    set names [concat [mold::cells::get $cell sizing] -chosen]
+    if {"-wread" ni $names && [dict get $options -wread] ne ""} {
+        error "-wread: $cell has no read stack; -wread is for sram8t"
+    }
+    set given [dict filter $options script {name value} {expr {$name in $names}}]
+    set sizing [mold::sizing::resolve $given $cell]
+    set size [mold::sizing::size [dict merge [mold::sizing::defaults $cell] $sizing] $cell]
 
     set root [mold::ngspice::kit_root]
     set section [section $corner [file join $root libs.tech ngspice models cornerMOSlv.lib]]
@@ -87,8 +92,9 @@ proc mold::mc::deck {points root} {
         ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] [dict get $point section]" \
         ".options $mold::sweep::iterations" \
         ".options seed=[dict get $point seed]"]
-    lappend lines {*}[split [string trimright [mold::schematic::parameterised]] \n]
-    lappend lines {*}[split [mold::sweep::circuit] \n]
+    set cell [dict get $point size cell]
+    lappend lines {*}[split [string trimright [mold::schematic::parameterised $cell]] \n]
+    lappend lines {*}[split [mold::sweep::circuit $cell] \n]
     lappend lines .control "set num_threads=1" "set wr_singlescale"
     lappend lines {*}[mold::sweep::point_start $index $point] {*}[mold::sweep::static_block $index $point]
     lappend lines "echo mold: point $index done" .endc .end
@@ -162,10 +168,12 @@ proc mold::mc::summary {plan rows} {
     variable columns
     variable figures
     set size [dict get $plan size]
-    set lines [list [format "beta %s, pu %s, wpg %s um, l %s um, %s, %s V, %s C, seed %s, samples %d to %d" \
-        [mold::sweep::number [dict get $size beta]] [mold::sweep::number [dict get $size ratio_pu]] \
-        [mold::units::format_um [dict get $size pg]] [mold::units::format_um [dict get $size length]] \
-        [dict get $plan section] [mold::sweep::number [dict get $plan vdd]] [mold::sweep::number [dict get $plan temp]] \
+    set read [expr {[dict exists $size wread] ? ", wread [mold::units::format_um [dict get $size wread]] um" : ""}]
+    set lines [list [format "%sbeta %s, pu %s, wpg %s um, l %s um%s, %s, %s V, %s C, seed %s, samples %d to %d" \
+        [expr {[dict get $size cell] eq "sram6t" ? "" : "[dict get $size cell], "}] \
+        [mold::format::number [dict get $size beta]] [mold::format::number [dict get $size ratio_pu]] \
+        [mold::units::format_um [dict get $size pg]] [mold::units::format_um [dict get $size length]] $read \
+        [dict get $plan section] [mold::format::number [dict get $plan vdd]] [mold::format::number [dict get $plan temp]] \
         [dict get $plan seed] [dict get $plan first] [expr {[dict get $plan first] + [dict get $plan runs] - 1}]]]
     set format "%-14s %-4s %9s %9s %12s %9s %7s"
     lappend lines [format $format figure unit mean sigma mean-3sigma minimum sample]
@@ -186,7 +194,7 @@ proc mold::mc::summary {plan rows} {
 proc mold::mc {args} {
     set options [mold::options::parse mc $args]
     set plan [mold::mc::plan $options]
-    set folder [mold::workers::folder "mold mc" [dict get $options -build] mc]
+    set folder [mold::workers::folder "mold mc" [dict get $options -build] [mold::sweep::folder_name mc [dict get $options -cell]]]
 
     set run [mold::workers::run ::mold::mc mc $folder [dict get $plan jobs] [dict get $plan decks] $mold::mc::columns]
     set rows [dict get $run rows]
@@ -199,7 +207,7 @@ proc mold::mc {args} {
     set summary [mold::mc::summary $plan $rows]
     set results [file join $folder results.csv]
     mold::sweep::write_csv $results.new $mold::mc::columns $rows
-    mold::ngspice::write_file [file join $folder summary.txt.new] $summary
+    mold::files::write [file join $folder summary.txt.new] $summary
     mold::workers::complete $folder {results.csv summary.txt}
     puts -nonewline $summary
     puts "[llength $rows] samples in $results"

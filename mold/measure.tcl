@@ -204,10 +204,15 @@ proc mold::measure::leakage {text vdd} {
             error [format "%s does not hold it, Q less QB %.1f mV" $what [expr {1000 * $difference}]]
         }
         set current 0.0
-        foreach source {supply bl blb} {
-            set current [expr {$current - [number $record $source $what]}]
+        foreach source {supply bl blb rbl} {
+            if {$source ne "rbl" || [dict exists $record rbl]} {
+                set current [expr {$current - [number $record $source $what]}]
+            }
         }
         dict set currents $state [expr {1e12 * $current}]
+        if {[dict exists $record rbl]} {
+            dict set read_bit_line $state [expr {-1e12 * [number $record rbl $what]}]
+        }
     }
     if {[lsort [dict keys $currents]] ne {0 1}} {
         error "the log holds leakage records for the states {[dict keys $currents]}, both 0 and 1 expected"
@@ -216,7 +221,37 @@ proc mold::measure::leakage {text vdd} {
     if {$larger <= 0} {
         error "the standby current [format %.3f $larger] pA is not drawn from the supplies"
     }
-    return [dict create leakage_pa $larger leakage_one_pa [dict get $currents 1] leakage_zero_pa [dict get $currents 0]]
+    set result [dict create leakage_pa $larger leakage_one_pa [dict get $currents 1] leakage_zero_pa [dict get $currents 0]]
+
+    # The 8T's read bit line leaks most through RPG when Q holds 0, with
+    # RPD on below it.
+    if {[info exists read_bit_line]} {
+        if {![dict exists $read_bit_line 0] || ![dict exists $read_bit_line 1]} {
+            error "the read bit line current is in the leakage record of one state only"
+        }
+        dict set result rbl_leakage_pa [dict get $read_bit_line 0]
+    }
+    return $result
+}
+
+# The read current of the 8T in uA: the current drawn from RBL with RWL and
+# RBL at VDD and 0 on Q, so that RPD is on.
+proc mold::measure::read_current {text vdd} {
+    set found [records $text read]
+    if {[llength $found] != 1} {
+        error "the log holds [llength $found] read records, one expected"
+    }
+    set record [lindex $found 0]
+    set what "the read point"
+    set difference [expr {[number $record q $what] - [number $record qb $what]}]
+    if {$difference > -$vdd / 2.0} {
+        error [format "%s does not hold 0 on Q, Q less QB %.1f mV" $what [expr {1000 * $difference}]]
+    }
+    set current [expr {-1e6 * [number $record rbl $what]}]
+    if {$current <= 0} {
+        error [format "the read current %.4f uA does not flow from RBL into the cell" $current]
+    }
+    return [dict create read_current_ua $current]
 }
 
 # The retention voltage, in mV: the lowest supply of the grid from which the
@@ -338,7 +373,7 @@ proc mold::measure::log {folder} {
     if {![file isfile $path]} {
         error "the ngspice log $path does not exist"
     }
-    return [mold::ngspice::read_file $path]
+    return [mold::files::read $path]
 }
 
 # The figures of one bench from the files of its run folder, as its post

@@ -67,7 +67,7 @@ proc mold::ngspice::run {folder deck} {
     cd $folder
     set status [catch {exec ngspice -b [file tail $deck] >& $log} message options]
     cd $here
-    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    set text [expr {[file exists $log] ? [mold::files::read $log] : ""}]
     set found [errors $text]
     if {$status} {
         lappend found "ngspice exited with an error: [lindex [split $message \n] 0]"
@@ -78,26 +78,12 @@ proc mold::ngspice::run {folder deck} {
     return $text
 }
 
-proc mold::ngspice::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc mold::ngspice::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A bench deck of benches/ with the models, the netlist and the conditions,
 # as signoff assembles it: the deck's own title and .end are dropped.
 proc mold::ngspice::bench_deck {bench netlist corner vdd temp} {
     check_corner $corner
     set root [kit_root]
-    set body [split [read_file $bench] \n]
+    set body [split [mold::files::read $bench] \n]
     set lines [list "* [file rootname [file tail $bench]] at $corner, $vdd V, $temp C"]
     lappend lines ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] $corner"
     lappend lines ".include [file normalize $netlist]"

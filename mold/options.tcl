@@ -1,13 +1,14 @@
 namespace eval mold::options {
     # The ranges of the physical options and of the array's size, shared by
     # every command. beta, pu, wpg and l bound what the leaf generator
-    # draws, vdd is the rating of the kit's lv devices and temp the range
+    # draws, wread starts at the kit's least width, vdd is the rating of the kit's lv devices and temp the range
     # of the kit's models.
     variable ranges {
         beta {1 3}
         pu {1 2}
         wpg {0.15 0.40}
         l {0.13 0.20}
+        wread {0.15 0.40}
         vdd {1.0 1.5}
         temp {-40 125}
         rows {2 64}
@@ -30,25 +31,29 @@ namespace eval mold::options {
     # a shared range above, or the words of a choice.
     variable tables {
         leaf {
+            -cell cell sram6t {} {} "cell to draw; sram8t has no leaves yet"
             -beta number {} beta {} "ratio of the PD width to the PG width; without it the whole sizing comes from -chosen"
             -pu number {} pu {} "ratio of the PU width to the PG width"
             -wpg measure {} wpg um "width of PG"
             -l measure {} l um "channel length of every device"
             -kit choice ihp-sg13g2 {ihp-sg13g2} {} "kit to draw for"
-            -chosen path {} {} {} "sizing file read without -beta, by default sizing/chosen.tcl of the project"
+            -chosen path {} {} {} "sizing file read without -beta, by default the cell's in sizing/ of the project"
             -build path build {} {} "build folder"
         }
         tile {
+            -cell cell sram6t {} {} "cell to tile; sram8t has no leaves yet"
             -rows whole 16 rows {} "bitcell rows, an even number"
             -cols whole 16 cols {} "bitcell columns"
             -name name {} {} {} "array name, by default sram6t_colR, sram6t_arrayR or sram6t_arrayRxC"
             -build path build {} {} "build folder that holds the leaves and takes the array"
         }
         sweep {
+            -cell cell sram6t {} {} "cell to size"
             -beta numbers {1 1.5 2 2.5 3} beta {} "ratios of the PD width to the PG width"
             -pu numbers 1 pu {} "ratios of the PU width to the PG width"
             -wpg measures 0.15um wpg um "widths of PG"
             -l measures 0.13um l um "channel lengths"
+            -wread measures {} wread um "widths of RPD and RPG, sram8t only, by default 0.2um 0.3um 0.4um"
             -corners corners {mos_tt mos_ss mos_ff mos_sf mos_fs} {} {} "process corners of cornerMOSlv.lib"
             -vdd numbers {1.08 1.2 1.32} vdd V "supplies"
             -temp numbers {-40 27 125} temp C "temperatures"
@@ -58,21 +63,24 @@ namespace eval mold::options {
             -build path build {} {} "build folder"
         }
         select {
+            -cell cell sram6t {} {} "cell whose results are read and whose files -choose writes"
             -qmin measure 3fC {0 {}} fC "least critical charge"
             -tmax measure 200ps {0 {}} ps "largest write time"
             -pmax measure 20uW {0 {}} uW "largest write power"
-            -results path build/sweep/results.csv {} {} "table of sweep results"
-            -pick choice snm {snm area} {} "largest worst read SNM or smallest drawn cell"
+            -results path {} {} {} "table of sweep results, by default build/sweep/results.csv for sram6t and build/sweep_sram8t/results.csv for sram8t"
+            -pick choice {} {snm area} {} "largest worst read SNM or smallest drawn cell, by default snm for sram6t and area for sram8t"
             -choose flag 0 {} {} "write the pick to -chosen and its rows to -rows"
-            -chosen path sizing/chosen.tcl {} {} "sizing file that -choose writes"
-            -rows path signoff/selection.toml {} {} "signoff rows that -choose writes"
+            -chosen path {} {} {} "sizing file that -choose writes, by default sizing/CELL.tcl"
+            -rows path {} {} {} "signoff rows that -choose writes, by default signoff/selection.toml for sram6t and signoff/sram8t.selection.toml for sram8t"
         }
         mc {
+            -cell cell sram6t {} {} "cell to sample"
             -beta number {} beta {} "ratio of the PD width to the PG width; without it the whole sizing comes from -chosen"
             -pu number {} pu {} "ratio of the PU width to the PG width"
             -wpg measure {} wpg um "width of PG"
             -l measure {} l um "channel length of every device"
-            -chosen path {} {} {} "sizing file read without -beta, by default sizing/chosen.tcl of the project"
+            -wread measure {} wread um "width of RPD and RPG, sram8t only"
+            -chosen path {} {} {} "sizing file read without -beta, by default the cell's in sizing/ of the project"
             -runs whole 40 {1 99999} {} "number of samples"
             -first whole 1 {1 99999} {} "number of the first sample"
             -seed whole 7 {0 42948} {} "seed of the run"
@@ -83,15 +91,17 @@ namespace eval mold::options {
             -build path build {} {} "build folder"
         }
         signoff {
-            -config path signoff/sram6t.toml {} {} "configuration that signoff run takes, unchanged"
-            -out path doc/datasheet.md {} {} "datasheet written from the report of the run"
+            -cell cell sram6t {} {} "cell whose configuration and sizing are taken"
+            -config path {} {} {} "configuration that signoff run takes, unchanged, by default signoff/CELL.toml"
+            -out path {} {} {} "datasheet written from the report of the run, by default the cell's in doc/"
         }
         datasheet {
-            -report path build/signoff/sram6t/report.json {} {} "report of signoff run, with spec/values.csv and the files of mold signoff beside it"
-            -config path signoff/sram6t.toml {} {} "configuration that made the report, for its rows, limits and corners"
-            -chosen path sizing/chosen.tcl {} {} "sizing of the cell"
+            -cell cell sram6t {} {} "cell whose configuration and sizing are taken"
+            -report path {} {} {} "report of signoff run, with spec/values.csv and the files of mold signoff beside it, by default build/signoff/CELL/report.json"
+            -config path {} {} {} "configuration that made the report, for its rows, limits and corners, by default signoff/CELL.toml"
+            -chosen path {} {} {} "sizing of the cell, by default sizing/CELL.tcl"
             -pending path signoff/pending {} {} "the project's pending list, whose other rows the datasheet lists"
-            -out path doc/datasheet.md {} {} "datasheet"
+            -out path {} {} {} "datasheet, by default the cell's in doc/"
         }
     }
 }
@@ -130,6 +140,9 @@ proc mold::options::range_text {row} {
         }
         corner - corners {
             return [join $mold::ngspice::corners ", "]
+        }
+        cell {
+            return [join [mold::cells::names] " or "]
         }
         flag - path - name {
             return ""
@@ -183,6 +196,10 @@ proc mold::options::check {name row value} {
             if {[catch {mold::ngspice::check_corner $value} message]} {
                 error "$name: $message"
             }
+            return
+        }
+        cell {
+            mold::cells::get $value ports
             return
         }
         default {
@@ -281,7 +298,12 @@ proc mold::options::help {command} {
             PG width [lindex $drawn 2] um and length [lindex $drawn 3] um, with widths on the 5 nm grid."
     }
     if {$command in {leaf mc}} {
-        lappend lines "" "With -beta, the sizing options not given take [join [dict values [dict filter [mold::leaf::defaults] key -pu -wpg -l]] {, }] for -pu, -wpg and -l."
+        set defaults [mold::sizing::defaults sram8t]
+        set text "With -beta, the sizing options not given take [join [dict values [dict filter $defaults key -pu -wpg -l]] {, }] for -pu, -wpg and -l"
+        if {$command eq "mc"} {
+            append text ", and [dict get $defaults -wread] for -wread of sram8t"
+        }
+        lappend lines "" "$text."
     }
     return [join $lines \n]
 }

@@ -257,7 +257,7 @@ proc mold::pattern::figures {folder vdd} {
     variable columns
     set samples [mold::table::read [file join $folder pattern.dat] [expr {1 + $rows + 2 * $columns + $rows * $columns}]]
     lassign [judge $samples $vdd] figures words
-    mold::ngspice::write_file [file join $folder pattern_reads.txt] [words_text $words]
+    mold::files::write [file join $folder pattern_reads.txt] [words_text $words]
     return $figures
 }
 

@@ -3,10 +3,13 @@ namespace eval mold::select {
 
     # The columns that make up a sizing, where the table has them. A
     # candidate is one full sizing; only the conditions vary within it.
-    variable sizing_columns {beta pu wpg_um l_um}
+    variable sizing_columns {beta pu wpg_um l_um wread_um}
 
     # The columns that name a point, which can never be left empty.
-    variable point_columns {corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c}
+    variable point_columns {corner beta pu wpg_um wpd_um wpu_um l_um wread_um vdd_v temp_c}
+
+    # the cell of the run, which sets the sizing of a candidate
+    variable cell sram6t
 
     # The guard band of the read SNM guarantee rows, in mV.
     variable guard_band 10.0
@@ -32,7 +35,7 @@ proc mold::select::read_table {path {needed ""}} {
     set lines {}
     set unmeasured {}
     set number 0
-    foreach line [split [mold::ngspice::read_file $path] \n] {
+    foreach line [split [mold::files::read $path] \n] {
         incr number
         set line [string trim $line]
         if {[regexp {^#\s*empty means not measured:(.*)$} $line -> names]} {
@@ -94,12 +97,12 @@ proc mold::select::check_sizes {rows path} {
     set index 0
     foreach row $rows {
         incr index
-        foreach {column option unit} {beta -beta {} pu -pu {} wpg_um -wpg um l_um -l um} {
+        foreach {column option unit} {beta -beta {} pu -pu {} wpg_um -wpg um l_um -l um wread_um -wread um} {
             if {![dict exists $row $column]} {
                 continue
             }
             set value [dict get $row $column]$unit
-            if {[catch {mold::options::check $option [dict get $table $option] $value} message]} {
+            if {[catch {mold::options::check $option [mold::sizing::range_row $option] $value} message]} {
                 error "$path, data row $index: $column: [string range $message [string length "$option: "] end]"
             }
         }
@@ -189,19 +192,27 @@ proc mold::select::compare {a b} {
 
 # The betas of a list of candidates, in the order given.
 proc mold::select::betas {keys} {
-    return [lmap key $keys {mold::sweep::number [dict get $key beta]}]
+    return [lmap key $keys {mold::format::number [dict get $key beta]}]
 }
 
 # The full sizing of a candidate, with the defaults of mold leaf where the
 # table has no column.
 proc mold::select::sizing {key} {
+    variable cell
     set options [list -beta [dict get $key beta]]
-    foreach {name option unit} {pu -pu "" wpg_um -wpg um l_um -l um} {
+    foreach {name option unit} {pu -pu "" wpg_um -wpg um l_um -l um wread_um -wread um} {
         if {[dict exists $key $name]} {
-            lappend options $option [mold::sweep::number [dict get $key $name]]$unit
+            lappend options $option [mold::format::number [dict get $key $name]]$unit
         }
     }
-    return [mold::leaf::sizing [dict merge [mold::leaf::defaults] $options]]
+    return [mold::sizing::size [dict merge [mold::sizing::defaults $cell] $options] $cell]
+}
+
+# The drawn area of a candidate in um2, from the plan of the drawing code,
+# or for a cell without leaves from the estimate of its floorplan.
+proc mold::select::area {key} {
+    lassign [mold::leaf::extent [sizing $key]] width height
+    return [expr {$width * $height}]
 }
 
 # The pick among the feasible candidates: the largest worst-case read SNM,
@@ -215,8 +226,7 @@ proc mold::select::pick {selection how} {
                 set value [expr {-[dict get $selection worst $key read_snm_mv]}]
             }
             area {
-                lassign [mold::leaf::extent [sizing $key]] width height
-                set value [expr {$width * $height}]
+                set value [area $key]
             }
             default {
                 error "-pick: '$how' is not snm or area"
@@ -273,7 +283,7 @@ proc mold::select::guarantee_temperatures {rows key} {
     set temperatures {}
     foreach process $process_corners {
         set swept [lsort -real -unique [lmap row [guarantee_points $rows $key $process] {dict get $row temp_c}]]
-        dict set temperatures $process [lmap temp $swept {mold::sweep::number $temp}]
+        dict set temperatures $process [lmap temp $swept {mold::format::number $temp}]
     }
     return $temperatures
 }
@@ -283,13 +293,14 @@ proc mold::select::guarantee_temperatures {rows key} {
 # conditions hold the swept supplies and temperatures, and under guarantee
 # the temperatures of each guarantee row.
 proc mold::select::rows_text {guarantees constraints conditions} {
+    variable cell
     set lines [list "# Written by mold select; do not edit. The read SNM rows hold the picked sizing" \
         "# to its worst swept read SNM at 1.08 V less 10 mV, and the constraint rows hold" \
         "# the extracted cell to the constraints that the sizing was selected for." ""]
     dict for {process value} $guarantees {
         lappend lines {[[spec]]} "name = \"read_snm_guarantee_$process\"" \
             "about = \"read SNM that the sizing promised at $process, its worst swept value over temperature at 1.08 V less 10 mV\"" \
-            {figure = "snm.read_snm_mv"} {cell = "sram6t_bitcell"} "min = [format %.1f $value]" {unit = "mV"} \
+            {figure = "snm.read_snm_mv"} "cell = \"${cell}_bitcell\"" "min = [format %.1f $value]" {unit = "mV"} \
             "corners = \[\"${process}_1v08\"\]" "reason = \"the selector guarantees each process corner at 1.08 V\"" \
             "at = {temp = \[[join [dict get $conditions guarantee $process] {, }]\]}" ""
     }
@@ -300,7 +311,7 @@ proc mold::select::rows_text {guarantees constraints conditions} {
         write_time_constraint write.write_time_ps max [dict get $constraints tmax] ps "write time that the sizing was selected for" \
         write_power_constraint write.write_power_uw max [dict get $constraints pmax] uW "write power that the sizing was selected for"] {
         lappend lines {[[spec]]} "name = \"$name\"" "about = \"$about\"" "figure = \"$figure\"" \
-            {cell = "sram6t_bitcell"} "$bound = [mold::sweep::number $value]" "unit = \"$unit\"" \
+            "cell = \"${cell}_bitcell\"" "$bound = [mold::format::number $value]" "unit = \"$unit\"" \
             "corners = \[$corners\]" "reason = \"the constraint holds at every swept process corner, supply and temperature\"" \
             $at ""
     }
@@ -311,11 +322,12 @@ proc mold::select::chosen_text {key constraints how results} {
     set size [sizing $key]
     return [join [list \
         "# Written by mold select from $results; do not edit." \
-        "# constraints: Qcrit at least [mold::sweep::number [dict get $constraints qmin]] fC, write time at most [mold::sweep::number [dict get $constraints tmax]] ps, write power at most [mold::sweep::number [dict get $constraints pmax]] uW; pick $how" \
-        "set beta [mold::sweep::number [dict get $size beta]]" \
-        "set pu [mold::sweep::number [dict get $size ratio_pu]]" \
+        "# constraints: Qcrit at least [mold::format::number [dict get $constraints qmin]] fC, write time at most [mold::format::number [dict get $constraints tmax]] ps, write power at most [mold::format::number [dict get $constraints pmax]] uW; pick $how" \
+        "set beta [mold::format::number [dict get $size beta]]" \
+        "set pu [mold::format::number [dict get $size ratio_pu]]" \
         "set wpg [mold::units::format_um [dict get $size pg]]um" \
-        "set l [mold::units::format_um [dict get $size length]]um"] \n]\n
+        "set l [mold::units::format_um [dict get $size length]]um" \
+        {*}[expr {[dict exists $size wread] ? [list "set wread [mold::units::format_um [dict get $size wread]]um"] : ""}]] \n]\n
 }
 
 # Files that belong together, given as path and text. Each text goes to a
@@ -373,11 +385,24 @@ proc mold::select::constraints {options} {
 # whose corners the guarantee rows need.
 proc mold::select {args} {
     set options [mold::options::parse select $args]
+    set cell [dict get $options -cell]
+    set mold::select::cell $cell
+    foreach {name value} [list -pick [mold::cells::get $cell pick] \
+            -results build/[mold::sweep::folder_name sweep $cell]/results.csv \
+            -chosen [mold::cells::get $cell sizing_file] -rows [mold::cells::get $cell rows_file]] {
+        if {[dict get $options $name] eq ""} {
+            dict set options $name $value
+        }
+    }
     set choose [dict get $options -choose]
     set constraints [mold::select::constraints $options]
     set how [dict get $options -pick]
     set results [dict get $options -results]
     set rows [mold::select::read_table $results]
+    set wread [expr {"-wread" in [mold::cells::get $cell sizing]}]
+    if {$wread != [dict exists [lindex $rows 0] wread_um]} {
+        error "$results [expr {$wread ? "has no column wread_um, which a sizing of $cell holds" : "has a column wread_um, which a sizing of $cell does not hold"}]"
+    }
     mold::select::check_sizes $rows $results
     if {$choose} {
         foreach name {corner vdd_v temp_c} {
@@ -389,7 +414,9 @@ proc mold::select {args} {
     set selection [mold::select::feasible $rows {*}[dict values $constraints]]
 
     # table of the candidates
-    puts [format "%-5s %-4s %-7s %-6s %9s %9s %9s %9s  %s" beta pu wpg_um l_um read_mv qcrit_fc write_ps power_uw meets]
+    set sizing_names [expr {$wread ? {beta pu wpg_um l_um wread_um} : {beta pu wpg_um l_um}}]
+    set sizing_format [expr {$wread ? "%-5s %-4s %-7s %-6s %-8s" : "%-5s %-4s %-7s %-6s"}]
+    puts [format "$sizing_format %9s %9s %9s %9s %9s  %s" {*}$sizing_names read_mv qcrit_fc write_ps power_uw area_um2 meets]
     dict for {key figures} [dict get $selection worst] {
         set meets {}
         foreach {set word} {charge Q time T power P} {
@@ -397,12 +424,13 @@ proc mold::select {args} {
                 lappend meets $word
             }
         }
-        set sizing [lmap name {beta pu wpg_um l_um} {
-            expr {[dict exists $key $name] ? [mold::sweep::number [dict get $key $name]] : "-"}
+        set sizing [lmap name $sizing_names {
+            expr {[dict exists $key $name] ? [mold::format::number [dict get $key $name]] : "-"}
         }]
-        puts [format "%-5s %-4s %-7s %-6s %9.1f %9.2f %9.1f %9.2f  %s" {*}$sizing \
+        puts [format "$sizing_format %9.1f %9.2f %9.1f %9.2f %9.4f  %s" {*}$sizing \
             [dict get $figures read_snm_mv] [dict get $figures qcrit_fc] \
-            [dict get $figures write_time_ps] [dict get $figures write_power_uw] [join $meets ""]]
+            [dict get $figures write_time_ps] [dict get $figures write_power_uw] \
+            [mold::select::area $key] [join $meets ""]]
     }
 
     set chosen [dict get $options -chosen]
@@ -416,8 +444,12 @@ proc mold::select {args} {
     puts "feasible beta: [mold::select::betas [dict get $selection all]]"
     set key [mold::select::pick $selection $how]
     set size [mold::select::sizing $key]
-    set description "beta [mold::sweep::number [dict get $size beta]], pu [mold::sweep::number [dict get $size ratio_pu]],\
+    set description "beta [mold::format::number [dict get $size beta]], pu [mold::format::number [dict get $size ratio_pu]],\
         wpg [mold::units::format_um [dict get $size pg]] um, l [mold::units::format_um [dict get $size length]] um"
+    if {[dict exists $size wread]} {
+        append description ", wread [mold::units::format_um [dict get $size wread]] um"
+    }
+    append description ", [format %.4f [mold::select::area $key]] um2"
     if {!$choose} {
         puts "pick ($how): $description"
         return

@@ -58,6 +58,12 @@ proc mold::signoff::run {command} {
 
 proc mold::signoff {args} {
     set options [mold::options::parse signoff $args]
+    set cell [dict get $options -cell]
+    foreach {name key} {-config signoff -out datasheet} {
+        if {[dict get $options $name] eq ""} {
+            dict set options $name [mold::cells::get $cell $key]
+        }
+    }
     set config [file normalize [dict get $options -config]]
     set shown [mold::datasheet::shown $config]
     set command [list signoff run $shown]
@@ -86,8 +92,8 @@ proc mold::signoff {args} {
         mold::select::write_together $files
         # The pending list and the sizing are the project's, wherever mold
         # signoff was started from, as signoff reads them.
-        set project [list -pending [file join $mold::root signoff pending] -chosen [file join $mold::root sizing chosen.tcl]]
-        if {[catch {mold datasheet -report $report -config $config {*}$project -out [dict get $options -out]} message]} {
+        set project [list -pending [file join $mold::root signoff pending] -chosen [file join $mold::root [mold::cells::get $cell sizing_file]]]
+        if {[catch {mold datasheet -cell $cell -report $report -config $config {*}$project -out [dict get $options -out]} message]} {
             set problem "no datasheet: $message"
         }
     }

@@ -14,11 +14,26 @@ namespace eval mold::sweep {
     variable drv_grid {0.04 0.01 57}
     variable drv_curve_steps 200
 
+    # the columns of the 6T results; header gives those of any cell
     variable columns {
         corner beta pu wpg_um wpd_um wpu_um l_um vdd_v temp_c
         read_snm_mv hold_snm_mv write_trip_mv svnm_mv sinm_ua wtv_mv wti_ua current_ratio
         qcrit_fc qcrit_rise_ps qcrit_fall_ps write_time_ps write_power_uw leakage_pa drv_mv
     }
+
+    # read stack widths of the 8T when -wread is not given
+    variable wread_defaults {0.2um 0.3um 0.4um}
+}
+
+# The columns of a cell's results: the 6T columns, with wread_um after the
+# length and the cell's own figures at the end.
+proc mold::sweep::header {cell} {
+    variable columns
+    if {"-wread" ni [mold::cells::get $cell sizing]} {
+        return $columns
+    }
+    set index [lsearch $columns l_um]
+    return [concat [linsert $columns [expr {$index + 1}] wread_um] [mold::cells::get $cell figures]]
 }
 
 proc mold::sweep::cores {} {
@@ -55,17 +70,34 @@ proc mold::sweep::plan {options} {
         if {$rise_ps <= 0 || $fall_ps <= $rise_ps} {
             error "-rise and -fall: the pulse $rise/$fall needs a positive rise shorter than its fall"
         }
-        lappend pulses [list [number $rise_ps] [number $fall_ps]]
+        lappend pulses [list [mold::format::number $rise_ps] [mold::format::number $fall_ps]]
     }
 
-    # sizings
+    # sizings, with the read stack widths of a cell that has them
+    set cell [dict get $options -cell]
+    set wreads [dict get $options -wread]
+    if {"-wread" in [mold::cells::get $cell sizing]} {
+        if {$wreads eq ""} {
+            variable wread_defaults
+            set wreads $wread_defaults
+        }
+    } elseif {$wreads ne ""} {
+        error "-wread: $cell has no read stack; -wread is for sram8t"
+    } else {
+        set wreads {{}}
+    }
     set sizes {}
     foreach beta [dict get $options -beta] {
         foreach pu [dict get $options -pu] {
             foreach wpg [dict get $options -wpg] {
                 foreach length [dict get $options -l] {
-                    lappend sizes [mold::leaf::sizing [dict merge [mold::leaf::defaults] \
-                        [list -beta $beta -pu $pu -wpg $wpg -l $length]]]
+                    foreach wread $wreads {
+                        set given [list -beta $beta -pu $pu -wpg $wpg -l $length]
+                        if {$wread ne ""} {
+                            lappend given -wread $wread
+                        }
+                        lappend sizes [mold::sizing::size $given $cell]
+                    }
                 }
             }
         }
@@ -90,33 +122,40 @@ proc mold::sweep::plan {options} {
     return [dict create jobs $jobs decks $decks]
 }
 
-proc mold::sweep::number {value} {
-    return [string trimright [string trimright [format %.6f $value] 0] .]
-}
-
 proc mold::sweep::describe {point} {
     set size [dict get $point size]
-    return "[dict get $point corner] beta [number [dict get $size beta]] pu [number [dict get $size ratio_pu]]\
-        wpg [mold::units::format_um [dict get $size pg]] um [number [dict get $point vdd]] V [number [dict get $point temp]] C"
+    set read [expr {[dict exists $size wread] ? " wread [mold::units::format_um [dict get $size wread]] um" : ""}]
+    return "[dict get $point corner] beta [mold::format::number [dict get $size beta]] pu [mold::format::number [dict get $size ratio_pu]]\
+        wpg [mold::units::format_um [dict get $size pg]] um$read [mold::format::number [dict get $point vdd]] V [mold::format::number [dict get $point temp]] C"
 }
 
-# One cell serves every analysis, as in the benches. Its sources and forcing
+# One cell serves every analysis, as in the benches. The 8T's read word
+# line and read bit line have sources of their own, RWL off and RBL at VDD
+# unless an analysis sets them; the write ports of the 8T take the 6T's
+# nets. Its sources and forcing
 # resistors take their values from parameters, which each analysis sets with
 # alterparam before its reset. The temperature is a parameter too, because a
 # reset returns ngspice to the temperature of the netlist. The devices that
 # give the saturation currents have a gate source of their own, so that
 # their gate current stays out of the cell's supply current.
-proc mold::sweep::circuit {} {
-    return {.param vdd=1.2 wpg=0.15u wpd=0.3u wpu=0.15u lg=0.13u temperature=27
+proc mold::sweep::circuit {{cell sram6t}} {
+    set instance "xdut bl blb wl vdd 0 sram6t_bitcell"
+    if {$cell eq "sram8t"} {
+        set instance "vrbl rbl 0 {rbl_level * vdd}\nvrwl rwl 0 {read_word * vdd}\nxdut bl blb rbl wl rwl vdd 0 sram8t_bitcell"
+    } elseif {$cell ne "sram6t"} {
+        mold::cells::get $cell ports
+        error "the sweep has no circuit for $cell"
+    }
+    return [string map [list @instance@ $instance] {.param vdd=1.2 wpg=0.15u wpd=0.3u wpu=0.15u wread=0.3u lg=0.13u temperature=27
 .param wordline=0 force_q=1e15 force_qb=1e15 bl_level=1 blb_level=1 write_pulse=0 state=1
-.param charge_fc=0 rise_ps=5 fall_ps=50
+.param charge_fc=0 rise_ps=5 fall_ps=50 read_word=0 rbl_level=1
 .options temp={temperature}
 vdd vdd 0 {vdd}
 vsweep sweep 0 0
 vbl bl 0 {bl_level * vdd}
 vblb blb 0 {blb_level * vdd}
 vwl wl 0 dc {wordline * vdd} pwl(0 0 100p 0 120p {write_pulse * vdd} 620p {write_pulse * vdd} 640p 0)
-xdut bl blb wl vdd 0 sram6t_bitcell
+@instance@
 rforce_q sweep xdut.q {force_q}
 rforce_qb sweep xdut.qb {force_qb}
 .nodeset v(xdut.q)={state * vdd} v(xdut.qb)={(1 - state) * vdd}
@@ -126,24 +165,26 @@ vgate gate 0 {vdd}
 vipd ipd 0 {vdd}
 xmpd ipd gate 0 0 sg13_lv_nmos w={wpd} l={lg}
 vipg ipg 0 {vdd}
-xmpg ipg gate 0 0 sg13_lv_nmos w={wpg} l={lg}}
+xmpg ipg gate 0 0 sg13_lv_nmos w={wpg} l={lg}}]
 }
 
 # The parameters of one analysis; every one is set, so that nothing is left
 # over from the analysis before.
 proc mold::sweep::setting {args} {
     set values [dict merge {wordline 0 force_q 1e15 force_qb 1e15 bl_level 1 blb_level 1
-        write_pulse 0 state 1 charge_fc 0} $args]
+        write_pulse 0 state 1 charge_fc 0 read_word 0 rbl_level 1} $args]
     return [lmap {name value} $values {string cat "alterparam $name=$value"}]
 }
 
 # The opening of a point: its marker, supply, temperature and sizing.
 proc mold::sweep::point_start {index point} {
     set size [dict get $point size]
-    set lines [list "echo mold: point $index begin" "alterparam vdd=[number [dict get $point vdd]]" \
-        "alterparam temperature=[number [dict get $point temp]]"]
-    foreach {parameter name} {wpg pg wpd pd wpu pu lg length} {
-        lappend lines "alterparam $parameter=[mold::units::format_um [dict get $size $name]]u"
+    set lines [list "echo mold: point $index begin" "alterparam vdd=[mold::format::number [dict get $point vdd]]" \
+        "alterparam temperature=[mold::format::number [dict get $point temp]]"]
+    foreach {parameter name} {wpg pg wpd pd wpu pu wread wread lg length} {
+        if {[dict exists $size $name]} {
+            lappend lines "alterparam $parameter=[mold::units::format_um [dict get $size $name]]u"
+        }
     }
     return $lines
 }
@@ -154,7 +195,7 @@ proc mold::sweep::point_start {index point} {
 proc mold::sweep::static_block {index point} {
     variable snm_step
     variable trip_step
-    set vdd [number [dict get $point vdd]]
+    set vdd [mold::format::number [dict get $point vdd]]
     set p p${index}_
     set lines {}
     foreach {mode wordline forced free node} {
@@ -181,11 +222,22 @@ proc mold::sweep::point_block {index point} {
     set lines [concat [point_start $index $point] [static_block $index $point]]
     set p p${index}_
 
-    # leakage of both stored values
+    # Leakage of both stored values; the 8T counts its read bit line too,
+    # and reads a 0 on Q with RWL and RBL at VDD.
+    set read [dict exists [dict get $point size] wread]
+    set rbl [expr {$read ? " rbl \$&rbl" : ""}]
     foreach state {1 0} {
         lappend lines {*}[setting state $state] reset op \
-            "let q = v(xdut.q)" "let qb = v(xdut.qb)" "let supply = i(vdd)" "let bl = i(vbl)" "let blb = i(vblb)" \
-            "echo mold leakage: state $state q \$&q qb \$&qb supply \$&supply bl \$&bl blb \$&blb" "destroy all"
+            "let q = v(xdut.q)" "let qb = v(xdut.qb)" "let supply = i(vdd)" "let bl = i(vbl)" "let blb = i(vblb)"
+        if {$read} {
+            lappend lines "let rbl = i(vrbl)"
+        }
+        lappend lines "echo mold leakage: state $state q \$&q qb \$&qb supply \$&supply bl \$&bl blb \$&blb$rbl" "destroy all"
+    }
+    if {$read} {
+        lappend lines {*}[setting state 0 read_word 1] reset op \
+            "let q = v(xdut.q)" "let qb = v(xdut.qb)" "let rbl = i(vrbl)" \
+            "echo mold read: state 0 q \$&q qb \$&qb rbl \$&rbl" "destroy all"
     }
 
     # Qcrit, brackets first, then the bisection
@@ -228,8 +280,9 @@ proc mold::sweep::deck {points root} {
     set lines [list "* mold sweep at $corner, points [join [dict keys $points] {, }]" \
         ".lib [file join $root libs.tech ngspice models cornerMOSlv.lib] $corner" \
         ".options $iterations"]
-    lappend lines {*}[split [string trimright [mold::schematic::parameterised]] \n]
-    lappend lines {*}[split [circuit] \n]
+    set cell [dict get [lindex [dict values $points] 0] size cell]
+    lappend lines {*}[split [string trimright [mold::schematic::parameterised $cell]] \n]
+    lappend lines {*}[split [circuit $cell] \n]
     lappend lines .control "set num_threads=1" "set wr_singlescale"
 
     # Every analysis ends with destroy all, so that a failed one leaves no
@@ -271,30 +324,46 @@ proc mold::sweep::figures {folder index point text} {
     dict set figures write_power_uw [dict get $write write_power_uw]
     dict set figures leakage_pa [dict get [mold::measure::leakage $text $vdd] leakage_pa]
     dict set figures drv_mv [dict get [mold::measure::drv $text $folder $prefix] drv_mv]
+    if {[dict exists $point size wread]} {
+        dict set figures read_current_ua [dict get [mold::measure::read_current $text $vdd] read_current_ua]
+        dict set figures rbl_leakage_pa [dict get [mold::measure::leakage $text $vdd] rbl_leakage_pa]
+    }
     return $figures
 }
 
 proc mold::sweep::row {point figures} {
-    variable columns
     set size [dict get $point size]
-    set row [list [dict get $point corner] [number [dict get $size beta]] [number [dict get $size ratio_pu]]]
-    foreach name {pg pd pu length} {
-        lappend row [mold::units::format_um [dict get $size $name]]
-    }
-    lappend row [number [dict get $point vdd]] [number [dict get $point temp]]
-    foreach name [lrange $columns 9 end] {
-        set value [dict get $figures $name]
-        lappend row [format [expr {$name eq "current_ratio" ? "%.4f" : "%.3f"}] $value]
+    set row {}
+    foreach name [header [dict get $size cell]] {
+        switch -- $name {
+            corner {lappend row [dict get $point corner]}
+            beta {lappend row [mold::format::number [dict get $size beta]]}
+            pu {lappend row [mold::format::number [dict get $size ratio_pu]]}
+            wpg_um - wpd_um - wpu_um - l_um - wread_um {
+                set key [dict get {wpg_um pg wpd_um pd wpu_um pu l_um length wread_um wread} $name]
+                lappend row [mold::units::format_um [dict get $size $key]]
+            }
+            vdd_v {lappend row [mold::format::number [dict get $point vdd]]}
+            temp_c {lappend row [mold::format::number [dict get $point temp]]}
+            default {
+                lappend row [format [expr {$name eq "current_ratio" ? "%.4f" : "%.3f"}] [dict get $figures $name]]
+            }
+        }
     }
     return $row
 }
 
 proc mold::sweep::progress {figures} {
-    return [format "read %.1f mV, hold %.1f mV, trip %.1f mV, Qcrit %.2f fC, write %.1f ps %.2f uW, ratio %.2f" \
+    set text [format "read %.1f mV, hold %.1f mV, trip %.1f mV, Qcrit %.2f fC, write %.1f ps %.2f uW, ratio %.2f" \
         [dict get $figures read_snm_mv] [dict get $figures hold_snm_mv] \
         [dict get $figures write_trip_mv] [dict get $figures qcrit_fc] \
         [dict get $figures write_time_ps] [dict get $figures write_power_uw] \
         [dict get $figures current_ratio]]
+    if {[dict exists $figures read_current_ua]} {
+        append text [format ", read current %.2f uA, RBL leakage %.1f pA" \
+            [dict get $figures read_current_ua] [dict get $figures rbl_leakage_pa]]
+    }
+    return $text
 }
 
 # Summary
@@ -307,10 +376,22 @@ proc mold::sweep::summary {header rows} {
             dict set values $name $value
         }
         set key [list [dict get $values beta] [dict get $values pu] [dict get $values wpg_um] [dict get $values l_um]]
+        if {[dict exists $values wread_um]} {
+            lappend key [dict get $values wread_um]
+        }
         dict lappend by $key $values
     }
-    set format "%-5s %-4s %-7s %-6s %8s %8s %8s %8s %9s %9s %9s %8s %11s"
-    set lines [list [format $format beta pu wpg_um l_um read_mv hold_mv trip_mv svnm_mv qcrit_fc write_ps power_uw drv_mv ratio]]
+    set read [expr {"wread_um" in $header}]
+    set format "%-5s %-4s %-7s %-6s [expr {$read ? "%-8s " : ""}]%8s %8s %8s %8s %9s %9s %9s %8s %11s[expr {$read ? " %9s %9s" : ""}]"
+    set titles [list beta pu wpg_um l_um]
+    if {$read} {
+        lappend titles wread_um
+    }
+    lappend titles read_mv hold_mv trip_mv svnm_mv qcrit_fc write_ps power_uw drv_mv ratio
+    if {$read} {
+        lappend titles iread_ua rbl_pa
+    }
+    set lines [list [format $format {*}$titles]]
     dict for {key group} $by {
         set worst {}
         foreach {name pick} {read_snm_mv min hold_snm_mv min write_trip_mv min svnm_mv min
@@ -318,14 +399,26 @@ proc mold::sweep::summary {header rows} {
             dict set worst $name [tcl::mathfunc::$pick {*}[lmap values $group {dict get $values $name}]]
         }
         set ratios [lmap values $group {dict get $values current_ratio}]
-        lappend lines [format $format {*}$key \
+        set fields [list {*}$key \
             [format %.1f [dict get $worst read_snm_mv]] [format %.1f [dict get $worst hold_snm_mv]] \
             [format %.1f [dict get $worst write_trip_mv]] [format %.1f [dict get $worst svnm_mv]] \
             [format %.2f [dict get $worst qcrit_fc]] [format %.1f [dict get $worst write_time_ps]] \
             [format %.2f [dict get $worst write_power_uw]] [format %.0f [dict get $worst drv_mv]] \
             [format %.2f..%.2f [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]]]
+        if {$read} {
+            lappend fields [format %.2f [tcl::mathfunc::min {*}[lmap values $group {dict get $values read_current_ua}]]] \
+                [format %.1f [tcl::mathfunc::max {*}[lmap values $group {dict get $values rbl_leakage_pa}]]]
+        }
+        lappend lines [format $format {*}$fields]
     }
     return [join $lines \n]
+}
+
+# The output folder of a command for a cell: the command's name for the
+# 6T, so that its files stay where they were, and with the cell's name
+# added for any other.
+proc mold::sweep::folder_name {command cell} {
+    return [expr {$cell eq "sram6t" ? $command : "${command}_$cell"}]
 }
 
 proc mold::sweep::write_csv {path header rows} {
@@ -333,21 +426,22 @@ proc mold::sweep::write_csv {path header rows} {
     foreach row $rows {
         lappend lines [join $row ,]
     }
-    mold::ngspice::write_file $path [join $lines \n]\n
+    mold::files::write $path [join $lines \n]\n
 }
 
 proc mold::sweep {args} {
     set options [mold::options::parse sweep $args]
     set plan [mold::sweep::plan $options]
-    set folder [mold::workers::folder "mold sweep" [dict get $options -build] sweep]
+    set cell [dict get $options -cell]
+    set header [mold::sweep::header $cell]
+    set folder [mold::workers::folder "mold sweep" [dict get $options -build] [mold::sweep::folder_name sweep $cell]]
 
-    set run [mold::workers::run ::mold::sweep sweep $folder [dict get $plan jobs] [dict get $plan decks] \
-        $mold::sweep::columns]
+    set run [mold::workers::run ::mold::sweep sweep $folder [dict get $plan jobs] [dict get $plan decks] $header]
     set rows [dict get $run rows]
     set total [dict get $run total]
     set failures [dict get $run failures]
     if {[llength $rows]} {
-        puts [mold::sweep::summary $mold::sweep::columns $rows]
+        puts [mold::sweep::summary $header $rows]
     }
     if {[llength $failures]} {
         error "[llength $failures] of $total points failed:\n[join $failures \n]\n[mold::workers::kept $folder [llength $rows] point results.csv]"
@@ -355,7 +449,7 @@ proc mold::sweep {args} {
 
     # the complete results in place of the earlier ones
     set results [file join $folder results.csv]
-    mold::sweep::write_csv $results.new $mold::sweep::columns $rows
+    mold::sweep::write_csv $results.new $header $rows
     mold::workers::complete $folder results.csv
     puts "[llength $rows] points in $results"
     return

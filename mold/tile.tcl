@@ -65,7 +65,7 @@ proc mold::tile::leaf {path} {
     if {![file isfile $path]} {
         error "the leaf $path is missing; run mold leaf first"
     }
-    set text [mold::ngspice::read_file $path]
+    set text [mold::files::read $path]
     if {![regexp -line {^string FIXED_BBOX 0 0 ([0-9]+) ([0-9]+)$} $text -> width height]} {
         error "$path gives no FIXED_BBOX from the origin"
     }
@@ -319,7 +319,7 @@ proc mold::tile::site_size {} {
     if {![file isfile $path]} {
         error "the kit's standard-cell LEF $path is missing"
     }
-    set text [mold::ngspice::read_file $path]
+    set text [mold::files::read $path]
     if {![regexp -line -indices "^SITE\\s+$site\\s*\$" $text start]
         || ![regexp -line -indices -start [lindex $start 1] "^END\\s+$site\\s*\$" $text end]
         || ![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text [lindex $start 1] [lindex $end 0]] -> width height]} {
@@ -349,7 +349,7 @@ proc mold::tile::lef {path size ports} {
     if {![file isfile $path]} {
         error "magic wrote no LEF $path"
     }
-    set text [mold::ngspice::read_file $path]
+    set text [mold::files::read $path]
     if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]
         || [list $width $height] ne $size} {
         error "the LEF $path does not give the block's size of [join $size { by }] um"
@@ -393,7 +393,7 @@ proc mold::tile::write {folder name build found gds size} {
     lappend script "load $name" "select top cell" "gds write $gds" \
         "property FIXED_BBOX {0 0 $size}" "lef write [file join $folder $name.lef] -hide" \
         "puts \"tile written\"" "quit -noprompt"
-    mold::ngspice::write_file [file join $folder write.tcl] [join $script \n]\n
+    mold::files::write [file join $folder write.tcl] [join $script \n]\n
     set log [file join $folder write.log]
     file delete [file join $folder $name.lef]
     set text [mold::leaf::magic $folder write.tcl $log]
@@ -411,6 +411,9 @@ proc mold::tile::write {folder name build found gds size} {
 proc mold::tile {args} {
     variable tile::leaves
     set options [mold::options::parse tile $args]
+    if {[dict get $options -cell] ne "sram6t"} {
+        error "-cell: [dict get $options -cell] has no leaves yet; mold tile tiles sram6t"
+    }
     set rows [tile::count -rows [dict get $options -rows]]
     set columns [tile::count -cols [dict get $options -cols]]
     set plan [tile::plan $rows]
@@ -473,13 +476,13 @@ proc mold::tile {args} {
     set waiting [file join $work views]
     file delete -force $work
     file mkdir $waiting {*}[lmap view [dict values $views] {file dirname $view}]
-    mold::ngspice::write_file [file join $work $name.mag] [tile::layout $placed $found $columns]
+    mold::files::write [file join $work $name.mag] [tile::layout $placed $found $columns]
     try {
         tile::write $work $name $build $found [file join $waiting $name.gds] $size
         set ports [tile::ports $rows $columns]
-        mold::ngspice::write_file [file join $waiting $name.lef] [tile::lef [file join $work $name.lef] $size $ports]
-        mold::ngspice::write_file [file join $waiting $name.spice] [tile::netlist $name $plan $rows $columns]
-        mold::ngspice::write_file [file join $waiting $name.v] [mold::verilog::array $name $rows $columns]
+        mold::files::write [file join $waiting $name.lef] [tile::lef [file join $work $name.lef] $size $ports]
+        mold::files::write [file join $waiting $name.spice] [tile::netlist $name $plan $rows $columns]
+        mold::files::write [file join $waiting $name.v] [mold::verilog::array $name $rows $columns]
     } on error {message options} {
         # The magic script and its log, which the message names, stay.
         file delete -force $waiting {*}[glob -nocomplain -directory $work $name.*]

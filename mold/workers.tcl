@@ -22,7 +22,7 @@ proc mold::workers::folder {command build name} {
 proc mold::workers::partial {folder header} {
     set path [file join $folder results.partial.csv]
     if {[file isfile $path]} {
-        set count [expr {max(0, [llength [split [string trim [mold::ngspice::read_file $path]] \n]] - 1)}]
+        set count [expr {max(0, [llength [split [string trim [mold::files::read $path]] \n]] - 1)}]
         puts "replacing $path, which holds $count [plural $count row] of an earlier run that did not complete"
     }
     set channel [open $path w]
@@ -115,7 +115,7 @@ proc mold::workers::start {name} {
     set folder [file join [dict get $state folder] $name]
     file delete -force $folder
     mold::ngspice::prepare $folder
-    mold::ngspice::write_file [file join $folder $stem.sp] \
+    mold::files::write [file join $folder $stem.sp] \
         [${handler}::deck [dict get $state decks $name] [mold::ngspice::kit_root]]
     set log [file join $folder $stem.log]
     set here [pwd]
@@ -220,7 +220,7 @@ proc mold::workers::finish {name index errors temperatures text} {
     }
     foreach temperature $temperatures {
         if {![string is double -strict $temperature] || abs($temperature - $wanted) > 1e-6} {
-            fail $name $index "an analysis ran at $temperature C instead of [mold::sweep::number $wanted] C"
+            fail $name $index "an analysis ran at $temperature C instead of [mold::format::number $wanted] C"
             return
         }
     }

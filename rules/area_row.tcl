@@ -17,7 +17,7 @@ proc read_table {path} {
     set rows {}
     set under 0
     set number 0
-    foreach line [split [mold::ngspice::read_file $path] \n] {
+    foreach line [split [mold::files::read $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq $header} {
@@ -54,7 +54,7 @@ if {[llength $argv] != 3} {
 lassign $argv table_path report_path chosen_path
 
 # the row of the chosen sizing
-if {[catch {mold::leaf::sizing [dict merge [mold::leaf::defaults] [mold::leaf::chosen $chosen_path]]} size]} {
+if {[catch {mold::sizing::size [dict merge [mold::sizing::defaults] [mold::sizing::read $chosen_path]]} size]} {
     refuse $size
 }
 set found {}
@@ -66,7 +66,7 @@ foreach row [read_table $table_path] {
         lappend found $row
     }
 }
-set described "beta [mold::sweep::number [dict get $size beta]], pu [mold::sweep::number [dict get $size ratio_pu]], PG [mold::units::format_um [dict get $size pg]] um, length [mold::units::format_um [dict get $size length]] um"
+set described "beta [mold::format::number [dict get $size beta]], pu [mold::format::number [dict get $size ratio_pu]], PG [mold::units::format_um [dict get $size pg]] um, length [mold::units::format_um [dict get $size length]] um"
 if {[llength $found] != 1} {
     refuse "$table_path holds [llength $found] rows of the chosen sizing, $described, not one"
 }

@@ -15,9 +15,9 @@ set cases [file join $root tests cases]
 
 # The checks below hold the beta 2 cell, whatever sizing is selected, so
 # they write its schematic with the leaf's own writer.
-set sizing [mold::leaf::sizing [dict merge [mold::leaf::defaults] {-beta 2}]]
+set sizing [mold::sizing::size [dict merge [mold::sizing::defaults] {-beta 2}]]
 set schematic [file join $scratch sram6t_bitcell.spice]
-mold::ngspice::write_file $schematic [mold::schematic::bitcell $sizing]
+mold::files::write $schematic [mold::schematic::bitcell $sizing]
 
 # A deck of tests/cases at tt, 1.08 V, 27 C with extra parameters, run in
 # its own folder; returns the folder.
@@ -28,7 +28,7 @@ proc case_run {name bench netlist parameters} {
     set deck [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
     set lines [lmap {key value} $parameters {string cat ".param $key=$value"}]
     set deck [string map [list "\n.end\n" "\n[join $lines \n]\n.end\n"] $deck]
-    mold::ngspice::write_file [file join $folder run.sp] $deck
+    mold::files::write [file join $folder run.sp] $deck
     mold::ngspice::run $folder [file join $folder run.sp]
     return $folder
 }
@@ -89,7 +89,7 @@ test leakage-devices {the standby current is the sum of the device currents with
         "vpul pul 0 1.2" "xpul pul 0 pul pul sg13_lv_pmos w=$pu l=0.13u" \
         ".control" "op" "let off = -(i(vpdl) + i(vpur) + i(vpgr)) * 1e12" \
         "let gates = -(i(vpdr) + i(vpul)) * 1e12" "print off gates" ".endc" ".end"]
-    mold::ngspice::write_file [file join $folder devices.sp] [join $lines \n]\n
+    mold::files::write [file join $folder devices.sp] [join $lines \n]\n
     set log [mold::ngspice::run $folder [file join $folder devices.sp]]
     if {![regexp -line {^off = (\S+)$} $log -> off] || ![regexp -line {^gates = (\S+)$} $log -> gates]} {
         error "the operating point printed no currents"
@@ -119,7 +119,7 @@ test drv-neighbours {the hold SNM is zero 20 mV under the retention voltage and 
 # the bounds of 0.6 and 1.25 catch an energy off by a factor of 2.
 proc capacitance {netlist from {to ""}} {
     set total 0.0
-    foreach line [split [mold::ngspice::read_file $netlist] \n] {
+    foreach line [split [mold::files::read $netlist] \n] {
         if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
             continue
         }
@@ -140,10 +140,10 @@ test write-power-wiring {the extra write energy of the extracted cell is near C 
     mold leaf -beta 2 -build $build
     set extracted [mold::leaf::extract $build]
     set bare [file join $scratch bare.spice]
-    set lines [lmap line [split [mold::ngspice::read_file $schematic] \n] {
+    set lines [lmap line [split [mold::files::read $schematic] \n] {
         expr {[string match X* $line] ? "$line pre_layout=0" : $line}
     }]
-    mold::ngspice::write_file $bare [join $lines \n]
+    mold::files::write $bare [join $lines \n]
     set wiring [expr {[capacitance $extracted q] + [capacitance $extracted q qb]}]
     set energies {}
     foreach {name netlist} [list drawn $extracted bare $bare] {

@@ -87,24 +87,24 @@ test column-post-missing {a missing output fails the post script with no figure}
 test column-post-garbled {a garbled number fails the post script with no figure} -body {
     set folder [run_folder garbled 0.3 0.3]
     set path [file join $folder column_1.dat]
-    set text [mold::ngspice::read_file $path]
-    mold::ngspice::write_file $path [regsub {1\.080000e\+00} $text {1.08O000e+00}]
+    set text [mold::files::read $path]
+    mold::files::write $path [regsub {1\.080000e\+00} $text {1.08O000e+00}]
     post $folder
 } -match glob -result {1 {post: */column_1.dat line *: "1.08O000e+00" is not a number*}}
 
 test column-post-empty {an empty output fails the post script with no figure} -body {
     set folder [run_folder empty 0.3 0.3]
-    mold::ngspice::write_file [file join $folder column_1.dat] ""
+    mold::files::write [file join $folder column_1.dat] ""
     post $folder
 } -match glob -result {1 {post: data file */column_1.dat holds 0 rows*}}
 
 test column-post-columns {an output short of a cell fails the post script} -body {
     set folder [run_folder columns 0.3 0.3]
     set path [file join $folder column_0.dat]
-    set rows [lmap line [split [string trim [mold::ngspice::read_file $path]] \n] {
+    set rows [lmap line [split [string trim [mold::files::read $path]] \n] {
         expr {[string index $line 0] eq "#" ? $line : [join [lrange $line 0 end-2]]}
     }]
-    mold::ngspice::write_file $path [join $rows \n]\n
+    mold::files::write $path [join $rows \n]\n
     post $folder
 } -match glob -result {1 {post: */column_0.dat line 2: expected 36 numbers, found 34 fields*}}
 
@@ -119,7 +119,7 @@ test column-wiring-missing {a missing netlist fails} -body {
 
 test column-wiring-garbled {a garbled capacitance fails} -body {
     set path [file join $scratch garbled.spice]
-    mold::ngspice::write_file $path [string map {2.5f 2.5.f} [mold::ngspice::read_file [file join $cases netlist.spice]]]
+    mold::files::write $path [string map {2.5f 2.5.f} [mold::files::read [file join $cases netlist.spice]]]
     mold::column::wiring $path BL0
 } -returnCodes error -match glob -result {*the capacitor C0: '2.5.f' is not a number}
 
@@ -136,7 +136,7 @@ test column-diffusions {the drains and sources on the net, with their areas} -bo
 
 test column-diffusions-missing {a device on the net without its areas fails} -body {
     set path [file join $scratch areas.spice]
-    mold::ngspice::write_file $path [string map {"as=0.1245p " ""} [mold::ngspice::read_file [file join $cases netlist.spice]]]
+    mold::files::write $path [string map {"as=0.1245p " ""} [mold::files::read [file join $cases netlist.spice]]]
     mold::column::diffusions $path BL0
 } -returnCodes error -match glob -result {*a device on BL0 gives no as and ps*}
 

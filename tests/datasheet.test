@@ -31,7 +31,7 @@ proc datasheet {case args} {
     if {$status} {
         return [list $status $output [file exists $out]]
     }
-    return [mold::ngspice::read_file $out]
+    return [mold::files::read $out]
 }
 
 # The cells of a row of a specification table, by the table's header.
@@ -94,7 +94,7 @@ test datasheet-project-rows {the project's own pending rows and the plots follow
 
 test datasheet-pending-garbled {a pending file with a line that is no row fails with the file named} -body {
     set path [file join $scratch garbled_pending]
-    mold::ngspice::write_file $path "mold:rules:latch_up\n"
+    mold::files::write $path "mold:rules:latch_up\n"
     lrange [datasheet open -pending $path] 0 1
 } -result [list 1 "mold datasheet: [file join $scratch garbled_pending] line 1 is no row of a key and its reason"]
 
@@ -129,9 +129,9 @@ test datasheet-values-garbled {a garbled line of spec/values.csv fails with the 
     file delete -force $folder
     file mkdir [file join $folder spec]
     file copy [file join $cases pass report.json] $folder
-    set values [split [mold::ngspice::read_file [file join $cases pass spec values.csv]] \n]
+    set values [split [mold::files::read [file join $cases pass spec values.csv]] \n]
     lset values 5 "read_snm,ss_1v08 temp=27,24x9.471,mV,layout"
-    mold::ngspice::write_file [file join $folder spec values.csv] [join $values \n]
+    mold::files::write [file join $folder spec values.csv] [join $values \n]
     set out [file join $scratch values_garbled.md]
     lassign [mold_run datasheet -report [file join $folder report.json] -config $config -pending [file join $cases pending] -out $out] status output
     list $status $output [file exists $out]
@@ -139,7 +139,7 @@ test datasheet-values-garbled {a garbled line of spec/values.csv fails with the 
 
 test datasheet-other-sizing {a report of another sizing than -chosen fails} -body {
     set chosen [file join $scratch beta2.tcl]
-    mold::ngspice::write_file $chosen "set beta 2\nset pu 1\nset wpg 0.15um\nset l 0.13um\n"
+    mold::files::write $chosen "set beta 2\nset pu 1\nset wpg 0.15um\nset l 0.13um\n"
     datasheet pass -chosen $chosen
 } -match glob -result {1 {mold datasheet: the report gives sram6t_bitcell.area_um2 as 7.2688, but the sizing of */beta2.tcl draws 2.24 x 3.095 um; the report was made from another sizing} 0}
 
@@ -204,7 +204,7 @@ test datasheet-margin-corners {the worst figure at each corner and the least ove
 
 # the same figure taken by hand from the report's own text
 test datasheet-hand-read-snm {the least read SNM margin equals the one taken by hand from report.json} -body {
-    set report [json::json2dict [mold::ngspice::read_file [file join $cases pass report.json]]]
+    set report [json::json2dict [mold::files::read [file join $cases pass report.json]]]
     foreach item [dict get $report checks spec items] {
         if {[dict get $item name] eq "read_snm"} {
             regexp {^([0-9.]+) mV \(at least ([0-9.]+)\)} [dict get $item text] -> figure limit
@@ -218,7 +218,7 @@ test datasheet-hand-read-snm {the least read SNM margin equals the one taken by 
 # mold signoff on a configuration that signoff refuses
 test datasheet-signoff-refused {mold signoff exits with signoff's status and message on an unknown key} -body {
     set copy [file join $scratch unknown_key.toml]
-    mold::ngspice::write_file $copy "unknown_key = 1\n[mold::ngspice::read_file [file join $root signoff sram6t.toml]]"
+    mold::files::write $copy "unknown_key = 1\n[mold::files::read [file join $root signoff sram6t.toml]]"
     set out [file join $scratch refused.md]
     lassign [mold_run signoff -config $copy -out $out] status output
     list $status [regexp -line {^SIGNOFF ERROR: unknown setting unknown_key} $output] \
@@ -229,7 +229,7 @@ test datasheet-signoff-refused {mold signoff exits with signoff's status and mes
 # mold signoff on a stand-in for signoff that copies a fixture as its report
 set fake_bin [file join $scratch bin]
 file mkdir $fake_bin
-mold::ngspice::write_file [file join $fake_bin signoff] {#!/bin/sh
+mold::files::write [file join $fake_bin signoff] {#!/bin/sh
 echo "$@" > "$DATASHEET_ARGUMENTS"
 folder=build/signoff/datasheet_test
 rm -rf "$folder"
@@ -242,7 +242,7 @@ exit "$DATASHEET_STATUS"
 }
 file attributes [file join $fake_bin signoff] -permissions 0755
 set fake_config [file join $scratch fake.toml]
-mold::ngspice::write_file $fake_config "name = \"datasheet_test\"\ninclude = \[\"tests/cases/datasheet/sram6t.toml\"\]\n"
+mold::files::write $fake_config "name = \"datasheet_test\"\ninclude = \[\"tests/cases/datasheet/sram6t.toml\"\]\n"
 
 proc fake_signoff {case status last_line} {
     set saved $::env(PATH)
@@ -257,9 +257,9 @@ proc fake_signoff {case status last_line} {
         set ::env(PATH) $saved
     }
     set folder [file join $::root build signoff datasheet_test]
-    set files [lmap name {last_line.txt commit.txt command.txt} {string trim [mold::ngspice::read_file [file join $folder $name]]}]
-    set text [expr {[file exists $out] ? [mold::ngspice::read_file $out] : ""}]
-    return [list $status $output [string trim [mold::ngspice::read_file [file join $::scratch arguments.txt]]] $files $text]
+    set files [lmap name {last_line.txt commit.txt command.txt} {string trim [mold::files::read [file join $folder $name]]}]
+    set text [expr {[file exists $out] ? [mold::files::read $out] : ""}]
+    return [list $status $output [string trim [mold::files::read [file join $::scratch arguments.txt]]] $files $text]
 }
 
 test datasheet-signoff-open {mold signoff runs signoff unchanged, prints its output and writes the datasheet} -body {

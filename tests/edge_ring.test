@@ -30,7 +30,7 @@ proc run {script args} {
         set status [lindex $code 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
-    list $status $output [string trim [mold::ngspice::read_file $errors]]
+    list $status $output [string trim [mold::files::read $errors]]
 }
 
 # the GDS of one case description
@@ -122,7 +122,7 @@ test edge-ring-file-missing {a missing GDS is named} -body {
 
 test edge-ring-file-unreadable {a text file with a GDS name is named} -body {
     set gds [file join $scratch unreadable.gds]
-    mold::ngspice::write_file $gds "not a GDS file\n"
+    mold::files::write $gds "not a GDS file\n"
     lassign [ring $gds] status output errors
     list $status $output [string match "edge ring: $gds: KLayout cannot read it: *" $errors]
 } -result {2 {} 1}
@@ -145,7 +145,7 @@ test edge-ring-bitcell-empty {a bitcell without shapes is refused} -body {
 
 test edge-ring-description-garbled {the generator refuses an orientation it does not place} -body {
     set description [file join $scratch garbled.txt]
-    mold::ngspice::write_file $description "leaf sram6t_bitcell 2.295 3.40\nplace sram6t_bitcell 0 0 r90\n"
+    mold::files::write $description "leaf sram6t_bitcell 2.295 3.40\nplace sram6t_bitcell 0 0 r90\n"
     lassign [run tests/edge_ring_layout.py $description [file join $scratch garbled.gds]] status output errors
     list $status $errors [file exists [file join $scratch garbled.gds]]
 } -match glob -result {2 {edge ring layout: */garbled.txt:2: cannot read 'place sram6t_bitcell 0 0 r90'} 0}

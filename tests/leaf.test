@@ -10,7 +10,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 proc size_of {args} {
-    return [mold::leaf::sizing [dict merge [mold::leaf::defaults] $args]]
+    return [mold::sizing::size [dict merge [mold::sizing::defaults] $args]]
 }
 
 # options
@@ -79,10 +79,10 @@ test leaf-snap {widths are snapped to the 5 nm grid and reported snapped} -body 
 
 test leaf-chosen {without -beta the chosen sizing is read} -body {
     set child [interp create]
-    $child eval [list source [file join $::root sizing chosen.tcl]]
+    $child eval [list source [file join $::root sizing sram6t.tcl]]
     set beta [$child eval {set beta}]
     interp delete $child
-    expr {[dict get [size_of {*}[mold::leaf::chosen [file join $::root sizing chosen.tcl]]] beta] == $beta}
+    expr {[dict get [size_of {*}[mold::sizing::read [file join $::root sizing sram6t.tcl]]] beta] == $beta}
 } -result 1
 
 test leaf-schematic-sizes {the schematic writer gives the sizing's widths} -body {
@@ -113,7 +113,7 @@ proc views {build} {
     set found {}
     foreach folder {mag gds cells} pattern {*.mag *.gds *.spice} {
         foreach path [lsort [glob -nocomplain -directory [file join $build $folder] $pattern]] {
-            lappend found [file join $folder [file tail $path]] [mold::ngspice::read_file $path]
+            lappend found [file join $folder [file tail $path]] [mold::files::read $path]
         }
     }
     return $found
@@ -176,7 +176,7 @@ test leaf-ports {only the five pins are ports} -body {
 
 test leaf-edge-strap {the edge and strap leaves are drawn beside the bitcell, as wide as it} -body {
     lmap cell {sram6t_edge sram6t_strap} {
-        set text [mold::ngspice::read_file $scratch/beta3/mag/$cell.mag]
+        set text [mold::files::read $scratch/beta3/mag/$cell.mag]
         regexp -line {^string FIXED_BBOX 0 0 (\d+) \d+$} $text -> width
         list [file isfile $scratch/beta3/gds/$cell.gds] [file isfile $scratch/beta3/cells/$cell.spice] $width
     }
@@ -203,8 +203,8 @@ test leaf-strap-extracted {the extracted strap has its two supplies apart and no
 test leaf-strap-shorted {a strap with its supplies shorted shows one port} -body {
     set build $scratch/shorted
     file mkdir $build/mag
-    set text [mold::ngspice::read_file $scratch/beta3/mag/sram6t_strap.mag]
-    mold::ngspice::write_file $build/mag/sram6t_strap.mag [string map {"<< metal2 >>" "<< metal2 >>\nrect 0 0 448 4"} $text]
+    set text [mold::files::read $scratch/beta3/mag/sram6t_strap.mag]
+    mold::files::write $build/mag/sram6t_strap.mag [string map {"<< metal2 >>" "<< metal2 >>\nrect 0 0 448 4"} $text]
     llength [dict get [mold::leaf::connectivity $build sram6t_strap] ports]
 } -result 1
 

@@ -32,7 +32,7 @@ proc run {script args} {
         set status [lindex $code 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
-    list $status $output [string trim [mold::ngspice::read_file $errors]]
+    list $status $output [string trim [mold::files::read $errors]]
 }
 
 # The leaves of one beta drawn by bin/mold, with its exit status and
@@ -144,7 +144,7 @@ foreach {beta drawing} [list 3 $beta3 2 $beta2] {
         if {$status != 0} {
             error "mold leaf failed: $output"
         }
-        set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] [list -beta $beta]]]
+        set size [mold::sizing::size [dict merge [mold::sizing::defaults] [list -beta $beta]]]
         set sums {}
         dict for {axis slices} [mold::leaf::slices $size] {
             lappend sums [mold::units::format_um [tcl::mathop::+ {*}[lmap slice $slices {lindex $slice 1}]]]
@@ -162,7 +162,7 @@ test leaf-box-implant {the bitcell's pSD, which magic derives from its mask hint
 # Limits of the comparison, on a leaf of one active box of 2.295 x 3.40 um
 # that does not change with the drawing.
 set plain [file join $scratch plain.gds]
-mold::ngspice::write_file [file join $scratch plain.txt] "leaf sram6t_bitcell 2.295 3.40\n"
+mold::files::write [file join $scratch plain.txt] "leaf sram6t_bitcell 2.295 3.40\n"
 run tests/edge_ring_layout.py [file join $scratch plain.txt] $plain
 
 test leaf-box-plain {a leaf whose only box is its size passes} -body {
@@ -198,7 +198,7 @@ test leaf-box-file-missing {a missing GDS is named} -body {
 
 test leaf-box-file-unreadable {a text file with a GDS name is named} -body {
     set gds [file join $scratch unreadable.gds]
-    mold::ngspice::write_file $gds "not a GDS file\n"
+    mold::files::write $gds "not a GDS file\n"
     lassign [run tests/leaf_box.py $gds] status output errors
     list $status $output [string match "leaf box: $gds: KLayout cannot read it: *" $errors]
 } -result {2 {} 1}
@@ -219,7 +219,7 @@ test leaf-box-no-top {a GDS without cells is refused} -body {
 
 test leaf-box-empty {a top cell without shapes is refused} -body {
     set gds [file join $scratch empty.gds]
-    mold::ngspice::write_file [file join $scratch empty.txt] "leaf sram6t_bitcell 0 0\n"
+    mold::files::write [file join $scratch empty.txt] "leaf sram6t_bitcell 0 0\n"
     run tests/edge_ring_layout.py [file join $scratch empty.txt] $gds
     lassign [run tests/leaf_box.py $gds] status output errors
     list $status $output [string equal $errors "leaf box: $gds: sram6t_bitcell has no shapes"]

@@ -58,7 +58,7 @@ while {[llength $queue] || $running} {
 # the devices that a sizing should show, as leaf_point.tcl prints them
 proc expected_devices {size} {
     lassign $size beta pu wpg l
-    set sizing [mold::leaf::sizing [dict merge [mold::leaf::defaults] [list -beta $beta -pu $pu -wpg ${wpg}um -l ${l}um]]]
+    set sizing [mold::sizing::size [dict merge [mold::sizing::defaults] [list -beta $beta -pu $pu -wpg ${wpg}um -l ${l}um]]]
     set length [mold::units::format_um [dict get $sizing length]]
     set devices {}
     foreach {model gate pair width} {

@@ -44,12 +44,12 @@ proc match {lef gds} {
 
 # A copy of an array's LEF with one edit, as a regsub on its text.
 proc edited {name pattern replacement} {
-    set text [mold::ngspice::read_file [lef_of $name]]
+    set text [mold::files::read [lef_of $name]]
     if {![regsub -- $pattern $text $replacement text]} {
         error "the edit $pattern matches nothing in [lef_of $name]"
     }
     set path [file join $::scratch [incr ::edits].lef]
-    mold::ngspice::write_file $path $text
+    mold::files::write $path $text
     return $path
 }
 
@@ -68,14 +68,14 @@ test lef-size-step {one grid step past whole sites takes one site more} -body {
 
 test lef-size-arrays {the arrays' sizes rounded up to whole sites} -body {
     lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
-        regexp -line {^\s*SIZE (\S+) BY (\S+) ;} [mold::ngspice::read_file [lef_of $name]] -> width height
+        regexp -line {^\s*SIZE (\S+) BY (\S+) ;} [mold::files::read [lef_of $name]] -> width height
         list $width $height
     }
 } -result {{6.720 75.600} {22.560 37.800} {40.320 75.600}}
 
 # magic's LEF as mold tile takes it
 test lef-obsolete-statement {the statement that OpenROAD calls obsolete is dropped} -body {
-    regexp {NOWIREEXTENSIONATPIN} [mold::ngspice::read_file [lef_of sram6t_array8]]
+    regexp {NOWIREEXTENSIONATPIN} [mold::files::read [lef_of sram6t_array8]]
 } -result 0
 
 test lef-taken {a LEF of the right size with every pin is taken} -body {
@@ -97,7 +97,7 @@ test lef-file-missing {a LEF that magic did not write is refused} -body {
 
 # Each pin's rectangles on its metal, from a LEF.
 proc pin_rects {path pin} {
-    set text [mold::ngspice::read_file $path]
+    set text [mold::files::read $path]
     if {![regexp "PIN $pin\n(.*?)END $pin\n" $text -> body]} {
         error "no pin $pin in $path"
     }
@@ -168,7 +168,7 @@ test lef-match-no-gds {a missing GDS fails} -body {
 } -match glob -result {2 {lef match: the GDS */none.gds is missing}}
 test lef-match-garbled-gds {a GDS that KLayout cannot read fails} -body {
     set path [file join $scratch garbled.gds]
-    mold::ngspice::write_file $path "not a GDS file\n"
+    mold::files::write $path "not a GDS file\n"
     match [lef_of sram6t_array8] $path
 } -match glob -result {2 {lef match: KLayout cannot read */garbled.gds*}}
 

@@ -20,7 +20,7 @@ proc mold_run {args} {
 }
 
 proc text {path} {
-    return [mold::ngspice::read_file $path]
+    return [mold::files::read $path]
 }
 
 # The results of a run as lines, header first; a failed run is an error.
@@ -186,7 +186,7 @@ test mc-reset-same-mismatch {a sample's analyses repeated after the others give 
         lappend lines $line
     }
     set folder [file join $scratch repeated]
-    mold::ngspice::write_file [file join $folder repeated.sp] [join $lines \n]
+    mold::files::write [file join $folder repeated.sp] [join $lines \n]
     mold::ngspice::run $folder [file join $folder repeated.sp]
     set first [mold::mc::figures $folder 3 $point ""]
     set again [mold::mc::figures $folder 4 $point ""]
@@ -222,7 +222,7 @@ test mc-trip-transient {BL 20 mV above a sample's trip holds it and 20 mV below 
         lappend lines $line
     }
     set folder [file join $scratch trip_transient]
-    mold::ngspice::write_file [file join $folder transient.sp] [join $lines \n]
+    mold::files::write [file join $folder transient.sp] [join $lines \n]
     set log [mold::ngspice::run $folder [file join $folder transient.sp]]
     set again [expr {1000 * [mold::trip::write_trip [mold::table::read [file join $folder p${sample}_write_trip.dat] 5] 1.08]}]
     set states {}
@@ -310,10 +310,10 @@ proc bytes {path} {
 proc earlier {name {partial ""}} {
     set build [file join $::scratch $name]
     set folder [file join $build mc]
-    mold::ngspice::write_file [file join $folder results.csv] "[join $::mold::mc::columns ,]\n1,700001,150.0,380.0,270.0\n"
-    mold::ngspice::write_file [file join $folder summary.txt] "an earlier summary\n"
+    mold::files::write [file join $folder results.csv] "[join $::mold::mc::columns ,]\n1,700001,150.0,380.0,270.0\n"
+    mold::files::write [file join $folder summary.txt] "an earlier summary\n"
     if {$partial ne ""} {
-        mold::ngspice::write_file [file join $folder results.partial.csv] $partial
+        mold::files::write [file join $folder results.partial.csv] $partial
     }
     return $build
 }

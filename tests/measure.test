@@ -261,7 +261,7 @@ test bench-unknown {an unknown bench name fails} -body {
 
 set empty [file join $scratch empty]
 file mkdir $empty
-mold::ngspice::write_file [file join $empty run.log] "Circuit: an ngspice run that stopped early\n"
+mold::files::write [file join $empty run.log] "Circuit: an ngspice run that stopped early\n"
 foreach {bench message} {
     write {data file *write.dat does not exist}
     write_trip {data file *write_trip.dat does not exist}

@@ -27,7 +27,7 @@ proc run {script args} {
         set status [lindex $code 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
-    list $status $output [string trim [mold::ngspice::read_file $errors]]
+    list $status $output [string trim [mold::files::read $errors]]
 }
 
 # the check on a LEF and a GDS, with a work folder for each GDS
@@ -44,7 +44,7 @@ proc layout {mag {name ""}} {
     set folder [file join $::scratch layouts]
     file mkdir $folder
     file copy -force $mag [file join $folder $name.mag]
-    mold::ngspice::write_file [file join $folder $name.tcl] \
+    mold::files::write [file join $folder $name.tcl] \
         "load $name\ngds write $name.gds\nputs {layout written}\nquit -noprompt\n"
     set text [mold::leaf::magic $folder $name.tcl [file join $folder $name.log]]
     if {![regexp {layout written} $text]} {
@@ -56,7 +56,7 @@ proc layout {mag {name ""}} {
 # a hand-made case changed by string map, written to scratch
 proc variant {case name map} {
     set path [file join $::scratch $name[file extension $case]]
-    mold::ngspice::write_file $path [string map $map [mold::ngspice::read_file [file join $::cases $case]]]
+    mold::files::write $path [string map $map [mold::files::read [file join $::cases $case]]]
     return $path
 }
 
@@ -96,7 +96,7 @@ test nets-gds-missing {a missing GDS is named} -body {
 # A GDS name is never committed, so the text file is written here.
 test nets-gds-garbled {a text file with a GDS name has no top cell} -body {
     set path [file join $scratch garbled.gds]
-    mold::ngspice::write_file $path "not a GDS file\n"
+    mold::files::write $path "not a GDS file\n"
     nets [file join $cases clean.lef] $path
 } -match glob -result {2 {} {floating nets: */build/tests/nets/garbled.gds has 0 top cells, not one}}
 
@@ -123,7 +123,7 @@ test nets-label-twice {a label on two separate nets is refused, since the device
 
 test nets-ext-garbled {a line of the extraction that the reader does not know is refused with its number} -body {
     set script [file join $scratch read_ext.tcl]
-    mold::ngspice::write_file $script \
+    mold::files::write $script \
         "source [list [file join $root rules floating_nets.tcl]]\nread_ext [list [file join $cases garbled.ext]]\n"
     run $script
 } -match glob -result {2 {} {floating nets: */tests/cases/nets/garbled.ext:9: cannot read 'node "D" 0 0 126 0'}}
@@ -162,17 +162,17 @@ proc built {name} {
 proc untied {name} {
     set folder [file join $::scratch untied]
     file mkdir $folder
-    set text [mold::ngspice::read_file [file join $::leaves tile $name $name.mag]]
+    set text [mold::files::read [file join $::leaves tile $name $name.mag]]
     if {![regsub {<< via2 >>\n(rect [^\n]*\n)+} $text {} text]} {
         error "the top cell of $name holds no via2"
     }
-    mold::ngspice::write_file [file join $folder $name.mag] $text
+    mold::files::write [file join $folder $name.mag] $text
     set script {}
     foreach cell {sram6t_bitcell sram6t_edge sram6t_strap} {
         lappend script "gds read [file join $::leaves gds $cell.gds]"
     }
     lappend script "load $name" "gds write $name.gds" "puts {layout written}" "quit -noprompt"
-    mold::ngspice::write_file [file join $folder $name.tcl] [join $script \n]\n
+    mold::files::write [file join $folder $name.tcl] [join $script \n]\n
     if {![regexp {layout written} [mold::leaf::magic $folder $name.tcl [file join $folder $name.log]]]} {
         error "magic did not write the untied $name"
     }

@@ -114,7 +114,7 @@ test options-unknown-command {an unknown command is refused by name} -body {
 # a sizing file outside the ranges is refused with the file named
 test options-chosen-outside {a chosen sizing outside the leaf's range is refused} -body {
     set path [file join $scratch wide.tcl]
-    mold::ngspice::write_file $path "set beta 2\nset pu 1\nset wpg 0.5um\nset l 0.13um\n"
+    mold::files::write $path "set beta 2\nset pu 1\nset wpg 0.5um\nset l 0.13um\n"
     lassign [mold_run leaf -chosen $path -build [file join $scratch wide]] status output
     list $status $output [file exists [file join $scratch wide]]
 } -result [list 1 "mold leaf: [file join $scratch wide.tcl]: -wpg: 0.5um is outside the range 0.15 to 0.40 um" 0]

@@ -100,8 +100,8 @@ test pattern-post-empty {an empty output fails} -body {
 
 test pattern-post-reads {the post script writes the sensed words beside the data} -body {
     post correct.dat
-    string equal [mold::ngspice::read_file [file join $scratch correct pattern_reads.txt]] \
-        [mold::ngspice::read_file [file join $cases reads_correct.txt]]
+    string equal [mold::files::read [file join $scratch correct pattern_reads.txt]] \
+        [mold::files::read [file join $cases reads_correct.txt]]
 } -result 1
 
 # smallest differential and sense edges

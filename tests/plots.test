@@ -13,7 +13,7 @@ set generator [file join $root doc plots.tcl]
 source [file join $root tests cases column waveforms.tcl]
 
 proc text {path} {
-    return [mold::ngspice::read_file $path]
+    return [mold::files::read $path]
 }
 
 proc lines {path} {
@@ -39,11 +39,11 @@ proc write_sweep {path rows} {
             lappend lines [join [list $corner $beta $pu 0.15 [expr {0.15 * $beta}] [expr {0.15 * $pu}] 0.13 $vdd $temp $value] ,]
         }
     }
-    mold::ngspice::write_file $path [join $lines \n]\n
+    mold::files::write $path [join $lines \n]\n
 }
 
 proc write_summary {path section count} {
-    mold::ngspice::write_file $path \
+    mold::files::write $path \
         "beta 3, pu 1, wpg 0.15 um, l 0.13 um, $section, 1.08 V, 27 C, seed 7, samples 1 to $count\n"
 }
 
@@ -68,7 +68,7 @@ proc make_pristine {} {
     column_waveform [file join $column column_0.dat] 1.08 0 0.2
     set ::env(SIGNOFF_DIR) $column
     set ::env(SIGNOFF_VDD) 1.08
-    mold::ngspice::write_file [file join $column post.log] \
+    mold::files::write [file join $column post.log] \
         [exec [info nameofexecutable] [file join $::root benches post.tcl] column]\n
 
     write_sweep [file join $folder sweep results.csv] $::sweep_rows
@@ -77,7 +77,7 @@ proc make_pristine {} {
         lappend samples [format %d,%d,%.3f,%.3f,%.3f $sample [expr {700000 + $sample}] \
             [expr {220 + 12 * sin($sample)}] [expr {435 + 6 * cos($sample)}] [expr {320 + 20 * sin(2 * $sample)}]]
     }
-    mold::ngspice::write_file [file join $folder mc results.csv] [join $samples \n]\n
+    mold::files::write [file join $folder mc results.csv] [join $samples \n]\n
     write_summary [file join $folder mc summary.txt] mos_tt_mismatch 40
 }
 make_pristine
@@ -114,7 +114,7 @@ proc refused {folder args} {
 proc replace_line {path number text} {
     set lines [lines $path]
     lset lines [expr {$number - 1}] $text
-    mold::ngspice::write_file $path [join $lines \n]
+    mold::files::write $path [join $lines \n]
 }
 
 # The squares that the butterfly plot draws, from the file that gnuplot
@@ -267,7 +267,7 @@ proc post_log_case {name offset} {
     set forward [mold::snm::read_curve [file join $snm read_forward.dat]]
     set reverse [mold::snm::read_curve [file join $snm read_reverse.dat]]
     set taken [expr {1000 * [mold::snm::margin $forward $reverse]}]
-    mold::ngspice::write_file [file join $snm post.log] [format "hold_snm_mv = %s\nread_snm_mv = %.5f\n" \
+    mold::files::write [file join $snm post.log] [format "hold_snm_mv = %s\nread_snm_mv = %.5f\n" \
         [logged [file join $::fixture post_log.txt] hold_snm_mv] [expr {$taken + $offset}]]
     return $folder
 }
@@ -301,7 +301,7 @@ test plots-missing-post-log {a missing post log fails} -body {
 
 test plots-post-log-without-figure {a post log without the read SNM fails} -body {
     set folder [inputs post_without]
-    mold::ngspice::write_file [file join $folder signoff spec snm typical post.log] "hold_snm_mv = 480.979\n"
+    mold::files::write [file join $folder signoff spec snm typical post.log] "hold_snm_mv = 480.979\n"
     refused $folder
 } -result {1 {plots: */spec/snm/typical/post.log gives no read_snm_mv} {}} -match glob
 
@@ -376,14 +376,14 @@ test plots-garbled-limits {a limits file with a line that is no key = value fail
     set folder [inputs garbled_limits]
     set limits [file join $folder limits.toml]
     set lines [lines [file join $root signoff sram6t.limits.toml]]
-    mold::ngspice::write_file $limits [join [linsert $lines 3 "corner typical"] \n]
+    mold::files::write $limits [join [linsert $lines 3 "corner typical"] \n]
     refused $folder -limits $limits
 } -result {1 {plots: */limits.toml line 4: 'corner typical' is no key = value} {}} -match glob
 
 test plots-limits-without-row {a limits file without the row read_snm_mc fails} -body {
     set folder [inputs limits_without_row]
     set limits [file join $folder limits.toml]
-    mold::ngspice::write_file $limits [string map {read_snm_mc read_snm_other} [text [file join $root signoff sram6t.limits.toml]]]
+    mold::files::write $limits [string map {read_snm_mc read_snm_other} [text [file join $root signoff sram6t.limits.toml]]]
     refused $folder -limits $limits
 } -result {1 {plots: */limits.toml holds no spec named read_snm_mc} {}} -match glob
 

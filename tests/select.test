@@ -137,7 +137,7 @@ proc file_bytes {path} {
 proc query_in_copy {name args} {
     set folder [file join $::scratch query $name]
     file mkdir [file join $folder sizing] [file join $folder signoff]
-    file copy -force [file join $::root sizing chosen.tcl] [file join $folder sizing chosen.tcl]
+    file copy -force [file join $::root sizing sram6t.tcl] [file join $folder sizing sram6t.tcl]
     file copy -force [file join $::root signoff selection.toml] [file join $folder signoff selection.toml]
     set here [pwd]
     cd $folder
@@ -146,7 +146,7 @@ proc query_in_copy {name args} {
     } finally {
         cd $here
     }
-    set unchanged [expr {[file_bytes [file join $folder sizing chosen.tcl]] eq [file_bytes [file join $::root sizing chosen.tcl]]
+    set unchanged [expr {[file_bytes [file join $folder sizing sram6t.tcl]] eq [file_bytes [file join $::root sizing sram6t.tcl]]
         && [file_bytes [file join $folder signoff selection.toml]] eq [file_bytes [file join $::root signoff selection.toml]]}]
     return [list $status $output $unchanged]
 }
@@ -172,7 +172,7 @@ test select-query-none {a query with no solution says none, exits 0 and leaves t
 
 test select-query-pick {a query names its pick without writing it} -body {
     lassign [query_in_copy pick -results [file join $cases sweep.csv]] status output unchanged
-    list $status [regexp -line {^pick \(snm\): beta 3, pu 1, wpg 0.15 um, l 0.13 um$} $output] $unchanged
+    list $status [regexp -line {^pick \(snm\): beta 3, pu 1, wpg 0.15 um, l 0.13 um, 7.2688 um2$} $output] $unchanged
 } -result {0 1 1}
 
 test select-choose-table {-choose on a published table is refused before anything is written} -body {
@@ -184,7 +184,7 @@ test select-choose-table {-choose on a published table is refused before anythin
 test select-choose-none {-choose with no solution exits non-zero and leaves the old choice} -body {
     lassign [query_in_copy choose-none -choose -results [file join $cases sweep.csv] -qmin 10fC] status output unchanged
     list $status [regexp -line {^feasible beta: none$} $output] \
-        [string match "*no sizing meets the constraints; sizing/chosen.tcl is left as it was*" $output] $unchanged
+        [string match "*no sizing meets the constraints; sizing/sram6t.tcl is left as it was*" $output] $unchanged
 } -result {1 1 1 1}
 
 foreach {name arguments message} {
@@ -203,10 +203,10 @@ test select-command-pick {-choose writes the full sizing and the project's rows}
     file mkdir [file join $scratch pick]
     lassign [mold_run select -qmin 3fC -tmax 200ps -pmax 20uW -results [file join $cases sweep.csv] \
         -chosen $chosen -rows $rows -choose] status output
-    set text [mold::ngspice::read_file $rows]
+    set text [mold::files::read $rows]
     regexp {name = "read_snm_guarantee_fs"\n(.*?)\n\n} $text -> guarantee
     regexp {name = "qcrit_constraint"\n(.*?)\n\n} $text -> constraint
-    list $status [regexp {feasible beta: 3} $output] [mold::leaf::chosen $chosen] \
+    list $status [regexp {feasible beta: 3} $output] [mold::sizing::read $chosen] \
         [regexp -line {^min = 170.6$} $guarantee] [regexp -line {^min = 3$} $constraint] \
         [regexp -line {^at = \{vdd = \[1.08, 1.32\], temp = \[27, 125\]\}$} $constraint]
 } -result {0 1 {-beta 3 -pu 1 -wpg 0.15um -l 0.13um} 1 1 1}
@@ -225,7 +225,7 @@ proc choose_into {name results} {
 }
 
 proc guarantee_at {folder} {
-    set text [mold::ngspice::read_file [file join $folder selection.toml]]
+    set text [mold::files::read [file join $folder selection.toml]]
     set found {}
     foreach {all process at} [regexp -all -inline {name = "read_snm_guarantee_(\w+)"\n(?:[^\n]+\n)*?(at = [^\n]*)\n} $text] {
         lappend found $process $at
@@ -244,9 +244,9 @@ test select-guarantee-three {three swept temperatures give three, the pick's at 
 test select-guarantee-valid {signoff reads the written rows} -body {
     set folder [choose_into valid [file join $cases sweep_three.csv]]
     set config [file join $folder sram6t.toml]
-    mold::ngspice::write_file $config [string map \
+    mold::files::write $config [string map \
         [list {"signoff/selection.toml"} "\"[file join $folder selection.toml]\""] \
-        [mold::ngspice::read_file [file join $::root signoff sram6t.toml]]]
+        [mold::files::read [file join $::root signoff sram6t.toml]]]
     set here [pwd]
     cd $::root
     try {
@@ -264,7 +264,7 @@ proc choose_pair {name chosen_folder rows_folder} {
     set folder [file join $::scratch pair $name]
     file mkdir $folder
     set paths {}
-    foreach {kind source} [list $chosen_folder sizing/chosen.tcl $rows_folder signoff/selection.toml] {
+    foreach {kind source} [list $chosen_folder sizing/sram6t.tcl $rows_folder signoff/selection.toml] {
         set target [file join $folder [file dirname $source]]
         switch -- $kind {
             folder {
@@ -272,7 +272,7 @@ proc choose_pair {name chosen_folder rows_folder} {
                 file copy -force [file join $::root $source] $target
             }
             file {
-                mold::ngspice::write_file $target "a regular file\n"
+                mold::files::write $target "a regular file\n"
             }
         }
         lappend paths [file join $target [file tail $source]]
@@ -280,7 +280,7 @@ proc choose_pair {name chosen_folder rows_folder} {
     lassign $paths chosen rows
     lassign [mold_run select -results [file join $::cases sweep.csv] -chosen $chosen -rows $rows -choose] status output
     set unchanged {}
-    foreach path $paths source {sizing/chosen.tcl signoff/selection.toml} {
+    foreach path $paths source {sizing/sram6t.tcl signoff/selection.toml} {
         if {[file isfile $path]} {
             lappend unchanged [expr {[file_bytes $path] eq [file_bytes [file join $::root $source]]}]
         } else {
@@ -331,7 +331,7 @@ test select-size-format {a size is printed on the grid} -body {
 } -result {0.3 0.155 0.175}
 
 test select-size-chosen {-choose writes a width of 35 grid steps as 0.175 um} -body {
-    set text [mold::ngspice::read_file [file join [choose_into grid [file join $cases sweep_grid.csv]] chosen.tcl]]
+    set text [mold::files::read [file join [choose_into grid [file join $cases sweep_grid.csv]] chosen.tcl]]
     regexp -all -line {^set (wpg 0.175um|l 0.13um|beta 2|pu 1)$} $text
 } -result 4
 
@@ -371,9 +371,9 @@ foreach order {forward reversed} {
 
 test select-leaf-full-sizing {mold leaf takes pu and PG width from the chosen file} -body {
     set chosen [file join $scratch full.tcl]
-    mold::ngspice::write_file $chosen "set beta 2\nset pu 2\nset wpg 0.2um\nset l 0.13um\n"
+    mold::files::write $chosen "set beta 2\nset pu 2\nset wpg 0.2um\nset l 0.13um\n"
     mold leaf -chosen $chosen -build [file join $scratch full]
-    set text [mold::ngspice::read_file [file join $scratch full cells sram6t_bitcell.spice]]
+    set text [mold::files::read [file join $scratch full cells sram6t_bitcell.spice]]
     regexp {widths in um: pg 0.2, pd 0.4, pu 0.4} $text
 } -result 1
 
@@ -400,14 +400,14 @@ foreach {column row value range} {
     l_um 2 0.205 {0.13 to 0.20 um}
 } {
     test select-sizes-past-$column-$row "a $column of $value in a results table is refused" -body {
-        set lines [split [string trim [mold::ngspice::read_file [file join $cases sizes_ends.csv]]] \n]
+        set lines [split [string trim [mold::files::read [file join $cases sizes_ends.csv]]] \n]
         set header [split [lindex $lines 2] ,]
         set line [expr {2 + $row}]
         set fields [split [lindex $lines $line] ,]
         lset fields [lsearch $header $column] $value
         lset lines $line [join $fields ,]
         set path [file join $scratch past_$column$row.csv]
-        mold::ngspice::write_file $path [join $lines \n]\n
+        mold::files::write $path [join $lines \n]\n
         lassign [mold_run select -results $path] status output
         list $status [lindex [split $output \n] 0]
     } -result [list 1 "mold select: [file join $scratch past_$column$row.csv], data row $row: $column: $value[expr {[string match *um $range] ? "um" : ""}] is outside the range $range"]

@@ -47,8 +47,8 @@ proc point {rows corner beta vdd temp} {
 }
 
 proc netlist {beta path} {
-    set size [mold::leaf::sizing [dict merge [mold::leaf::defaults] [list -beta $beta]]]
-    mold::ngspice::write_file $path [mold::schematic::bitcell $size]
+    set size [mold::sizing::size [dict merge [mold::sizing::defaults] [list -beta $beta]]]
+    mold::files::write $path [mold::schematic::bitcell $size]
     return $path
 }
 
@@ -128,7 +128,7 @@ test sweep-reduced-serial {the reduced sweep on one worker gives the same rows i
     if {$status} {
         error $output
     }
-    expr {[mold::ngspice::read_file [file join $serial sweep results.csv]] eq [mold::ngspice::read_file $reduced_csv]}
+    expr {[mold::files::read [file join $serial sweep results.csv]] eq [mold::files::read $reduced_csv]}
 } -result 1
 
 test sweep-reduced-header {the results name every figure with its unit} -body {
@@ -219,7 +219,7 @@ test sweep-ncurve-currents {SINM and WTI are the currents of operating points at
         "xlow high high vdd vdd 0 sram6t_bitcell" "vlow xlow.q 0 [lindex $low 0]" \
         "xhigh high high vdd vdd 0 sram6t_bitcell" "vhigh_q xhigh.q 0 [lindex $high 0]" \
         ".control" "op" "print i(vlow) i(vhigh_q)" ".endc" ".end"]
-    mold::ngspice::write_file [file join $folder peaks.sp] [join $lines \n]\n
+    mold::files::write [file join $folder peaks.sp] [join $lines \n]\n
     set log [mold::ngspice::run $folder [file join $folder peaks.sp]]
     regexp -line {^i\(vlow\) = (\S+)} $log -> ilow
     regexp -line {^i\(vhigh_q\) = (\S+)} $log -> ihigh
@@ -234,7 +234,7 @@ test sweep-current-ratio {the effective ratio is PD over PG from a separate oper
     set folder [file join $scratch ratio]
     mold::ngspice::prepare $folder
     set kit [mold::ngspice::kit_root]
-    mold::ngspice::write_file [file join $folder ratio.sp] [join [list \
+    mold::files::write [file join $folder ratio.sp] [join [list \
         "saturation currents of PD and PG at beta 3" \
         ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
         "vpd pd 0 1.08" "vpg pg 0 1.08" \
@@ -253,7 +253,7 @@ proc transient {netlist level folder} {
     set bench [file join $::cases trip write_transient.sp]
     set deck [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
     set deck [string map [list "\n.end\n" "\n.param bl_level=$level\n.end\n"] $deck]
-    mold::ngspice::write_file [file join $folder transient.sp] $deck
+    mold::files::write [file join $folder transient.sp] $deck
     set log [mold::ngspice::run $folder [file join $folder transient.sp]]
     if {![regexp -line {^q_end\s*=\s*(\S+)} $log -> q] || ![regexp -line {^qb_end\s*=\s*(\S+)} $log -> qb]} {
         error "the transient printed no end state; see $folder"
@@ -310,7 +310,7 @@ proc trip_deck {name} {
     file mkdir $folder
     set netlist [netlist 2 [file join $folder cell.spice]]
     set bench [file join $::cases trip $name.sp]
-    mold::ngspice::write_file [file join $folder $name.sp] [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
+    mold::files::write [file join $folder $name.sp] [mold::ngspice::bench_deck $bench $netlist mos_tt 1.08 27]
     mold::ngspice::run $folder [file join $folder $name.sp]
     mold::trip::write_trip [mold::table::read [file join $folder write_trip.dat] 3] 1.08
 }
@@ -357,9 +357,9 @@ proc bytes {path} {
 proc earlier {name {partial ""}} {
     set build [file join $::scratch $name]
     set folder [file join $build sweep]
-    mold::ngspice::write_file [file join $folder results.csv] [join $::mold::sweep::columns ,]\n[join $::hot ,]\n
+    mold::files::write [file join $folder results.csv] [join $::mold::sweep::columns ,]\n[join $::hot ,]\n
     if {$partial ne ""} {
-        mold::ngspice::write_file [file join $folder results.partial.csv] $partial
+        mold::files::write [file join $folder results.partial.csv] $partial
     }
     return $build
 }

@@ -89,7 +89,7 @@ test tile-leaf-missing {a missing leaf GDS is refused} -body {
 
 test tile-leaf-garbled {a leaf GDS that magic cannot read leaves no array behind} -body {
     set build [copy_build garbled]
-    mold::ngspice::write_file [file join $build gds sram6t_strap.gds] "not a GDS file\n"
+    mold::files::write [file join $build gds sram6t_strap.gds] "not a GDS file\n"
     lassign [refused $build -rows 16 -cols 1] status message left
     list $status [string match "magic read no cell sram6t_strap from */gds/sram6t_strap.gds*" $message] $left
 } -result {1 1 {}}
@@ -140,7 +140,7 @@ test tile-reach-tie {a tie 0.5 um taller brings the farthest N+ 0.25 um closer} 
 test tile-strap-untied {a strap without a substrate tie is refused} -body {
     set build [copy_build untied]
     set path [file join $build mag sram6t_strap.mag]
-    mold::ngspice::write_file $path [regsub {<< psubdiff >>\n(rect [^\n]*\n)+} [mold::ngspice::read_file $path] ""]
+    mold::files::write $path [regsub {<< psubdiff >>\n(rect [^\n]*\n)+} [mold::files::read $path] ""]
     lassign [refused $build -rows 16 -cols 1] status message left
     list $status [string match "sram6t_strap has no substrate tie in *" $message] $left
 } -result {1 1 {}}
@@ -207,7 +207,7 @@ test tile-netlist-dummies {dummy cells of the edge columns have bit lines of the
 test tile-column {the 16-row column is written with its four views and labels} -body {
     set build [copy_build column]
     mold tile -rows 16 -cols 1 -build $build
-    set text [mold::ngspice::read_file [file join $build tile sram6t_col16 sram6t_col16.mag]]
+    set text [mold::files::read [file join $build tile sram6t_col16 sram6t_col16.mag]]
     set ports [lsort [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport } $text] {set name}]]
     set labels [regexp -all -line {^rlabel } $text]
     set views [lmap view {gds/sram6t_col16.gds cells/sram6t_col16.spice lef/sram6t_col16.lef verilog/sram6t_col16.v} {
@@ -226,7 +226,7 @@ proc transformed {transform x y} {
 test tile-storage-labels {each bitcell's QB is labelled on its metal1 in the top cell, by row and column, in both orientations} -body {
     set build [copy_build storage]
     mold tile -rows 4 -cols 2 -build $build
-    set text [mold::ngspice::read_file [file join $build tile sram6t_array4x2 sram6t_array4x2.mag]]
+    set text [mold::files::read [file join $build tile sram6t_array4x2 sram6t_array4x2.mag]]
     lassign [dict get [dict get [mold::tile::leaf [file join $build mag sram6t_bitcell.mag]] labels] QB] layer x y
 
     # bitcell uses in the order of the rows, from the bottom
@@ -254,7 +254,7 @@ test tile-storage-labels {each bitcell's QB is labelled on its metal1 in the top
 test tile-supply-labels {the supplies are labelled on their metal2 lines in the lowest strap} -body {
     set build [copy_build supplies]
     mold tile -rows 2 -cols 1 -build $build
-    set text [mold::ngspice::read_file [file join $build tile sram6t_col2 sram6t_col2.mag]]
+    set text [mold::files::read [file join $build tile sram6t_col2 sram6t_col2.mag]]
     lsearch -all -inline -regexp [split $text \n] {^rlabel .* V(DD|SS)$}
 } -output {*} -match glob -result {{rlabel metal2 21 124 21 124 0 VDD} {rlabel metal2 230 124 230 124 0 VSS}}
 
