@@ -15,14 +15,20 @@ LEAF_FILES := $(foreach cell,$(LEAVES),build/mag/$(cell).mag build/gds/$(cell).g
 array_files = build/gds/$(1).gds build/cells/$(1).spice build/lef/$(1).lef build/verilog/$(1).v
 ARRAY_FILES := $(foreach cell,$(ARRAYS),$(call array_files,$(cell)))
 
-.PHONY: all leaf tile views slices area area-row corners rules sweep select sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff datasheet pending clean
+.PHONY: all leaf schematic8t tile views slices area area-row corners rules sweep select sweep8t select8t sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff signoff8t datasheet pending clean
 
-all: leaf tile
+all: leaf tile schematic8t
 
 leaf: $(LEAF_FILES)
 
 $(LEAF_FILES) &: $(MOLD_SOURCES) sizing/sram6t.tcl
 	$(MOLD) leaf
+
+# The 8T has no leaves yet, and mold leaf writes its bitcell schematic alone.
+schematic8t: build/cells/sram8t_bitcell.spice
+
+build/cells/sram8t_bitcell.spice: $(MOLD_SOURCES) sizing/sram8t.tcl
+	$(MOLD) leaf -cell sram8t
 
 # The arrays that signoff checks, from the leaves that mold leaf drew.
 tile: $(ARRAY_FILES)
@@ -38,8 +44,8 @@ $(call array_files,sram6t_array16) &: $(LEAF_FILES)
 
 # Copy the generated views over the committed ones, after a change of
 # sizing or of the tiling; signoff's rebuilt check compares the two.
-views: leaf tile
-	for cell in $(LEAVES) $(ARRAYS); do cp build/cells/$$cell.spice cells/$$cell.spice; done
+views: leaf tile schematic8t
+	for cell in $(LEAVES) $(ARRAYS) sram8t_bitcell; do cp build/cells/$$cell.spice cells/$$cell.spice; done
 	for cell in $(ARRAYS); do cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/; done
 
 # The slice table of the bitcell at beta 2 and 3, from the drawing code.
@@ -80,6 +86,14 @@ sweep:
 
 select: sweep
 	$(MOLD) select -choose
+
+# The 8T sweep of the selection: beta 1.5 to 3 and wread 0.2 to 0.4 um at
+# every corner and temperature at 1.08 V, then the area-first pick.
+sweep8t:
+	$(MOLD) sweep -cell sram8t -beta "1.5 2 2.5 3" -wread "0.2um 0.3um 0.4um" -vdd 1.08
+
+select8t: sweep8t
+	$(MOLD) select -cell sram8t -choose
 
 # Both runs of the default sweep, one ngspice at a time and one per core.
 sweep-timing:
@@ -130,13 +144,17 @@ pattern-solver: leaf tile
 	signoff sim $(SIGNOFF_CONFIG) pattern --corner typical --out build/pattern_solver/signoff
 	tclsh doc/pattern_solver.tcl build/pattern_solver/signoff/spec/pattern/typical build/pattern_solver
 
-test: unit rules signoff pattern-model area-row
+test: unit rules signoff signoff8t pattern-model area-row
 
 unit:
 	tclsh tests/all.tcl
 
 signoff: leaf tile
 	signoff run $(SIGNOFF_CONFIG)
+
+# The 8T on its schematic, until its leaves are drawn.
+signoff8t: schematic8t
+	signoff run signoff/sram8t.toml
 
 # One run for the datasheet and its plots: mold signoff writes
 # doc/datasheet.md from its report, then the sweep at 1.08 V and 400 Monte

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables answer the findings of the design review of the plan, the cases of its second review and the rows of its review of the thin-cell proposal. Each row names the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
+These tables answer the findings of the design review of the plan, the cases of its second review, the rows of its review of the thin-cell proposal and the rows of its review of the next release that are built. Each row names the test or run that covers it. A row whose part is not built yet says so, and its item stands in signoff/pending.
 
 The second review's cases were found by reading the plan, and nothing in them was simulated by that review. Each case's rule was built into the part that it concerns, and the state column names the test or run.
 
@@ -120,3 +120,34 @@ These rows are those of the section "Review of the thin-cell proposal" in the De
      - low
      - Withdrawn with the thin cell. Columns of the tall cell abut without mirroring, and the tiler places each label of a leaf through the transform of the leaf's use.
      - tests/tile.test tile-storage-labels, which requires the QB label of each bitcell of a 4 x 2 array at the leaf's label under its use's transform, in both orientations, and tile-supply-labels; tests/lef.test lef-pins-edges; the lvs check of ``signoff run`` on the three arrays, whose ports are the labels of the top cell
+
+Review of the next release
+--------------------------
+
+These rows are those of the section "Review of the next release (8T cell and periphery)" in the Design review of the mold plan, numbered as there, as far as the 8T on its schematic covers them. Row 12 concerns the periphery, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 9
+     - The 8T bitcell must meet the area row of 8 um2, and at the selector's default pick of the largest read SNM it would reach 8.5 to 10 um2.
+     - high
+     - The 8T is selected with ``-pick area`` by default, the smallest feasible cell by an estimate from the 6T plan (mold/magic/sram8t.tcl, stated in the README's section on 8T selection). The estimate at the pick, beta 2.5 with wread 0.2 um, is 9.0 um2, over the limit, so the row stays open until the leaf is drawn.
+     - tests/sram8t.test sram8t-select-area and sram8t-select-snm; the bitcell_area row of ``signoff run signoff/sram8t.toml``, which stands in signoff/pending as sram8t:spec:bitcell_area with the estimate; doc/selection.md for the sweep at commit 98787a1. A leaf test that the estimated and drawn areas agree is to come with the leaf.
+   * - 10
+     - The 6T block, an 8T block of about the same time and the periphery would pass the 60-minute CI limit on 2 cores.
+     - high
+     - Each block has its own budget on 2 cores, 20 minutes for the 6T and 20 minutes for the 8T, measured with taskset on a clean clone.
+     - doc/performance.md, section CI on 2 cores
+   * - 11
+     - One sizing file serves every cell, so that selecting the 8T redraws the 6T at the 8T's beta, and wread is recorded nowhere.
+     - medium
+     - One sizing file per cell, sizing/sram6t.tcl and sizing/sram8t.tcl with wread, and the selector's rows go only into the sized cell's configuration. A candidate is a full sizing with its wread.
+     - tests/sram8t.test sram8t-choose-leaves-6t and sram8t-choose-leaves-8t, which compare both cells' sizing files, rows and configurations byte for byte after each -choose, and sram8t-select-sram8t_wread in both row orders
+

@@ -471,18 +471,30 @@ proc mold::datasheet::text {config report values_path values report_path chosen 
         }
         set area "[number $area] um2"
     }
+    # A cell without leaves has the estimate of its floorplan in place of
+    # the drawn size.
+    set drawn [expr {[llength [mold::cells::get $cell leaves]] > 0}]
     lappend lines "## Cell" ""
-    lappend lines "The sizing is that of [shown $chosen], with every width on the 5 nm grid. The drawn width and height come\
-        from the plan of the Magic drawing code and the area from the report." ""
-    lappend lines [table {quantity value} [list \
+    if {$drawn} {
+        lappend lines "The sizing is that of [shown $chosen], with every width on the 5 nm grid. The drawn width and height come\
+            from the plan of the Magic drawing code and the area from the report." ""
+    } else {
+        lappend lines "The sizing is that of [shown $chosen], with every width on the 5 nm grid. The cell is not drawn yet, and\
+            its width and height are the estimate of its floorplan in the Magic drawing code." ""
+    }
+    set quantities [list \
         [list "beta, PD width over PG width" [mold::format::number [dict get $size beta]]] \
         [list "pu, PU width over PG width" [mold::format::number [dict get $size ratio_pu]]] \
         [list "PG width" "[mold::units::format_um [dict get $size pg]] um"] \
         [list "PD width" "[mold::units::format_um [dict get $size pd]] um"] \
-        [list "PU width" "[mold::units::format_um [dict get $size pu]] um"] \
-        [list "channel length" "[mold::units::format_um [dict get $size length]] um"] \
-        [list "drawn width x height" "[mold::units::format_um $width] x [mold::units::format_um $height] um"] \
-        [list "area" $area]]] ""
+        [list "PU width" "[mold::units::format_um [dict get $size pu]] um"]]
+    if {[dict exists $size wread]} {
+        lappend quantities [list "RPD and RPG width" "[mold::units::format_um [dict get $size wread]] um"]
+    }
+    lappend quantities [list "channel length" "[mold::units::format_um [dict get $size length]] um"] \
+        [list "[expr {$drawn ? "drawn" : "estimated"}] width x height" "[mold::units::format_um $width] x [mold::units::format_um $height] um"] \
+        [list "area" $area]
+    lappend lines [table {quantity value} $quantities] ""
 
     # areas of the cells that signoff checked
     set cells [get $config {} library cells]

@@ -12,8 +12,12 @@ namespace eval mold::leaf {
 proc mold::leaf {args} {
     variable leaf::leaves
     set given [mold::options::parse leaf $args]
-    if {[dict get $given -cell] ne "sram6t"} {
-        error "-cell: [dict get $given -cell] has no leaves yet; mold leaf draws sram6t"
+    set cell [dict get $given -cell]
+    if {$cell ne "sram6t"} {
+        return [mold::leaf::schematic_only $cell $given]
+    }
+    if {[dict get $given -wread] ne ""} {
+        error "-wread: sram6t has no read stack; -wread is for sram8t"
     }
     set kits [mold::options::bounds [dict get [mold::options::table leaf] -kit]]
     if {[dict get $given -kit] ni $kits} {
@@ -59,6 +63,18 @@ proc mold::leaf {args} {
         puts "$cell: [mold::units::format_um $width] x [mold::units::format_um $height] um"
     }
     puts "sizing: beta [mold::format::number [dict get $size beta]], pg [mold::units::format_um [dict get $size pg]] um, pd [mold::units::format_um [dict get $size pd]] um, pu [mold::units::format_um [dict get $size pu]] um, l [mold::units::format_um [dict get $size length]] um"
+    return $size
+}
+
+# A cell without leaves yet gets its bitcell schematic alone, which the
+# benches of its configuration simulate.
+proc mold::leaf::schematic_only {cell given} {
+    set names [concat [mold::cells::get $cell sizing] -chosen]
+    set options [mold::sizing::resolve [dict filter $given script {name value} {expr {$name in $names}}] $cell]
+    set size [mold::sizing::size $options $cell]
+    set path [file join [file normalize [dict get $given -build]] cells ${cell}_bitcell.spice]
+    mold::files::write $path [mold::schematic::${cell}_bitcell $size]
+    puts "${cell}_bitcell: schematic only in $path; the $cell leaves are not drawn yet"
     return $size
 }
 

@@ -31,11 +31,12 @@ namespace eval mold::options {
     # a shared range above, or the words of a choice.
     variable tables {
         leaf {
-            -cell cell sram6t {} {} "cell to draw; sram8t has no leaves yet"
+            -cell cell sram6t {} {} "cell to draw; for sram8t, whose leaves are not drawn yet, only the bitcell schematic is written"
             -beta number {} beta {} "ratio of the PD width to the PG width; without it the whole sizing comes from -chosen"
             -pu number {} pu {} "ratio of the PU width to the PG width"
             -wpg measure {} wpg um "width of PG"
             -l measure {} l um "channel length of every device"
+            -wread measure {} wread um "width of RPD and RPG, sram8t only"
             -kit choice ihp-sg13g2 {ihp-sg13g2} {} "kit to draw for"
             -chosen path {} {} {} "sizing file read without -beta, by default the cell's in sizing/ of the project"
             -build path build {} {} "build folder"

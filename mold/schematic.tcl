@@ -70,7 +70,7 @@ proc mold::schematic::sram6t_strap {size} {
 # The 8T cell: the 6T core written through WWL on WBL and WBLB, and the
 # read stack of RPD, gate on QB, and RPG, gate on RWL, onto RBL.
 proc mold::schematic::sram8t_bitcell {size} {
-    return [subckt sram8t_bitcell [mold::cells::get sram8t ports] [comments sram8t_bitcell $size "mold schematic"] \
+    return [subckt sram8t_bitcell [mold::cells::get sram8t ports] [comments sram8t_bitcell $size "mold leaf -cell sram8t"] \
         [widths $size] [mold::units::format_um [dict get $size length]]u {} sram8t]
 }
 

@@ -1,0 +1,24 @@
+Write of sram8t_bitcell, 0 to 1 on Q in a 1 ns cycle
+.param vdd=1.2
+
+* Only the cell's own supply is counted; the bit lines are driven by their
+* own sources. The cycle starts when the wordline starts to rise at 100 ps.
+vdd vdd 0 {vdd}
+vbl bl 0 {vdd}
+vblb blb 0 0
+vwl wl 0 pwl(0 0 100p 0 120p {vdd} 620p {vdd} 640p 0)
+* The read port idles: RWL off and RBL precharged to VDD.
+vrbl rbl 0 {vdd}
+vrwl rwl 0 0
+xdut bl blb rbl wl rwl vdd 0 sram8t_bitcell
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.tran 0.5p 1.2n 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+run
+wrdata write.dat v(xdut.q) v(xdut.qb) i(vdd)
+.endc
+.end

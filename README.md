@@ -1,6 +1,6 @@
 # mold
 
-mold sizes 6T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays and writes each array's GDS, SPICE netlist, LEF and behavioural Verilog model. The leaves, the 16-row column and the 8x8 and 16x16 arrays are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
+mold sizes 6T and 8T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays and writes each array's GDS, SPICE netlist, LEF and behavioural Verilog model. The leaves, the 16-row column and the 8x8 and 16x16 arrays are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The 8T read-decoupled cell of the next release is sized on its schematic and signed off there until its leaves are drawn. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ The machine provides Tcl 8.6 with tcltest and tcllib, gnuplot, Python 3.11 or la
 
 Two commands run the project from a clean clone.
 
-    make          # draws the leaves on the default sizing and tiles the three arrays
-    make test     # runs every test and the own rule scripts, then signoff run signoff/sram6t.toml
+    make          # draws the leaves on the default sizing, tiles the three arrays and writes the 8T schematic
+    make test     # runs every test and the own rule scripts, then signoff run on signoff/sram6t.toml and signoff/sram8t.toml
 
 `bash .ci/run` installs what the project needs, runs `make test` and prints signoff/pending.
 
@@ -23,13 +23,15 @@ A failing test case that stands in signoff/pending as mold:test:NAME is a listed
 
 | command | what it does | output |
 | --- | --- | --- |
-| `mold leaf` | draws sram6t_bitcell, sram6t_edge and sram6t_strap in Magic and writes their schematics from the same sizing | build/mag, build/gds, build/cells |
+| `mold leaf` | draws sram6t_bitcell, sram6t_edge and sram6t_strap in Magic and writes their schematics from the same sizing; for the 8T it writes the bitcell schematic alone | build/mag, build/gds, build/cells |
 | `mold tile` | tiles the leaves of the build folder into an array with its edge ring and strap rows | build/gds/NAME.gds, build/cells/NAME.spice, build/lef/NAME.lef, build/verilog/NAME.v, build/tile/NAME/ |
-| `mold select` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also sizing/chosen.tcl and signoff/selection.toml |
+| `mold select` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also the cell's sizing file and signoff rows |
 | `mold sweep` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 | `mold mc` | simulates read SNM, hold SNM and write trip of one sizing over mismatch | build/mc/results.csv, build/mc/summary.txt |
 | `mold signoff` | runs `signoff run` on a configuration unchanged, prints its output, ends with its status and then writes the datasheet from the fresh report | the output of signoff, its last line, commit and command beside the report, doc/datasheet.md |
 | `mold datasheet` | writes the datasheet from a report of signoff | doc/datasheet.md |
+
+Every command takes `-cell sram6t` or `-cell sram8t`, sram6t by default, so that each 6T command and file is as it was without it. A cell that mold does not know is refused with the names of those it knows.
 
 Options take the form `-name value`. A list, as the sweep takes for each option, is one word to the shell, so bash needs quotes where tclsh takes braces.
 
@@ -56,6 +58,17 @@ The kit states no least supply. At 1.0 V and at 1.5 V every point of `bin/mold s
 
 An unknown option, an option without its value, a kit other than ihp-sg13g2, a value without its unit, a number that is none (nan, inf) and an empty list stop the command with a message that names the option. An unknown command is named, with `bin/mold -h` as the way to the list.
 
+## Cells
+
+A cell is a row of the table in mold/cells.tcl, which gives its ports, its devices, the options of its sizing, the figures that its sweep adds to those of the 6T, its sizing file, the signoff rows that the selector writes for it, its signoff configuration, its datasheet, the selector's default pick and its leaves. The schematic writer, the sweep, the selector, Monte Carlo and the sign-off commands read the cell from that table.
+
+| cell | ports | sizing | sizing file | selector's rows | configuration | default pick |
+| --- | --- | --- | --- | --- | --- | --- |
+| sram6t | BL, BLB, WL, VDD, VSS | beta, pu, PG width, length | sizing/sram6t.tcl | signoff/selection.toml | signoff/sram6t.toml | snm |
+| sram8t | WBL, WBLB, RBL, WWL, RWL, VDD, VSS | beta, pu, PG width, length, wread | sizing/sram8t.tcl | signoff/sram8t.selection.toml | signoff/sram8t.toml | area |
+
+The 8T is the 6T core written through WWL on WBL and WBLB, with a read stack of two NMOS devices of width wread: RPD with its gate on QB and its source on VSS, and RPG with its gate on RWL between RPD and RBL. Selecting one cell writes only that cell's sizing file and rows. The 8T has no leaves yet, so `mold leaf -cell sram8t` writes build/cells/sram8t_bitcell.spice alone, `make` writes it from sizing/sram8t.tcl, and `mold tile -cell sram8t` is refused. cells/sram8t_bitcell.spice is the committed copy, which the rebuilt check of signoff/sram8t.toml compares.
+
 ## Sweep
 
 `mold sweep` takes every option as a list, and every combination of beta, pu, PG width and length is sized by the rules of `mold leaf`. Corners are the process corners of cornerMOSlv.lib, VDD is in volts and temperature in degrees Celsius, both as plain numbers. `-rise` and `-fall` give the Qcrit pulses in pairs, and the smallest charge over all pulses is reported. `-jobs` is the number of ngspice runs at a time and defaults to the core count. All options are checked before the first simulation.
@@ -80,6 +93,15 @@ The row of each finished point is added to build/sweep/results.partial.csv befor
 | leakage_pa | pA | standby current, the larger of the two stored values |
 | drv_mv | mV | retention voltage |
 
+The 8T sweep, `mold sweep -cell sram8t`, takes `-wread` as a list, 0.2, 0.3 and 0.4 um by default, and adds wread_um after l_um as a sized column. Its write port takes the 6T's nets, and its read port idles with RWL at 0 and RBL at VDD. Every figure of the table above is then that of the 8T, the read SNM taken half-selected with WWL on and WBL and WBLB at VDD, and the leakage counts RBL as a third bit line. Two columns follow at the end of each row.
+
+| column | unit | content |
+| --- | --- | --- |
+| read_current_ua | uA | current drawn from RBL with RWL and RBL at VDD and 0 on Q |
+| rbl_leakage_pa | pA | current drawn from RBL with RWL at 0, RBL at VDD and 0 on Q, so that RPD is on |
+
+The 8T's results go to build/sweep_sram8t/ and its Monte Carlo runs to build/mc_sram8t/, so that the 6T's stay where they were.
+
 The N-curve is the current into Q while Q is swept from 0 to VDD with the wordline on and both bit lines at VDD. A and C are its stable zeros and B the metastable one. C is the end of the sweep when the current stays negative up to VDD. `make sweep` runs the default sweep.
 
 The sweep simulates the schematic, whose models estimate the wiring with their pre-layout parameters. The extracted cell is slower. At tt, 1.08 V, 27 C the write time of the beta 2 cell is 65 ps on the schematic (`mold sweep -beta 2 -corners mos_tt -vdd 1.08 -temp 27`) and 91 ps on the extracted cell (`make signoff`), both at commit 04f997a, so a constraint on the write time that the sweep meets by a small margin has to be confirmed on the layout.
@@ -96,7 +118,7 @@ Sample k of seed S runs with the ngspice seed 100000 S + k, so every sample has 
 
 Among the feasible candidates the default pick is the one with the largest worst read SNM, and `-pick area` takes the smallest drawn cell. The command prints the table of candidates, the feasible set and the pick, and it writes nothing, so any table can be queried without changing the chosen cell. It exits 0 when the query was answered, also when the feasible set is `none`.
 
-With `-choose` the pick goes to sizing/chosen.tcl, which `mold leaf` reads, and the selector also writes signoff/selection.toml, which signoff/sram6t.toml includes, with the project's rows for the pick. `-choose` is refused for a table without the corner, vdd_v and temp_c columns of the sweep results, because the rows below need them.
+With `-choose` the pick goes to the cell's sizing file, sizing/sram6t.tcl for the 6T, which `mold leaf` reads, and the selector also writes the cell's rows, signoff/selection.toml for the 6T, which signoff/sram6t.toml includes, with the project's rows for the pick. `-choose` is refused for a table without the corner, vdd_v and temp_c columns of the sweep results, because the rows below need them.
 
 | row | figure | limit | where |
 | --- | --- | --- | --- |
@@ -106,6 +128,19 @@ With `-choose` the pick goes to sizing/chosen.tcl, which `mold leaf` reads, and 
 | write_power_constraint | write.write_power_uw | -pmax | the same |
 
 These rows are measured on the extracted cell, so the drawn cell must deliver what the sizing promised. When no candidate is feasible, `-choose` leaves both files as they were, says so and exits non-zero. Otherwise it writes each file to a temporary file in the file's own folder and renames both only when both are complete. Each folder must exist and be writable, and a missing folder is not created. A failed check or write leaves both files as they were. `make select` runs the default sweep and the selection with `-choose`.
+
+### 8T selection
+
+`mold select -cell sram8t` reads build/sweep_sram8t/results.csv by default, and the table must hold wread_um, which a 6T selection refuses. A candidate is a full sizing with its wread, so that the worst is never taken over read stacks that will not be built. The default pick is the smallest estimated cell, and `-pick snm` takes the largest worst read SNM as for the 6T. `-choose` writes sizing/sram8t.tcl and signoff/sram8t.selection.toml, which signoff/sram8t.toml includes.
+
+Until the 8T leaf is drawn, its size is the estimate of mold/magic/sram8t.tcl, computed from the plan of the 6T bitcell of the same beta, pu, PG width and length. It follows the floorplan of the design, with the read stack in a strip of its own above the pull-up, outside the n-well, the n-well tie moved out of the rows above the pull-up strip, and RBL on Metal2 beside BLB.
+
+| quantity | estimate |
+| --- | --- |
+| width | the 6T's position of QB + Mn.a / 2 + 2 Mn.b + Mn.a, so that RBL keeps the Metal2 space from BLB and from the next cell's word line stack |
+| height | the 6T's height, less the rows above the pull-up strip, plus NW.c + the larger of 0.30 um and wread + Gat.c + Cnt.a + 2 Cnt.d + Gat.b / 2, for the well's space to the read diffusion, the read strip, the gate end cap, the RWL pad and half the poly space to the mirrored row |
+
+At the pick, beta 2.5 with wread 0.2 um, the estimate is 2.5 x 3.6 um = 9.0 um2, over the 8 um2 of the area row, which stays open in signoff/pending. doc/selection.md gives the sweep and the figures.
 
 ## Leaves
 

@@ -16,7 +16,7 @@ signoff ended its output with the line below.
 
 ## Cell
 
-The sizing is that of sizing/chosen.tcl, with every width on the 5 nm grid. The drawn width and height come from the plan of the Magic drawing code and the area from the report.
+The sizing is that of sizing/sram6t.tcl, with every width on the 5 nm grid. The drawn width and height come from the plan of the Magic drawing code and the area from the report.
 
 | quantity | value |
 | --- | --- |
@@ -135,9 +135,18 @@ These rows of signoff/pending name what is not built or not met yet besides the 
 | mold:rules:latch_up | the KLayout reach check of LU.b is not written yet |
 | mold:rules:wide_metal | the KLayout wide-metal spacing check is not written yet |
 | mold:study:corner_crossings | each block's shortest bench has not been run at the crossings that the ranges allow, slow and cold and fast and hot at low supply |
-| sram8t:spec:* | the 8T configuration and its cells are not built yet, so none of the 14 rows of the locked 8T limits is measured |
+| sram8t:spec:read_snm_typical | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:read_snm | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:hold_snm | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:write_trip | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:read_snm_mc | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:read_snm_guarantee_* | met on the schematic; the selector's rows hold the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:*_constraint | met on the schematic; the selector's rows hold the extracted sram8t_bitcell, whose leaf is not drawn yet |
+| sram8t:spec:read_margin | the rbl bench and the extracted sram8t_col16 that it reads are not built yet |
+| sram8t:spec:bitcell_area | sram8t_bitcell is not drawn yet; the selector's estimate for the pick, beta 2.5 with wread 0.2 um, is 2.5 x 3.6 um = 9.0 um2, over the limit of 8 um2 |
+| sram8t:spec:pattern_* | the 8T pattern bench and the extracted sram8t_array8 that it runs on are not built yet |
 | sram_periph:spec:* | the periphery configuration and sram6t_slice16 are not built yet, so none of the 4 rows of the locked periphery limits is measured |
-| mold:cell:sram8t | the 8T read-decoupled cell with its own leaves is not designed yet |
+| mold:cell:sram8t | the 8T leaves sram8t_bitcell, sram8t_edge and sram8t_strap and the arrays sram8t_col16, sram8t_array8 and sram8t_array16 are not drawn yet; the cell is sized on its schematic |
 | mold:cell:periphery | the precharge and column-mux periphery with Liberty views is not designed yet |
 
 ## Plots

@@ -4,7 +4,7 @@
 
 The cell was selected for the constraints of the architecture, a Qcrit of at least 3 fC, a write time of at most 200 ps and a write power of at most 20 uW, with the default pick of the largest worst read SNM. The candidates were the five beta values of the default sweep, each with pu 1, a PG width of 0.15 um and a length of 0.13 um.
 
-The sweep results came from `make sweep-timing` at commit 85de096, and the selection from `bin/mold select -qmin 3fC -tmax 200ps -pmax 20uW -results build/timing/parallel/sweep/results.csv` at commit 4b64e72. It wrote the same sizing/chosen.tcl and signoff/selection.toml as the earlier run on the results of `bin/mold sweep`, apart from the name of the results file.
+The sweep results came from `make sweep-timing` at commit 85de096, and the selection from `bin/mold select -qmin 3fC -tmax 200ps -pmax 20uW -results build/timing/parallel/sweep/results.csv` at commit 4b64e72. It wrote the same sizing/chosen.tcl, since renamed sizing/sram6t.tcl, and signoff/selection.toml as the earlier run on the results of `bin/mold sweep`, apart from the name of the results file.
 
 ## Schematic sweep
 
@@ -89,3 +89,36 @@ Commit da8fde5 draws the cell of the same sizing in 2.24 um by 3.245 um at beta 
 | retention_voltage (stretch) | at most 400 mV | 150 mV | 150 mV | fs, 1.08 V, -40 C |
 
 The extracted bitcell holds 3.104 fF of wiring after against 3.129 fF before, and 21 resistors in both. The figures of the cell alone hardly move, since its devices and its storage nodes keep their wiring. The column's bit line carries less wiring, 21.19 against 21.50 fF in `make column-hand` (see the README), but its time to 100 mV grew by 4.6 ps, and the bitline differential fell by 7.7 mV, against a margin of 795 mV. The word lines now reach the edge leaves' access devices through the poly, which is the likely cause, though it was not simulated apart. The three planted faults of the layout and the sizing were caught on the new drawing in the same run at da8fde5, with the patches of bl_q_short and poly_active_space drawn again for the new code.
+
+## 8T cell
+
+The 8T was selected for the same constraints with its default pick, the smallest estimated cell. The candidates were beta 1.5, 2, 2.5 and 3, each with pu 1, a PG width of 0.15 um, a length of 0.13 um and wread of 0.2, 0.3 and 0.4 um. The sweep was `bin/mold sweep -cell sram8t -beta "1.5 2 2.5 3" -wread "0.2um 0.3um 0.4um" -vdd 1.08 -jobs 6` at commit 98787a1, over the five process corners at 1.08 V and -40, 27 and 125 C, 180 points. The selection was `bin/mold select -cell sram8t -choose` on its results at the same commit, which wrote sizing/sram8t.tcl and signoff/sram8t.selection.toml.
+
+Each figure is the worst over the corners and temperatures, taken on the schematic. The read SNM is half-selected, with WWL on and WBL and WBLB at VDD. The area is the estimate of the README's section on selection, since the 8T leaf is not drawn yet.
+
+| beta | wread (um) | read SNM (mV) | Qcrit (fC) | write time (ps) | write power (uW) | estimated area (um2) | constraints met |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.5 | 0.2 | 141.7 | 2.48 | 88.3 | 1.80 | 8.8125 | write time, power |
+| 1.5 | 0.3 | 141.7 | 2.48 | 92.4 | 1.82 | 8.8125 | write time, power |
+| 1.5 | 0.4 | 141.7 | 2.49 | 96.4 | 1.84 | 9.0625 | write time, power |
+| 2 | 0.2 | 155.5 | 2.79 | 100.2 | 2.13 | 8.8125 | write time, power |
+| 2 | 0.3 | 155.5 | 2.79 | 104.2 | 2.16 | 8.8125 | write time, power |
+| 2 | 0.4 | 155.5 | 2.80 | 108.3 | 2.18 | 9.0625 | write time, power |
+| 2.5 | 0.2 | 168.9 | 3.08 | 111.8 | 2.48 | 9.0000 | all |
+| 2.5 | 0.3 | 168.9 | 3.09 | 115.5 | 2.51 | 9.0000 | all |
+| 2.5 | 0.4 | 168.9 | 3.10 | 119.3 | 2.54 | 9.2500 | all |
+| 3 | 0.2 | 180.6 | 3.37 | 123.2 | 2.84 | 9.1875 | all |
+| 3 | 0.3 | 180.6 | 3.39 | 126.7 | 2.87 | 9.1875 | all |
+| 3 | 0.4 | 180.6 | 3.40 | 130.2 | 2.90 | 9.4375 | all |
+
+Qcrit decides the feasible set again, beta 2.5 and 3. The estimate gives beta 2.5 with wread 0.2 and 0.3 um the same smallest area, 9.0 um2, and the tie goes to the smaller sizing, wread 0.2 um. Every candidate's estimate is over the 8 um2 of the 8T's area row, which stays open in signoff/pending until the leaf is drawn.
+
+| figure of the pick, beta 2.5 and wread 0.2 um | value | where |
+| --- | --- | --- |
+| estimated area | 2.5 x 3.6 um = 9.0 um2 | |
+| worst half-selected read SNM | 168.9 mV | fs, 125 C |
+| worst hold SNM | 387.7 mV | ff, 125 C |
+| worst Qcrit | 3.08 fC | ss, 125 C |
+| read current | 24.10 uA | ss, 125 C |
+| read bit line leakage of one unaccessed cell | 1540 pA | ff, 125 C |
+
