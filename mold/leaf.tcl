@@ -73,7 +73,7 @@ proc mold::leaf::schematic_only {cell given} {
     set options [mold::sizing::resolve [dict filter $given script {name value} {expr {$name in $names}}] $cell]
     set size [mold::sizing::size $options $cell]
     set path [file join [file normalize [dict get $given -build]] cells ${cell}_bitcell.spice]
-    mold::files::write $path [mold::schematic::${cell}_bitcell $size]
+    mold::files::write $path [[mold::cells::get $cell writer] $size]
     puts "${cell}_bitcell: schematic only in $path; the $cell leaves are not drawn yet"
     return $size
 }

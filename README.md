@@ -60,7 +60,7 @@ An unknown option, an option without its value, a kit other than ihp-sg13g2, a v
 
 ## Cells
 
-A cell is a row of the table in mold/cells.tcl, which gives its ports, its devices, the options of its sizing, the figures that its sweep adds to those of the 6T, its sizing file, the signoff rows that the selector writes for it, its signoff configuration, its datasheet, the selector's default pick and its leaves. The schematic writer, the sweep, the selector, Monte Carlo and the sign-off commands read the cell from that table.
+A cell is a row of the table in mold/cells.tcl, which gives its ports, its devices, the options of its sizing, the writer of its bitcell schematic, the figures that its sweep adds to those of the 6T, its sizing file, the signoff rows that the selector writes for it, its signoff configuration, its datasheet, the selector's default pick and its leaves. The schematic writer, the sweep, the selector, Monte Carlo and the sign-off commands read the cell from that table.
 
 | cell | ports | sizing | sizing file | selector's rows | configuration | default pick |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -108,7 +108,7 @@ The sweep simulates the schematic, whose models estimate the wiring with their p
 
 ## Monte Carlo
 
-`mold mc` simulates one sizing at one corner, supply and temperature with the kit's mismatch, so that the spread of a candidate can be seen before it is drawn. Each sample gives read SNM, hold SNM and write trip, taken by the analyses and the code of the sweep. The corner's section with mismatch (mos_tt_mismatch for mos_tt) is loaded, and a corner whose library has no such section is refused. The sizing must lie within the ranges of the leaf above.
+`mold mc` simulates one sizing at one corner, supply and temperature with the kit's mismatch, so that the spread of a candidate can be seen before it is drawn. Each sample gives read SNM, hold SNM and write trip, taken by the analyses and the code of the sweep. The corner's section with mismatch (mos_tt_mismatch for mos_tt) is loaded, and a corner whose library has no such section is refused. The sizing must lie within the ranges of the leaf above. `mold mc -cell sram8t` samples the 8T with its wread, `-wread`, whose read SNM is the half-selected one, and writes to build/mc_sram8t/.
 
 Sample k of seed S runs with the ngspice seed 100000 S + k, so every sample has its own seed, a run of 4 samples gives the first 4 of a run of 400, and `-first k -runs 1` repeats sample k alone. The seed is a whole number from 0 to 42948 and the samples are numbered from 1 to 99999, so that every ngspice seed fits in 32 bits. Each sample is one deck in build/mc/samplek/, in the queue and on the workers of the sweep, and each finished sample prints a progress line. The results go to build/mc/results.csv in sample order, with the columns sample, seed, read_snm_mv, hold_snm_mv and write_trip_mv. build/mc/summary.txt gives, for each figure, the mean, σ with the divisor n − 1, the mean less 3σ and the smallest value with its sample. The finished samples go to build/mc/results.partial.csv as the points of the sweep do, and results.csv and summary.txt are renamed into place together when all samples have finished. A sample that fails ends the command non-zero, and a run that fails or is killed leaves results.csv and summary.txt of the earlier complete run as they were. `make mc` runs 40 samples and `make mc-long` 400, both at the chosen sizing, and doc/mc.md records the figures of `make mc-long`. Its histogram of read SNM is one of the plots that `make plots` draws, as described under Plots.
 

@@ -148,3 +148,14 @@ At commit 85de096 each corner was one deck, so at most five decks ran at once wh
 An earlier timing run at commit 04f997a stopped on one point (ss, beta 3, 1.08 V, -40 C), where the 5/50 ps strike at 5.027 fC had not decided between holding and flipping within its 2 ns window. The Qcrit transient now runs for 5 ns.
 
 The first timing at commit 6b7d401, before Qcrit, write, leakage and retention were added to each point, took 316 s with one job and 67 s with eight.
+
+## CI on 2 cores
+
+`bash .ci/run` was timed on a clean clone at commit 2ade546 under `taskset -c 0,1`, with an empty HOME, on the 8-core machine with nothing else running on those two cores. It passed, with 734 unit tests, SIGNOFF OPEN for both configurations and every open item on the pending list. The 8T block was then timed alone in the same clone under the same taskset: its tests, tests/sram8t.test, and `signoff run signoff/sram8t.toml`. Writing its schematic with `bin/mold leaf -cell sram8t` takes less than a tenth of a second. The 6T block is the rest of the run.
+
+| block | wall time | budget |
+| --- | --- | --- |
+| whole run | 14 min 04 s, 21 min 10 s of CPU | |
+| 8T block | 2 min 51 s: 35 s of tests and 2 min 16 s of signoff | 20 min |
+| 6T block | 11 min 13 s | 20 min |
+
