@@ -12,9 +12,8 @@ namespace eval mold::leaf {
 proc mold::leaf {args} {
     variable leaf::leaves
     set given [mold::options::parse leaf $args]
-    set cell [dict get $given -cell]
-    if {$cell ne "sram6t"} {
-        return [mold::leaf::schematic_only $cell $given]
+    if {[dict get $given -cell] ne "sram6t"} {
+        return [mold::leaf::schematic_only [dict get $given -cell] $given]
     }
     if {[dict get $given -wread] ne ""} {
         error "-wread: sram6t has no read stack; -wread is for sram8t"

@@ -3,6 +3,13 @@
 # and everything drawn by draw_core, so that the edge has the bitcell's
 # diffusion and poly.
 
+# The inner edge of the left access gate past the storage node column's
+# centre: the leg is drawn from the outer edge of the contacted diffusion,
+# and stops at its inner edge once PG is as wide as it.
+proc access_inner {size} {
+    return [expr {min([dict get $size pg], $::diff_contacted) - $::diff_contacted / 2}]
+}
+
 # The slices of the cell's width, each {key size rule what} with the key
 # of the edge that the slice reaches, or an empty key where the edge is no
 # position of the plan. Each size is a rule of the table in common.tcl, a
@@ -23,7 +30,7 @@ proc bitcell_width_slices {size} {
     # the inverter gate, and the word line pad keeps Gat.d from its outer
     # edge.
     set reach [expr {max($wpg, $contacted)}]
-    set inner [expr {min($wpg, $contacted) - $d}]
+    set inner [access_inner $size]
     set metal_reach [expr {2 * $stack_half + $::rule(Mn.a) / 2}]
     set poly_reach [expr {2 * $pad_half + $::rule(Gat.d) + $reach - $d}]
 
@@ -81,7 +88,7 @@ proc slice_position {slices name} {
 proc bitcell_tie_half {size} {
     set slices [bitcell_width_slices $size]
     set contacted $::diff_contacted
-    set inner [expr {[slice_position $slices x_q] + min([dict get $size pg], $contacted) - $contacted / 2}]
+    set inner [expr {[slice_position $slices x_q] + [access_inner $size]}]
     set room [expr {[slice_position $slices x_vss] - $inner - $::rule(pSD.j) - $::rule(pSD.c1)}]
     set wanted [snap_up [expr {$::rule(Act.d) / $contacted / 2}]]
     return [expr {max($contacted / 2, min($wanted, [snap_down $room]))}]
@@ -162,8 +169,7 @@ proc bitcell_plan {size} {
     # asks.
     set p(tie_contact) [expr {$p(tie_bottom) + $::rule(Cnt.c) + $c}]
     set p(tie_half) [bitcell_tie_half $size]
-    set gate_inner [expr {min($wpg, $::diff_contacted) - $d}]
-    set p(implant_half) [expr {$p(x_vss) - $p(x_q) - max($d + $::rule(pSD.d), $gate_inner + $::rule(pSD.j))}]
+    set p(implant_half) [expr {$p(x_vss) - $p(x_q) - max($d + $::rule(pSD.d), [access_inner $size] + $::rule(pSD.j))}]
     set p(implant_top) [expr {max($p(tie_top), [snap_up [expr {$::rule(pSD.k) / (2 * $p(implant_half))}]])}]
     set p(nwell_bottom) [expr {$p(p_bottom) - $::rule(NW.c)}]
 
