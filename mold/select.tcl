@@ -93,7 +93,6 @@ proc mold::select::read_table {path {needed ""}} {
 # Every sizing of the table must lie in the range that mold leaf draws,
 # since the pick is drawn and -pick area reads the drawing's plan.
 proc mold::select::check_sizes {rows path} {
-    set table [mold::options::table leaf]
     set index 0
     foreach row $rows {
         incr index

@@ -129,15 +129,14 @@ proc mold::sweep::describe {point} {
         wpg [mold::units::format_um [dict get $size pg]] um$read [mold::format::number [dict get $point vdd]] V [mold::format::number [dict get $point temp]] C"
 }
 
-# One cell serves every analysis, as in the benches. The 8T's read word
-# line and read bit line have sources of their own, RWL off and RBL at VDD
-# unless an analysis sets them; the write ports of the 8T take the 6T's
-# nets. Its sources and forcing
-# resistors take their values from parameters, which each analysis sets with
-# alterparam before its reset. The temperature is a parameter too, because a
-# reset returns ngspice to the temperature of the netlist. The devices that
-# give the saturation currents have a gate source of their own, so that
-# their gate current stays out of the cell's supply current.
+# One cell serves every analysis, as in the benches. Its sources and
+# forcing resistors take their values from parameters, which each analysis
+# sets with alterparam before its reset. The temperature is a parameter too,
+# because a reset returns ngspice to the temperature of the netlist. The
+# devices that give the saturation currents have a gate source of their
+# own, so that their gate current stays out of the cell's supply current.
+# The 8T's write port takes the 6T's nets, and its read port has sources of
+# its own, RWL off and RBL at VDD unless an analysis sets them.
 proc mold::sweep::circuit {{cell sram6t}} {
     set instance "xdut bl blb wl vdd 0 sram6t_bitcell"
     if {$cell eq "sram8t"} {
