@@ -36,13 +36,9 @@ foreach wpg $widths {
     }
 }
 
-# the commit of the sources, marked where the tree differs from it
-set commit unknown
-if {![catch {exec git -C $mold::root rev-parse --short HEAD} hash]} {
-    set commit $hash
-    if {![catch {exec git -C $mold::root status --porcelain -- mold bin doc/area_table.tcl} changes] && $changes ne ""} {
-        append commit " with uncommitted changes"
-    }
+set commit [mold::signoff::commit]
+if {$commit eq ""} {
+    set commit unknown
 }
 
 set lines [list "# Bitcell area table" "" \

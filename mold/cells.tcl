@@ -1,11 +1,12 @@
 namespace eval mold::cells {
     # Each cell of the tool in one place: the ports of its schematic, its
     # devices as {name drain gate source body model width}, the sizing
-    # options that define it, the writer of its bitcell schematic, the
-    # figures that its sweep gives beyond those of the 6T, its sizing file,
-    # the signoff rows that the selector writes, its signoff configuration
-    # and datasheet, the selector's default pick and its leaves with the
-    # procedures of mold/magic that draw them.
+    # options that define it, the writer of its bitcell schematic, its
+    # instance in the sweep's circuit, the figures that its sweep gives
+    # beyond those of the 6T, its sizing file, the signoff rows that the
+    # selector writes, its signoff configuration and datasheet, the
+    # selector's default pick and its leaves with the procedures of
+    # mold/magic that draw them.
     variable table {
         sram6t {
             ports {BL BLB WL VDD VSS}
@@ -19,6 +20,7 @@ namespace eval mold::cells {
             }
             sizing {-beta -pu -wpg -l}
             writer mold::schematic::sram6t_bitcell
+            instance {xdut bl blb wl vdd 0 sram6t_bitcell}
             figures {}
             sizing_file sizing/sram6t.tcl
             rows_file signoff/selection.toml
@@ -41,6 +43,9 @@ namespace eval mold::cells {
             }
             sizing {-beta -pu -wpg -l -wread}
             writer mold::schematic::sram8t_bitcell
+            instance {vrbl rbl 0 {rbl_level * vdd}
+vrwl rwl 0 {read_word * vdd}
+xdut bl blb rbl wl rwl vdd 0 sram8t_bitcell}
             figures {read_current_ua rbl_leakage_pa}
             sizing_file sizing/sram8t.tcl
             rows_file signoff/sram8t.selection.toml

@@ -15,9 +15,7 @@ proc mold::leaf {args} {
     if {[dict get $given -cell] ne "sram6t"} {
         return [mold::leaf::schematic_only [dict get $given -cell] $given]
     }
-    if {[dict get $given -wread] ne ""} {
-        error "-wread: sram6t has no read stack; -wread is for sram8t"
-    }
+    mold::sizing::check_wread sram6t [dict get $given -wread]
     set kits [mold::options::bounds [dict get [mold::options::table leaf] -kit]]
     if {[dict get $given -kit] ni $kits} {
         error "-kit: '[dict get $given -kit]' is not a kit that mold draws for; it draws for [join $kits {, }]"

@@ -62,9 +62,7 @@ proc mold::mc::plan {options} {
     # sizing, in the range that the leaf draws
     set cell [dict get $options -cell]
     set names [concat [mold::cells::get $cell sizing] -chosen]
-    if {"-wread" ni $names && [dict get $options -wread] ne ""} {
-        error "-wread: $cell has no read stack; -wread is for sram8t"
-    }
+    mold::sizing::check_wread $cell [dict get $options -wread]
     set given [dict filter $options script {name value} {expr {$name in $names}}]
     set sizing [mold::sizing::resolve $given $cell]
     set size [mold::sizing::size [dict merge [mold::sizing::defaults $cell] $sizing] $cell]

@@ -49,6 +49,13 @@ proc mold::sizing::range_row {name} {
     return [dict get [mold::options::table leaf] $name]
 }
 
+# A read stack width given for a cell that has none is refused.
+proc mold::sizing::check_wread {cell wread} {
+    if {$wread ne "" && "-wread" ni [mold::cells::get $cell sizing]} {
+        error "-wread: $cell has no read stack; -wread is for sram8t"
+    }
+}
+
 # The sizing from the ratios, each within its range, with every width
 # snapped to the 5 nm grid. The options hold the cell's sizing options.
 proc mold::sizing::size {options {cell sram6t}} {

@@ -76,15 +76,12 @@ proc mold::sweep::plan {options} {
     # sizings, with the read stack widths of a cell that has them
     set cell [dict get $options -cell]
     set wreads [dict get $options -wread]
-    if {"-wread" in [mold::cells::get $cell sizing]} {
-        if {$wreads eq ""} {
-            variable wread_defaults
-            set wreads $wread_defaults
-        }
-    } elseif {$wreads ne ""} {
-        error "-wread: $cell has no read stack; -wread is for sram8t"
-    } else {
+    mold::sizing::check_wread $cell $wreads
+    if {"-wread" ni [mold::cells::get $cell sizing]} {
         set wreads {{}}
+    } elseif {$wreads eq ""} {
+        variable wread_defaults
+        set wreads $wread_defaults
     }
     set sizes {}
     foreach beta [dict get $options -beta] {
@@ -138,14 +135,7 @@ proc mold::sweep::describe {point} {
 # The 8T's write port takes the 6T's nets, and its read port has sources of
 # its own, RWL off and RBL at VDD unless an analysis sets them.
 proc mold::sweep::circuit {{cell sram6t}} {
-    set instance "xdut bl blb wl vdd 0 sram6t_bitcell"
-    if {$cell eq "sram8t"} {
-        set instance "vrbl rbl 0 {rbl_level * vdd}\nvrwl rwl 0 {read_word * vdd}\nxdut bl blb rbl wl rwl vdd 0 sram8t_bitcell"
-    } elseif {$cell ne "sram6t"} {
-        mold::cells::get $cell ports
-        error "the sweep has no circuit for $cell"
-    }
-    return [string map [list @instance@ $instance] {.param vdd=1.2 wpg=0.15u wpd=0.3u wpu=0.15u wread=0.3u lg=0.13u temperature=27
+    return [string map [list @instance@ [mold::cells::get $cell instance]] {.param vdd=1.2 wpg=0.15u wpd=0.3u wpu=0.15u wread=0.3u lg=0.13u temperature=27
 .param wordline=0 force_q=1e15 force_qb=1e15 bl_level=1 blb_level=1 write_pulse=0 state=1
 .param charge_fc=0 rise_ps=5 fall_ps=50 read_word=0 rbl_level=1
 .options temp={temperature}
@@ -321,11 +311,12 @@ proc mold::sweep::figures {folder index point text} {
     set write [mold::measure::write [mold::table::read [file join $folder ${prefix}write.dat] 4] $vdd]
     dict set figures write_time_ps [dict get $write write_time_ps]
     dict set figures write_power_uw [dict get $write write_power_uw]
-    dict set figures leakage_pa [dict get [mold::measure::leakage $text $vdd] leakage_pa]
+    set leakage [mold::measure::leakage $text $vdd]
+    dict set figures leakage_pa [dict get $leakage leakage_pa]
     dict set figures drv_mv [dict get [mold::measure::drv $text $folder $prefix] drv_mv]
     if {[dict exists $point size wread]} {
         dict set figures read_current_ua [dict get [mold::measure::read_current $text $vdd] read_current_ua]
-        dict set figures rbl_leakage_pa [dict get [mold::measure::leakage $text $vdd] rbl_leakage_pa]
+        dict set figures rbl_leakage_pa [dict get $leakage rbl_leakage_pa]
     }
     return $figures
 }

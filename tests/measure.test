@@ -195,6 +195,47 @@ test leakage-reversed {currents flowing back into the supplies fail} -body {
     mold::measure::leakage "[leakage_record 1 1e-11 0 0]\n[leakage_record 0 1e-11 0 0]" 1.08
 } -returnCodes error -match glob -result {the standby current * pA is not drawn from the supplies}
 
+# the 8T's read bit line, counted as a third bit line and alone
+test leakage-rbl-counted {the read bit line current adds to the standby current} -body {
+    set text "[leakage_record 1 -1e-11 0 0] rbl -2e-12\n[leakage_record 0 -1e-11 0 0] rbl -5e-12"
+    set result [mold::measure::leakage $text 1.08]
+    list [format %.3f [dict get $result leakage_pa]] [format %.3f [dict get $result rbl_leakage_pa]]
+} -result {15.000 5.000}
+
+test leakage-rbl-one-state {a read bit line current in one state only fails} -body {
+    mold::measure::leakage "[leakage_record 1 -1e-11 0 0] rbl -2e-12\n[leakage_record 0 -1e-11 0 0]" 1.08
+} -returnCodes error -result {the read bit line current is in the leakage record of one state only}
+
+test leakage-rbl-garbled {a garbled read bit line current fails} -body {
+    mold::measure::leakage "[leakage_record 1 -1e-11 0 0] rbl -2e-12\n[leakage_record 0 -1e-11 0 0] rbl x" 1.08
+} -returnCodes error -match glob -result {*rbl 'x' is not a number}
+
+# the 8T's read current
+test read-current {the current drawn from RBL with 0 on Q is reported in uA} -body {
+    format %.3f [dict get [mold::measure::read_current "mold read: state 0 q 0.001 qb 1.079 rbl -4.2e-05" 1.08] read_current_ua]
+} -result 42.000
+
+test read-current-not-held {a read that lost the 0 on Q fails} -body {
+    mold::measure::read_current "mold read: state 0 q 0.55 qb 0.53 rbl -4.2e-05" 1.08
+} -returnCodes error -match glob -result {the read point does not hold 0 on Q*}
+
+test read-current-reversed {a current flowing back into RBL fails} -body {
+    mold::measure::read_current "mold read: state 0 q 0.001 qb 1.079 rbl 4.2e-05" 1.08
+} -returnCodes error -match glob -result {the read current * does not flow from RBL into the cell}
+
+test read-current-missing {a log without a read record fails} -body {
+    mold::measure::read_current "mold leakage: state 0" 1.08
+} -returnCodes error -result {the log holds 0 read records, one expected}
+
+test read-current-twice {a log with two read records fails} -body {
+    set record "mold read: state 0 q 0.001 qb 1.079 rbl -4.2e-05"
+    mold::measure::read_current $record\n$record 1.08
+} -returnCodes error -result {the log holds 2 read records, one expected}
+
+test read-current-garbled {a garbled read current fails} -body {
+    mold::measure::read_current "mold read: state 0 q 0.001 qb 1.079 rbl -4.2e-05x" 1.08
+} -returnCodes error -match glob -result {*rbl '-4.2e-05x' is not a number}
+
 # retention voltage
 
 # Butterflies of two inverters of gain g at mid-supply, which hold two
