@@ -91,15 +91,16 @@ cbl7 bl7 0 {load}
 cblb7 blb7 0 {load}
 xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 sram6t_array8
 
-* every cell starts holding 0
-.ic v(xdut.xbit_0_0.qb)={vdd} v(xdut.xbit_0_1.qb)={vdd} v(xdut.xbit_0_2.qb)={vdd} v(xdut.xbit_0_3.qb)={vdd} v(xdut.xbit_0_4.qb)={vdd} v(xdut.xbit_0_5.qb)={vdd} v(xdut.xbit_0_6.qb)={vdd} v(xdut.xbit_0_7.qb)={vdd}
-.ic v(xdut.xbit_1_0.qb)={vdd} v(xdut.xbit_1_1.qb)={vdd} v(xdut.xbit_1_2.qb)={vdd} v(xdut.xbit_1_3.qb)={vdd} v(xdut.xbit_1_4.qb)={vdd} v(xdut.xbit_1_5.qb)={vdd} v(xdut.xbit_1_6.qb)={vdd} v(xdut.xbit_1_7.qb)={vdd}
-.ic v(xdut.xbit_2_0.qb)={vdd} v(xdut.xbit_2_1.qb)={vdd} v(xdut.xbit_2_2.qb)={vdd} v(xdut.xbit_2_3.qb)={vdd} v(xdut.xbit_2_4.qb)={vdd} v(xdut.xbit_2_5.qb)={vdd} v(xdut.xbit_2_6.qb)={vdd} v(xdut.xbit_2_7.qb)={vdd}
-.ic v(xdut.xbit_3_0.qb)={vdd} v(xdut.xbit_3_1.qb)={vdd} v(xdut.xbit_3_2.qb)={vdd} v(xdut.xbit_3_3.qb)={vdd} v(xdut.xbit_3_4.qb)={vdd} v(xdut.xbit_3_5.qb)={vdd} v(xdut.xbit_3_6.qb)={vdd} v(xdut.xbit_3_7.qb)={vdd}
-.ic v(xdut.xbit_4_0.qb)={vdd} v(xdut.xbit_4_1.qb)={vdd} v(xdut.xbit_4_2.qb)={vdd} v(xdut.xbit_4_3.qb)={vdd} v(xdut.xbit_4_4.qb)={vdd} v(xdut.xbit_4_5.qb)={vdd} v(xdut.xbit_4_6.qb)={vdd} v(xdut.xbit_4_7.qb)={vdd}
-.ic v(xdut.xbit_5_0.qb)={vdd} v(xdut.xbit_5_1.qb)={vdd} v(xdut.xbit_5_2.qb)={vdd} v(xdut.xbit_5_3.qb)={vdd} v(xdut.xbit_5_4.qb)={vdd} v(xdut.xbit_5_5.qb)={vdd} v(xdut.xbit_5_6.qb)={vdd} v(xdut.xbit_5_7.qb)={vdd}
-.ic v(xdut.xbit_6_0.qb)={vdd} v(xdut.xbit_6_1.qb)={vdd} v(xdut.xbit_6_2.qb)={vdd} v(xdut.xbit_6_3.qb)={vdd} v(xdut.xbit_6_4.qb)={vdd} v(xdut.xbit_6_5.qb)={vdd} v(xdut.xbit_6_6.qb)={vdd} v(xdut.xbit_6_7.qb)={vdd}
-.ic v(xdut.xbit_7_0.qb)={vdd} v(xdut.xbit_7_1.qb)={vdd} v(xdut.xbit_7_2.qb)={vdd} v(xdut.xbit_7_3.qb)={vdd} v(xdut.xbit_7_4.qb)={vdd} v(xdut.xbit_7_5.qb)={vdd} v(xdut.xbit_7_6.qb)={vdd} v(xdut.xbit_7_7.qb)={vdd}
+* Every cell starts holding the inverse of the checkerboard, the first
+* pattern written into it, so that every cell is written both ways.
+.ic v(xdut.xbit_0_0.qb)=0 v(xdut.xbit_0_1.qb)={vdd} v(xdut.xbit_0_2.qb)=0 v(xdut.xbit_0_3.qb)={vdd} v(xdut.xbit_0_4.qb)=0 v(xdut.xbit_0_5.qb)={vdd} v(xdut.xbit_0_6.qb)=0 v(xdut.xbit_0_7.qb)={vdd}
+.ic v(xdut.xbit_1_0.qb)={vdd} v(xdut.xbit_1_1.qb)=0 v(xdut.xbit_1_2.qb)={vdd} v(xdut.xbit_1_3.qb)=0 v(xdut.xbit_1_4.qb)={vdd} v(xdut.xbit_1_5.qb)=0 v(xdut.xbit_1_6.qb)={vdd} v(xdut.xbit_1_7.qb)=0
+.ic v(xdut.xbit_2_0.qb)=0 v(xdut.xbit_2_1.qb)={vdd} v(xdut.xbit_2_2.qb)=0 v(xdut.xbit_2_3.qb)={vdd} v(xdut.xbit_2_4.qb)=0 v(xdut.xbit_2_5.qb)={vdd} v(xdut.xbit_2_6.qb)=0 v(xdut.xbit_2_7.qb)={vdd}
+.ic v(xdut.xbit_3_0.qb)={vdd} v(xdut.xbit_3_1.qb)=0 v(xdut.xbit_3_2.qb)={vdd} v(xdut.xbit_3_3.qb)=0 v(xdut.xbit_3_4.qb)={vdd} v(xdut.xbit_3_5.qb)=0 v(xdut.xbit_3_6.qb)={vdd} v(xdut.xbit_3_7.qb)=0
+.ic v(xdut.xbit_4_0.qb)=0 v(xdut.xbit_4_1.qb)={vdd} v(xdut.xbit_4_2.qb)=0 v(xdut.xbit_4_3.qb)={vdd} v(xdut.xbit_4_4.qb)=0 v(xdut.xbit_4_5.qb)={vdd} v(xdut.xbit_4_6.qb)=0 v(xdut.xbit_4_7.qb)={vdd}
+.ic v(xdut.xbit_5_0.qb)={vdd} v(xdut.xbit_5_1.qb)=0 v(xdut.xbit_5_2.qb)={vdd} v(xdut.xbit_5_3.qb)=0 v(xdut.xbit_5_4.qb)={vdd} v(xdut.xbit_5_5.qb)=0 v(xdut.xbit_5_6.qb)={vdd} v(xdut.xbit_5_7.qb)=0
+.ic v(xdut.xbit_6_0.qb)=0 v(xdut.xbit_6_1.qb)={vdd} v(xdut.xbit_6_2.qb)=0 v(xdut.xbit_6_3.qb)={vdd} v(xdut.xbit_6_4.qb)=0 v(xdut.xbit_6_5.qb)={vdd} v(xdut.xbit_6_6.qb)=0 v(xdut.xbit_6_7.qb)={vdd}
+.ic v(xdut.xbit_7_0.qb)={vdd} v(xdut.xbit_7_1.qb)=0 v(xdut.xbit_7_2.qb)={vdd} v(xdut.xbit_7_3.qb)=0 v(xdut.xbit_7_4.qb)={vdd} v(xdut.xbit_7_5.qb)=0 v(xdut.xbit_7_6.qb)={vdd} v(xdut.xbit_7_7.qb)=0
 
 * KLU and a largest step of 50 ps, chosen in doc/performance.md. A shunt of
 * 1 TOhm from every node to ground lets KLU factor the matrix where the

@@ -1,8 +1,9 @@
 Write of sram8t_bitcell, 0 to 1 on Q in a 1 ns cycle
 .param vdd=1.2
 
-* Only the cell's own supply is counted; the bit lines are driven by their
-* own sources. The cycle starts when the wordline starts to rise at 100 ps.
+* The write power counts the supply and both bit line drivers, each source
+* that feeds the cell; the word line's driver is left out. The cycle starts
+* when the wordline starts to rise at 100 ps.
 vdd vdd 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 0
@@ -19,6 +20,6 @@ xdut bl blb rbl wl rwl vdd 0 sram8t_bitcell
 set num_threads=1
 set wr_singlescale
 run
-wrdata write.dat v(xdut.q) v(xdut.qb) i(vdd)
+wrdata write.dat v(xdut.q) v(xdut.qb) i(vdd) v(bl) i(vbl) v(blb) i(vblb)
 .endc
 .end

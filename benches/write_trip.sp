@@ -1,20 +1,31 @@
-Write trip of sram6t_bitcell, bit line swept down
-.param vdd=1.2
+Write trip of sram6t_bitcell, each bit line swept down in turn
+.param vdd=1.2 state=1
 
-* The cell starts holding 1 on Q through the node set; the post script
-* accepts the trip only if the sweep starts and ends in the intended states.
+* The cell starts holding 1 on Q through the node set for the sweep of BL,
+* and 1 on QB for the sweep of BLB. The post script accepts each trip only
+* if its sweep starts and ends in the intended states, and reports the
+* smaller of the two.
 vdd vdd 0 {vdd}
 vwl wl 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 xdut bl blb wl vdd 0 sram6t_bitcell
-.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+.nodeset v(xdut.q)={state * vdd} v(xdut.qb)={(1 - state) * vdd}
 
-.dc vbl {vdd} 0 -1m
-
+* The supply's value is read from an operating point, since a sweep's
+* limits in the control section take numbers only.
 .control
 set wr_singlescale
-run
+op
+let supply_value = v(vdd)
+set supply = "$&supply_value"
+destroy all
+dc vbl $supply 0 -1m
 wrdata write_trip.dat v(xdut.q) v(xdut.qb)
+destroy all
+alterparam state=0
+reset
+dc vblb $supply 0 -1m
+wrdata write_trip_blb.dat v(xdut.qb) v(xdut.q)
 .endc
 .end

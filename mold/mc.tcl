@@ -1,7 +1,8 @@
 namespace eval mold::mc {
     # Sample k of seed S runs with the ngspice seed S * stride + k, so that
-    # every sample has a seed of its own and ngspice's 32-bit seed holds the
-    # largest.
+    # every sample has a seed of its own. ngspice reads the seed as a signed
+    # 32-bit number, which the largest seed and sample of the option table
+    # keep within.
     variable stride 100000
     variable last_sample [lindex [mold::options::bounds [dict get [mold::options::table mc] -first]] 1]
 
@@ -102,7 +103,8 @@ proc mold::mc::deck {points root} {
 proc mold::mc::figures {folder index point text} {
     set figures [mold::snm::figures $folder p${index}_]
     set trip [mold::table::read [file join $folder p${index}_write_trip.dat] 5]
-    dict set figures write_trip_mv [expr {1000 * [mold::trip::write_trip $trip [dict get $point vdd]]}]
+    set other [mold::table::read [file join $folder p${index}_write_trip_blb.dat] 3]
+    dict set figures write_trip_mv [dict get [mold::trip::both_sides $trip $other [dict get $point vdd]] write_trip_mv]
     return $figures
 }
 

@@ -164,7 +164,12 @@ proc mold::measure::integral {rows column from to} {
     return $sum
 }
 
-# Write time and power from rows {time q qb i(vdd)} of a write of 1 into Q.
+# Write time and power from rows {time q qb i(vdd) v(bl) i(vbl) v(blb)
+# i(vblb)} of a write of 1 into Q. The energy is that of every source that
+# feeds the cell over the cycle: the supply and both bit line drivers. The
+# bit line on the side of the rising node charges it through the access
+# device, so its share is part of the write. The word line's driver is left
+# out, as it is the row's and not the cell's.
 proc mold::measure::write {rows vdd} {
     variable write_start
     variable write_cycle
@@ -179,13 +184,20 @@ proc mold::measure::write {rows vdd} {
     set t10 [crossing_time $rows 1 [expr {0.1 * $vdd}] rise $write_start]
     set t90 [crossing_time $rows 1 [expr {0.9 * $vdd}] rise $t10]
 
-    # The supply's current flows into its positive terminal, so the power
-    # that it gives is minus VDD times the current.
-    set charge [integral $rows 3 $write_start [expr {$write_start + $write_cycle}]]
-    set energy [expr {-$vdd * $charge}]
+    # Each source's current flows into its positive terminal, so the power
+    # that it gives is minus its voltage times its current.
+    set power [lmap row $rows {
+        lassign $row time q qb supply bl bl_current blb blb_current
+        list $time [expr {-$vdd * $supply}] [expr {-$bl * $bl_current - $blb * $blb_current}]
+    }]
+    set end [expr {$write_start + $write_cycle}]
+    set supply [integral $power 1 $write_start $end]
+    set bitlines [integral $power 2 $write_start $end]
+    set energy [expr {$supply + $bitlines}]
     return [dict create write_time_ps [expr {1e12 * ($t90 - $t10)}] \
         write_power_uw [expr {1e6 * $energy / $write_cycle}] \
-        write_energy_fj [expr {1e15 * $energy}]]
+        write_energy_fj [expr {1e15 * $energy}] \
+        supply_energy_fj [expr {1e15 * $supply}] bitline_energy_fj [expr {1e15 * $bitlines}]]
 }
 
 # Standby current of both stored values from the leakage records, in pA.
@@ -385,14 +397,15 @@ proc mold::measure::bench {name folder vdd} {
             return [mold::snm::figures $folder]
         }
         write_trip {
-            set rows [mold::table::read [file join $folder write_trip.dat] 3]
-            return [dict create write_trip_mv [expr {1000 * [mold::trip::write_trip $rows $vdd]}]]
+            set bl [mold::table::read [file join $folder write_trip.dat] 3]
+            set blb [mold::table::read [file join $folder write_trip_blb.dat] 3]
+            return [mold::trip::both_sides $bl $blb $vdd]
         }
         qcrit {
             return [dict filter [qcrit [log $folder] $vdd] key qcrit_fc]
         }
         write {
-            set rows [mold::table::read [file join $folder write.dat] 4]
+            set rows [mold::table::read [file join $folder write.dat] 8]
             return [dict filter [write $rows $vdd] key write_time_ps write_power_uw]
         }
         leakage {

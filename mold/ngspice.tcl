@@ -45,14 +45,17 @@ proc mold::ngspice::prepare {folder} {
     return $root
 }
 
-# The errors that make a run worthless, as lines of its log.
+# The errors that make a run worthless, as lines of its log. A warning
+# that ngspice dropped an option counts, since the run then goes on
+# without it, as with a seed that it cannot convert.
 proc mold::ngspice::errors {text} {
     set found {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y} $line]
             || [regexp {simulation\(s\) aborted|Timestep too small|Unable to open|no such vector} $line]
             || [regexp -nocase {warning.*(non-existent node|nonexistent node|unknown node)} $line]
-            || [regexp {^Warning: .*(node|ic) .*(not found|does not exist)} $line]} {
+            || [regexp {^Warning: .*(node|ic) .*(not found|does not exist)} $line]
+            || [regexp -nocase {^\s*warning\y.*\yoption\y.*(skipped|ignored|not supported|not be effective|found)} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -84,7 +84,7 @@ namespace eval mold::options {
             -chosen path {} {} {} "sizing file read without -beta, by default the cell's in sizing/ of the project"
             -runs whole 40 {1 99999} {} "number of samples"
             -first whole 1 {1 99999} {} "number of the first sample"
-            -seed whole 7 {0 42948} {} "seed of the run"
+            -seed whole 7 {0 21473} {} "seed of the run"
             -corner corner mos_tt {} {} "process corner, with its mismatch section"
             -vdd number 1.08 vdd V "supply"
             -temp number 27 temp C "temperature"

@@ -5,10 +5,13 @@ namespace eval mold::pattern {
     variable rows 8
     variable columns 8
 
-    # The bench's sense takes the sign of BL less BLB this long after the
-    # word line's 50 % point, 2.7 times the slowest time to 100 mV of the
-    # column bench.
+    # The bench's sense reads BL less BLB this long after the word line's
+    # 50 % point, 2.7 times the slowest time to 100 mV of the column bench.
     variable strobe 300e-12
+
+    # A read is right only with this differential in the direction of the
+    # written bit, the limit of the bitline differential row, in V.
+    variable sense 0.1
 }
 
 # The planned accesses in their order, each {cycle operation row phase}:
@@ -48,8 +51,14 @@ proc mold::pattern::node_column {row column} {
     return [expr {1 + $rows + 2 * $columns + $row * $columns + $column}]
 }
 
-# The times at which a column rises through a level, interpolated.
-proc mold::pattern::rises {samples column level} {
+# The value on Q that a cell holds before its first write, the inverse of
+# the first pattern, so that every cell is written both ways.
+proc mold::pattern::initial {row column} {
+    return [expr {1 - [stored $row $column 0]}]
+}
+
+# The times at which a column rises or falls through a level, interpolated.
+proc mold::pattern::crossings {samples column level {direction rise}} {
     set found {}
     set previous {}
     foreach sample $samples {
@@ -57,7 +66,7 @@ proc mold::pattern::rises {samples column level} {
         set value [lindex $sample $column]
         if {$previous ne ""} {
             lassign $previous t0 v0
-            if {$v0 < $level && $value >= $level} {
+            if {$direction eq "rise" ? ($v0 < $level && $value >= $level) : ($v0 > $level && $value <= $level)} {
                 lappend found [expr {$t0 + ($time - $t0) * ($level - $v0) / ($value - $v0)}]
             }
         }
@@ -135,7 +144,7 @@ proc mold::pattern::strobes {samples vdd {partial 0}} {
     set wordlines {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend wordlines [wordline_column $row]
-        foreach time [rises $samples [wordline_column $row] [expr {$vdd / 2.0}]] {
+        foreach time [crossings $samples [wordline_column $row] [expr {$vdd / 2.0}]] {
             lappend found [list $time $row]
         }
     }
@@ -190,10 +199,27 @@ proc mold::pattern::bitlines {samples time} {
     return [values $samples $time $lines]
 }
 
+# The time between a read and the next access at which every cell must
+# hold what was last written: halfway from the fall of the read's word line
+# to the next word line's rise.
+proc mold::pattern::pause {samples vdd row after next} {
+    foreach time [crossings $samples [wordline_column $row] [expr {$vdd / 2.0}] fall] {
+        if {$time > $after && $time < $next} {
+            return [expr {($time + $next) / 2.0}]
+        }
+    }
+    error [format "the word line of row %d does not fall between its strobe at %.1f ps and the next access at %.1f ps" \
+        $row [expr {1e12 * $after}] [expr {1e12 * $next}]]
+}
+
 # The figures and the sensed words of a run, from the rows of pattern.dat.
-# A run that lacks an access of the sequence gives no figures.
+# A read bit is 1 or 0 where the differential reaches the sense level in
+# that direction, and x where it does not. A run that lacks an access of
+# the sequence gives no figures.
 proc mold::pattern::judge {samples vdd} {
     variable columns
+    variable strobe
+    variable sense
     set accesses [sequence]
     set strobes [strobes $samples $vdd]
     set end [lindex $samples end 0]
@@ -204,7 +230,7 @@ proc mold::pattern::judge {samples vdd} {
     set disturbed 0
     set smallest {}
     set words {}
-    foreach access $accesses {
+    foreach access $accesses next [lrange $accesses 1 end] {
         lassign $access cycle operation row phase
         if {$operation eq "write"} {
             for {set column 0} {$column < $columns} {incr column} {
@@ -218,19 +244,32 @@ proc mold::pattern::judge {samples vdd} {
         for {set column 0} {$column < $columns} {incr column} {
             lassign [lrange $levels [expr {2 * $column}] [expr {2 * $column + 1}]] bl blb
             set differential [expr {$bl - $blb}]
-            set bit [expr {$differential > 0}]
+            if {$differential >= $sense} {
+                set bit 1
+            } elseif {$differential <= -$sense} {
+                set bit 0
+            } else {
+                set bit x
+            }
             append bits $bit
             set expected [dict get $written $row $column]
-            if {$bit != $expected || $differential == 0} {
+            if {$bit ne $expected} {
                 incr read_errors
             }
-            set margin [expr {$expected ? $differential : -$differential}]
+            set margin [expr {$expected ? $differential : 0.0 - $differential}]
             if {$smallest eq "" || $margin < $smallest} {
                 set smallest $margin
             }
         }
         lappend words [list $cycle $row $bits]
         incr disturbed [disturbed $samples $at $written $vdd $row]
+
+        # Before the next pattern overwrites them, every row is checked, the
+        # row just read too, since no later read reaches its cells.
+        if {[lindex $next 1] eq "write"} {
+            set rise [expr {[dict get $strobes [lindex $next 0]] - $strobe}]
+            incr disturbed [disturbed $samples [pause $samples $vdd $row $at $rise] $written $vdd -1]
+        }
     }
 
     # every cell at the end, the last row read too

@@ -179,8 +179,8 @@ proc mold::sweep::point_start {index point} {
 }
 
 # The hold and read butterflies, the read forward sweep giving the N-curve
-# too, then the write trip with the two saturation currents. mold mc runs
-# these alone.
+# too, then the write trip of each side, BL's with the two saturation
+# currents. mold mc runs these alone.
 proc mold::sweep::static_block {index point} {
     variable snm_step
     variable trip_step
@@ -200,6 +200,8 @@ proc mold::sweep::static_block {index point} {
     }
     lappend lines {*}[setting wordline 1] reset "dc vbl $vdd 0 -$trip_step" \
         "wrdata ${p}write_trip.dat v(xdut.q) v(xdut.qb) i(vipd) i(vipg)" "destroy all"
+    lappend lines {*}[setting wordline 1 state 0] reset "dc vblb $vdd 0 -$trip_step" \
+        "wrdata ${p}write_trip_blb.dat v(xdut.qb) v(xdut.q)" "destroy all"
     return $lines
 }
 
@@ -248,7 +250,7 @@ proc mold::sweep::point_block {index point} {
 
     # write of 1 into Q
     lappend lines {*}[setting blb_level 0 write_pulse 1 state 0] reset "tran 0.5p 1.2n 0 2p" \
-        "wrdata ${p}write.dat v(xdut.q) v(xdut.qb) i(vdd)" "destroy all"
+        "wrdata ${p}write.dat v(xdut.q) v(xdut.qb) i(vdd) v(bl) i(vbl) v(blb) i(vblb)" "destroy all"
 
     # retention grid
     lassign $drv_grid first step count
@@ -291,7 +293,8 @@ proc mold::sweep::figures {folder index point text} {
     set figures [mold::snm::figures $folder $prefix]
 
     set trip [mold::table::read [file join $folder ${prefix}write_trip.dat] 5]
-    dict set figures write_trip_mv [expr {1000 * [mold::trip::write_trip $trip $vdd]}]
+    set other [mold::table::read [file join $folder ${prefix}write_trip_blb.dat] 3]
+    dict set figures write_trip_mv [dict get [mold::trip::both_sides $trip $other $vdd] write_trip_mv]
     lassign [lindex $trip 0] bl q qb pd pg
     if {$pd >= 0 || $pg >= 0} {
         error "the saturation currents of PD and PG are not both drawn from the supply ($pd A, $pg A)"
@@ -308,7 +311,7 @@ proc mold::sweep::figures {folder index point text} {
     dict set figures qcrit_fc [dict get $qcrit qcrit_fc]
     dict set figures qcrit_rise_ps [dict get $qcrit rise_ps]
     dict set figures qcrit_fall_ps [dict get $qcrit fall_ps]
-    set write [mold::measure::write [mold::table::read [file join $folder ${prefix}write.dat] 4] $vdd]
+    set write [mold::measure::write [mold::table::read [file join $folder ${prefix}write.dat] 8] $vdd]
     dict set figures write_time_ps [dict get $write write_time_ps]
     dict set figures write_power_uw [dict get $write write_power_uw]
     set leakage [mold::measure::leakage $text $vdd]

@@ -61,12 +61,26 @@ proc mold::trip::crossing {what points vdd} {
     return [expr {$x0 + ($x1 - $x0) * $d0 / ($d0 - $d1)}]
 }
 
-# Write trip from rows {bl q qb ...} of the bit line swept down, in V.
-proc mold::trip::write_trip {rows vdd} {
+# Write trip from rows {line one zero ...} of one side's bit line swept
+# down, where one is the node that stores 1 at the start and zero the other,
+# in V.
+proc mold::trip::write_trip {rows vdd {what "write trip"}} {
     set points [lmap row $rows {
         list [lindex $row 0] [expr {[lindex $row 1] - [lindex $row 2]}]
     }]
-    return [crossing "write trip" $points $vdd]
+    return [crossing $what $points $vdd]
+}
+
+# The write trip of both sides in mV, from the sweep of BL with 1 on Q and
+# that of BLB with 1 on QB. As the SNM is the smaller lobe, the cell's trip
+# is that of the weaker side, the smaller.
+proc mold::trip::both_sides {bl blb vdd} {
+    set trips {}
+    foreach side {bl blb} rows [list $bl $blb] {
+        dict set trips write_trip_${side}_mv [expr {1000 * [write_trip $rows $vdd "write trip on the [string toupper $side] side"]}]
+    }
+    set smaller [expr {min([dict get $trips write_trip_bl_mv], [dict get $trips write_trip_blb_mv])}]
+    return [dict merge [dict create write_trip_mv $smaller] $trips]
 }
 
 proc mold::trip::zero {x0 i0 x1 i1} {

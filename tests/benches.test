@@ -108,51 +108,144 @@ test drv-neighbours {the hold SNM is zero 20 mV under the retention voltage and 
     list [expr {[dict get $under hold_snm_mv] <= 0}] [expr {[dict get $over hold_snm_mv] > 0}]
 } -result {1 1}
 
-# Write power against the wiring capacitance that extraction adds at Q.
-# The schematic with pre_layout=0, which leaves out the models' estimate of
-# the wiring, is the cell without it. The rising node's wiring must be
-# charged to VDD, and the coupling from Q to QB twice over, because QB falls
-# by VDD while Q rises. The pass gate stops charging Q about a threshold under
-# VDD, so the supply gives the top part of that charge through PU, and the
-# slower edges add short-circuit current. The supply's extra energy is
-# therefore near C VDD^2 with C the wiring at Q plus the coupling once more;
-# the bounds of 0.6 and 1.25 catch an energy off by a factor of 2.
-proc capacitance {netlist from {to ""}} {
-    set total 0.0
+# Write power against a hand figure, VDD times the charge that the supply
+# and BL give, at tt, 1.08 V, 27 C. That charge has two parts.
+# - The switched charge: what the cell's capacitances take between the
+#   start and end states, Q from 0 to VDD and QB from VDD to 0, from the
+#   VDD-level sources and from Q's own charge, which the write draws from
+#   them. It is a function of the states alone, so it comes from a second
+#   circuit in which ideal sources ramp Q and QB. The ramp's sources also
+#   carry the DC currents of the forced cell, which grow with the ramp's
+#   length T, so the charge at T and at 2T gives the switched charge as
+#   2 Q(T) - Q(2T).
+# - The short-circuit share: the charge that passes from VDD and BL to
+#   ground while the cell fights the write, read from meters in the source
+#   legs of the two devices that hold the old state, PD on Q and PU on QB,
+#   in a copy of the bench's write. Those meters also carry the legs' part
+#   of the switched charge, which the ramps give in the same way and which
+#   is taken off.
+# The word line's driver is left out of both, as the bench leaves it out.
+# The bounds of 0.85 and 1.15 leave out an energy off by a factor of 2 and
+# one that counts the supply alone.
+
+# A copy of a bitcell netlist with a meter in the ground leg of PD on Q and
+# in the supply leg of PU on QB, found by their gates and terminals.
+proc metered {netlist path} {
+    set found {}
+    set lines {}
     foreach line [split [mold::files::read $netlist] \n] {
-        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
-            continue
+        if {[regexp -nocase {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos)( .*)$} $line -> name a gate b bulk model rest]} {
+            set terminals [string toupper [list $a $b]]
+            set gate [string toupper $gate]
+            set leg ""
+            if {$model eq "sg13_lv_nmos" && $gate eq "QB" && [lsort $terminals] eq {Q VSS}} {
+                set leg leg_pd
+                set rail VSS
+            } elseif {$model eq "sg13_lv_pmos" && $gate eq "Q" && [lsort $terminals] eq {QB VDD}} {
+                set leg leg_pu
+                set rail VDD
+            }
+            if {$leg ne ""} {
+                if {[dict exists $found $leg]} {
+                    error "$netlist holds two devices for $leg"
+                }
+                dict set found $leg $name
+                set a [expr {[string toupper $a] eq $rail ? $leg : $a}]
+                set b [expr {[string toupper $b] eq $rail ? $leg : $b}]
+                set line "$name $a $gate $b $bulk $model$rest"
+            }
         }
-        set ends [string tolower [list $a $b]]
-        if {[string tolower $from] ni $ends || ($to ne "" && [string tolower $to] ni $ends)} {
-            continue
+        if {[regexp -nocase {^\.ends} $line]} {
+            lappend lines "vleg_pd leg_pd VSS 0" "vleg_pu VDD leg_pu 0"
         }
-        if {![regexp {^([0-9.eE+-]+)(f?)$} $value -> number femto]} {
-            error "unread capacitance '$value' in $netlist"
-        }
-        set total [expr {$total + $number * ($femto eq "f" ? 1e-15 : 1.0)}]
+        lappend lines $line
     }
-    return $total
+    if {[dict size $found] != 2} {
+        error "$netlist holds the legs {[dict keys $found]}, both leg_pd and leg_pu expected"
+    }
+    mold::files::write $path [join $lines \n]
+    return $path
 }
 
-test write-power-wiring {the extra write energy of the extracted cell is near C VDD^2 of its wiring at Q} -body {
+# The charge that a set of sources gives, and the charge through both
+# meters, from one time to another of a run of the metered cell.
+proc charges {name netlist circuit sources window} {
+    set folder [file join $::scratch power $name]
+    mold::ngspice::prepare $folder
+    set kit [mold::ngspice::kit_root]
+    lassign $window from to
+    set given [join [lmap source $sources {string cat "i($source)"}] " + "]
+    set lines [concat [list "write power hand check: $name" \
+        ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" ".include $netlist" ".temp 27" \
+        "vdd vdd 0 1.08" "vbl bl 0 1.08" "vblb blb 0 0" "xdut bl blb wl vdd 0 sram6t_bitcell"] $circuit [list \
+        ".control" "set num_threads=1" "tran 0.5p [expr {$to + 50}]p 0 2p" \
+        "let sources = -($given)" "let legs = i(v.xdut.vleg_pd) + i(v.xdut.vleg_pu)" \
+        "meas tran sources integ sources from=${from}p to=${to}p" "meas tran legs integ legs from=${from}p to=${to}p" \
+        ".endc" ".end"]]
+    mold::files::write [file join $folder deck.sp] [join $lines \n]\n
+    set log [mold::ngspice::run $folder [file join $folder deck.sp]]
+    set found {}
+    foreach key {sources legs} {
+        if {![regexp -line "^$key\\s*=\\s*(\\S+)" $log -> value]} {
+            error "the $name run printed no $key; see $folder"
+        }
+        dict set found $key $value
+    }
+    return $found
+}
+
+# The bench's write energy and the hand figure, in fJ.
+proc write_hand {name netlist} {
+    set folder [file join $::scratch power $name]
+    mold::bench::run write $netlist mos_tt 1.08 27 [file join $folder bench]
+    set bench [mold::measure::write [mold::table::read [file join $folder bench write.dat] 8] 1.08]
+    set meters [metered $netlist [file join $folder metered.spice]]
+
+    # switched charge from the ramps of T = 200 and 400 ps
+    set ramps {}
+    foreach length {200 400} {
+        set end [expr {100 + $length}]
+        set ramp [list "vwl wl 0 1.08" "vq q_force 0 pwl(0 0 100p 0 ${end}p 1.08)" "rq q_force xdut.q 1m" \
+            "vqb qb_force 0 pwl(0 1.08 100p 1.08 ${end}p 0)" "rqb qb_force xdut.qb 1m"]
+        dict set ramps $length [charges $name/ramp$length $meters $ramp {vdd vbl vq} [list 100 $end]]
+    }
+    set switched {}
+    foreach key {sources legs} {
+        dict set switched $key [expr {2 * [dict get $ramps 200 $key] - [dict get $ramps 400 $key]}]
+    }
+
+    # short-circuit share in a copy of the bench's write
+    set write [charges $name/write $meters [list "vwl wl 0 pwl(0 0 100p 0 120p 1.08 620p 1.08 640p 0)" \
+        ".ic v(xdut.q)=0 v(xdut.qb)=1.08"] {vdd vbl} {100 1100}]
+    set short [expr {[dict get $write legs] - [dict get $switched legs]}]
+    return [list [dict get $bench write_energy_fj] [expr {1e15 * 1.08 * ([dict get $switched sources] + $short)}]]
+}
+
+proc agrees {energies} {
+    lassign $energies bench hand
+    set ratio [expr {$bench / $hand}]
+    expr {$ratio > 0.85 && $ratio < 1.15 ? "ok" : "bench $bench fJ, hand $hand fJ"}
+}
+
+set schematic_energies [write_hand schematic $schematic]
+
+test write-power-hand {the write energy of the schematic is VDD times the switched charge and the short-circuit share within 15 %} -body {
+    agrees $schematic_energies
+} -result ok
+
+# The drawn cell adds the wiring that extraction finds, which the ramps see
+# as the bench does.
+test write-power-hand-drawn {the write energy of the extracted cell agrees with its hand figure within 15 %} -body {
     set build [file join $scratch leaf]
     mold leaf -beta 2 -build $build
-    set extracted [mold::leaf::extract $build]
-    set bare [file join $scratch bare.spice]
-    set lines [lmap line [split [mold::files::read $schematic] \n] {
-        expr {[string match X* $line] ? "$line pre_layout=0" : $line}
-    }]
-    mold::files::write $bare [join $lines \n]
-    set wiring [expr {[capacitance $extracted q] + [capacitance $extracted q qb]}]
-    set energies {}
-    foreach {name netlist} [list drawn $extracted bare $bare] {
-        set folder [case_run write_$name [file join $root benches write.sp] $netlist {}]
-        set figures [mold::measure::write [mold::table::read [file join $folder write.dat] 4] 1.08]
-        lappend energies [expr {1e-15 * [dict get $figures write_energy_fj]}]
-    }
-    set ratio [expr {([lindex $energies 0] - [lindex $energies 1]) / ($wiring * 1.08 * 1.08)}]
-    list [expr {$wiring > 0.5e-15}] [expr {$ratio > 0.6 && $ratio < 1.25 ? "ok" : "ratio $ratio"}]
-} -result {1 ok}
+    set drawn [write_hand drawn [mold::leaf::extract $build]]
+    list [agrees $drawn] [expr {[lindex $drawn 0] > [lindex $schematic_energies 0]}]
+} -result {ok 1}
+
+test write-power-legs-missing {a netlist without the pull-down on Q cannot be metered} -body {
+    set path [file join $scratch power no_pd.spice]
+    mold::files::write $path [join [lsearch -all -inline -not [split [mold::files::read $schematic] \n] {XPDL *}] \n]
+    metered $path [file join $scratch power no_pd_metered.spice]
+} -returnCodes error -match glob -result {*holds the legs {leg_pu}, both leg_pd and leg_pu expected}
 
 cleanupTests

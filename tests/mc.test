@@ -40,7 +40,7 @@ foreach {name arguments message} {
     runs-garbled {-runs abc} {-runs: 'abc' is not a whole number*}
     runs-fraction {-runs 1.5} {-runs: '1.5' is not a whole number*}
     seed-garbled {-seed abc} {-seed: 'abc' is not a whole number*}
-    seed-large {-seed 42949} {-seed: 42949 is outside the range 0 to 42948}
+    seed-large {-seed 21474} {-seed: 21474 is outside the range 0 to 21473}
     first-zero {-first 0} {-first: 0 is outside the range 1 to 99999}
     beyond-sample {-first 99991 -runs 10} {-first and -runs: the last sample, 100000, is beyond 99999*}
     beta-low {-beta 0.5} {-beta: 0.5 is outside the range 1 to 3}
@@ -62,8 +62,25 @@ foreach {name arguments message} {
 
 # the last sample that a seed can reach is accepted
 test mc-option-last "the last sample and the largest seed pass the checks" -body {
-    dict get [mold::mc::plan [dict merge [mold::mc::defaults] {-beta 2 -first 99999 -runs 1 -seed 42948}]] decks
-} -match glob -result {sample99999 {99999 {* seed 4294899999}}}
+    dict get [mold::mc::plan [dict merge [mold::mc::defaults] {-beta 2 -first 99999 -runs 1 -seed 21473}]] decks
+} -match glob -result {sample99999 {99999 {* seed 2147399999}}}
+
+# ngspice takes the largest seed of the range, and refuses the next seed's
+# first sample past a signed 32-bit number, which fails the run.
+foreach {name seed result} {
+    largest 2147399999 {}
+    past 2147483648 {*Cannot convert 'option seed=2147483648' to seed value, skipped!*}
+} {
+    test mc-ngspice-seed-$name "ngspice's answer to the seed $seed" -body {
+        set folder [file join $scratch seed-$name]
+        mold::files::write [file join $folder seed.sp] [join [list "seed $seed" ".options seed=$seed" \
+            "v1 a 0 1" "r1 a 0 1k" ".control" "op" ".endc" ".end"] \n]\n
+        if {[catch {mold::ngspice::run $folder [file join $folder seed.sp]} message]} {
+            return $message
+        }
+        return ""
+    } -match glob -result $result
+}
 
 # mismatch sections
 set library [file join $cases mc cornerMOSlv.lib]
@@ -195,14 +212,19 @@ test mc-reset-same-mismatch {a sample's analyses repeated after the others give 
 } -match glob -result {1 * 1}
 
 # The write trip of the sample with the lowest trip against transients of the
-# same sample. The sample's deck is run again with a wordline pulse of 5 ns,
-# ten times the longest flip delay that the architecture quotes, and BL held
-# 20 mV above and below the trip. The deck's own DC sweep must repeat the
-# trip, so that the transients see the same mismatch.
-test mc-trip-transient {BL 20 mV above a sample's trip holds it and 20 mV below flips it} -body {
+# same sample, on each side. The sample's deck is run again with a wordline
+# pulse of 5 ns, ten times the longest flip delay that the architecture
+# quotes, and each bit line in turn held 20 mV above and below that side's
+# trip, with the cell holding 1 on the node beside it. The deck's own DC
+# sweeps must repeat both trips, so that the transients see the same
+# mismatch, and the sample's trip must be the smaller side's.
+test mc-trip-transient {each bit line 20 mV above a sample's trip on its side holds it and 20 mV below flips it} -body {
     set trips [lmap line [lrange $eight 1 end] {lindex [split $line ,] 4}]
     set trip [lindex [lsort -real $trips] 0]
     set sample [expr {[lsearch $trips $trip] + 1}]
+    set run [file join $scratch eight mc sample$sample]
+    set sides [mold::trip::both_sides [mold::table::read [file join $run p${sample}_write_trip.dat] 5] \
+        [mold::table::read [file join $run p${sample}_write_trip_blb.dat] 3] 1.08]
     set plan [mold::mc::plan [dict merge [mold::mc::defaults] [list -beta 2 -first $sample -runs 1 -seed 7]]]
     set points [dict get $plan decks sample$sample]
     set point [dict get $points $sample]
@@ -213,10 +235,14 @@ test mc-trip-transient {BL 20 mV above a sample's trip holds it and 20 mV below 
         if {[string match {vwl *} $line]} {
             set line $long
         } elseif {[string match {echo mold: point * done} $line]} {
-            foreach {name level} [list above [expr {$trip / 1000.0 + 0.02}] below [expr {$trip / 1000.0 - 0.02}]] {
-                lappend lines {*}[mold::sweep::setting write_pulse 1 blb_level 1 bl_level [expr {$level / 1.08}]] \
-                    reset "tran 1p 6n" "let q_end = v(xdut.q)\[length(v(xdut.q)) - 1\]" \
-                    "let qb_end = v(xdut.qb)\[length(v(xdut.qb)) - 1\]" "echo mold transient: $name \$&q_end \$&qb_end" "destroy all"
+            foreach side {bl blb} state {1 0} other {blb bl} {
+                set level [expr {[dict get $sides write_trip_${side}_mv] / 1000.0}]
+                foreach {name offset} {above 0.02 below -0.02} {
+                    lappend lines {*}[mold::sweep::setting write_pulse 1 state $state ${other}_level 1 \
+                        ${side}_level [expr {($level + $offset) / 1.08}]] \
+                        reset "tran 1p 6n" "let q_end = v(xdut.q)\[length(v(xdut.q)) - 1\]" \
+                        "let qb_end = v(xdut.qb)\[length(v(xdut.qb)) - 1\]" "echo mold transient: $side $name \$&q_end \$&qb_end" "destroy all"
+                }
             }
         }
         lappend lines $line
@@ -224,17 +250,20 @@ test mc-trip-transient {BL 20 mV above a sample's trip holds it and 20 mV below 
     set folder [file join $scratch trip_transient]
     mold::files::write [file join $folder transient.sp] [join $lines \n]
     set log [mold::ngspice::run $folder [file join $folder transient.sp]]
-    set again [expr {1000 * [mold::trip::write_trip [mold::table::read [file join $folder p${sample}_write_trip.dat] 5] 1.08]}]
+    set again [mold::trip::both_sides [mold::table::read [file join $folder p${sample}_write_trip.dat] 5] \
+        [mold::table::read [file join $folder p${sample}_write_trip_blb.dat] 3] 1.08]
     set states {}
-    foreach name {above below} {
-        if {![regexp -line "^mold transient: $name (\\S+) (\\S+)\$" $log -> q qb]} {
-            error "the transient $name printed no end state; see $folder"
+    foreach side {bl blb} {
+        foreach name {above below} {
+            if {![regexp -line "^mold transient: $side $name (\\S+) (\\S+)\$" $log -> q qb]} {
+                error "the transient $side $name printed no end state; see $folder"
+            }
+            set difference [expr {$side eq "bl" ? $q - $qb : $qb - $q}]
+            lappend states [expr {$difference >= 0.54 ? "held" : $difference <= -0.54 ? "flipped" : "undecided"}]
         }
-        set difference [expr {$q - $qb}]
-        lappend states [expr {$difference >= 0.54 ? "held" : $difference <= -0.54 ? "flipped" : "undecided"}]
     }
-    list [expr {abs($again - $trip) < 0.001}] {*}$states
-} -result {1 held flipped}
+    list [expr {$again eq $sides}] [expr {abs([dict get $sides write_trip_mv] - $trip) < 0.001}] {*}$states
+} -result {1 1 held flipped held flipped}
 
 # Without mismatch every sample is the nominal cell, which must be the sweep's
 # point: the plain section stands in for the mismatch section here.

@@ -93,12 +93,14 @@ test qcrit-odd-record {a record of unpaired fields fails} -body {
 
 # A write whose Q rises linearly from 0 to vdd between two times, in 1 ps
 # samples up to 1.2 ns, with the supply current given by a script of t.
-proc write_rows {vdd from to current {end 1.2e-9}} {
+# BL stands at vdd and BLB at 0, with currents given by scripts of t too.
+proc write_rows {vdd from to current {end 1.2e-9} {bl_current {expr {0.0}}} {blb_current {expr {0.0}}}} {
     set rows {}
     for {set step 0} {$step * 1e-12 <= $end + 1e-18} {incr step} {
         set t [expr {$step * 1e-12}]
         set q [expr {$t <= $from ? 0.0 : ($t >= $to ? $vdd : $vdd * ($t - $from) / ($to - $from))}]
-        lappend rows [list $t $q [expr {$vdd - $q}] [apply [list t $current] $t]]
+        lappend rows [list $t $q [expr {$vdd - $q}] [apply [list t $current] $t] \
+            $vdd [apply [list t $bl_current] $t] 0.0 [apply [list t $blb_current] $t]]
     }
     return $rows
 }
@@ -125,6 +127,16 @@ test write-power-pulse {a 2 uA pulse inside the cycle gives 1.08 V times 2 uA ti
     format %.4f [dict get $figures write_energy_fj]
 } -result 0.2182
 
+test write-power-bitline {a steady 1 uA from BL at 1.08 V is 1.08 uW, with no supply current} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {0.0}} 1.2e-9 {expr {-1e-6}}] 1.08]
+    lmap name {write_power_uw supply_energy_fj bitline_energy_fj} {format %.4f [dict get $figures $name]}
+} -result {1.0800 0.0000 1.0800}
+
+test write-power-sources {1 uA from the supply and 2 uA from BL add up, and BLB at 0 V gives nothing} -body {
+    set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}} 1.2e-9 {expr {-2e-6}} {expr {5e-6}}] 1.08]
+    lmap name {write_power_uw supply_energy_fj bitline_energy_fj} {format %.4f [dict get $figures $name]}
+} -result {3.2400 1.0800 2.1600}
+
 test write-power-outside {current before the cycle starts is not counted} -body {
     set figures [mold::measure::write [write_rows 1.08 200e-12 300e-12 {expr {$t < 90e-12 ? -5e-6 : 0.0}}] 1.08]
     expr {abs([dict get $figures write_energy_fj]) < 1e-9}
@@ -132,17 +144,17 @@ test write-power-outside {current before the cycle starts is not counted} -body 
 
 test write-falling {a node that falls instead of rising fails} -body {
     set rows [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
-        lassign $row t q qb i
-        list $t $qb $q $i
+        lassign $row t q qb
+        list $t $qb $q {*}[lrange $row 3 end]
     }]
     mold::measure::write $rows 1.08
 } -returnCodes error -match glob -result {the write does not start with 0 on Q*}
 
 test write-incomplete {a node that stops at 85 % fails} -body {
     set rows [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
-        lassign $row t q qb i
+        lassign $row t q
         set q [expr {min($q, 0.85 * 1.08)}]
-        list $t $q [expr {1.08 - $q}] $i
+        list $t $q [expr {1.08 - $q}] {*}[lrange $row 3 end]
     }]
     mold::measure::write $rows 1.08
 } -returnCodes error -match glob -result {the signal never crosses 0.972 V (rise)}
@@ -152,8 +164,17 @@ test write-short {data that end before the cycle fails} -body {
 } -returnCodes error -match glob -result {the data run from 0.0 to * short of *}
 
 test write-file-garbled {a garbled write file fails} -body {
-    mold::table::read [file join $root tests cases trip garbled_number.dat] 4
-} -returnCodes error -match glob -result {*expected 4 numbers, found 3 fields}
+    mold::table::read [file join $root tests cases trip garbled_number.dat] 8
+} -returnCodes error -match glob -result {*expected 8 numbers, found 3 fields}
+
+test write-file-supply-only {a write file without the bit line columns fails} -body {
+    set empty_write [file join $scratch supply_only]
+    file mkdir $empty_write
+    mold::files::write [file join $empty_write write.dat] [join [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
+        join [lrange $row 0 3]
+    }] \n]\n
+    mold::measure::bench write $empty_write 1.08
+} -returnCodes error -match glob -result {*expected 8 numbers, found 4 fields}
 
 # leakage
 

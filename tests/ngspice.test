@@ -47,6 +47,14 @@ test ngspice-missing-node {a warning about an initial condition on a missing nod
     mold::ngspice::errors "Warning : IC on non-existent node x1.q\nDone"
 } -result {{Warning : IC on non-existent node x1.q}}
 
+test ngspice-option-dropped {a warning that an option was dropped is an error} -body {
+    mold::ngspice::errors "Circuit: mc\nWarning: Cannot convert 'option seed=3000000001' to seed value, skipped!\nDone"
+} -result {{Warning: Cannot convert 'option seed=3000000001' to seed value, skipped!}}
+
+test ngspice-option-unsupported {a warning that an option is not supported is an error} -body {
+    mold::ngspice::errors "Warning: option SCALM is not supported."
+} -result {{Warning: option SCALM is not supported.}}
+
 test ngspice-clean-log {a clean log gives no error} -body {
     mold::ngspice::errors "Circuit: snm\nNo. of Data Rows : 481\nNote: Simulation executed from .control section"
 } -result {}

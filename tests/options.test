@@ -46,7 +46,7 @@ foreach {command option least below most above} {
     mc -temp -40 -40.1 125 125.1
     mc -runs 1 0 99999 100000
     mc -first 1 0 99999 100000
-    mc -seed 0 {} 42948 42949
+    mc -seed 0 {} 21473 21474
     tile -rows 2 0 64 66
     tile -cols 1 0 64 65
 } {

@@ -113,13 +113,49 @@ test pattern-smallest-first {the smaller differential is taken when it comes fir
     format %.3f [dict get [judged -margin {8 0.05 31 0.1}] min_differential_mv]
 } -result 50.000
 
-test pattern-zero-differential {a read with no differential is an error} -body {
-    dict get [judged -margin {9 0.0}] read_errors
+# The sense level: a read is right only with 100 mV or more in the direction
+# of the written bit. Cycle 9 reads row 1, whose column 2 holds 1 and
+# column 5 holds 0, and each pair of levels is given to the two cells in
+# both orders; the word shows which cell was judged wrong.
+proc read_judged {levels} {
+    set rows [lmap line [split [string trim [synthetic -level $levels]] \n] {lmap field $line {scan $field %g}}]
+    lassign [mold::pattern::judge $rows 1.2] figures words
+    list [dict get $figures read_errors] [lindex [lsearch -inline -index 0 $words 9] 2] \
+        [format %.1f [dict get $figures min_differential_mv]]
+}
+
+foreach {name second fifth result} {
+    99-101 0.099 0.101 {1 10x01010 99.0}
+    101-99 0.101 0.099 {1 10101x10 99.0}
+    wrong-right -0.3 0.3 {1 10001010 -300.0}
+    right-wrong 0.3 -0.3 {1 10101110 -300.0}
+    zero-right 0.0 0.3 {1 10x01010 0.0}
+    right-zero 0.3 0.0 {1 10101x10 0.0}
+} {
+    test pattern-sense-$name "reads of [expr {1000 * $second}] and [expr {1000 * $fifth}] mV in the written direction" -body {
+        read_judged [list 9 2 $second 9 5 $fifth]
+    } -result $result
+}
+
+test pattern-sense-both-right {two reads of 101 mV are right} -body {
+    read_judged {9 2 0.101 9 5 0.101}
+} -result {0 10101010 101.0}
+
+test pattern-small-differential {reads of 1 mV of the right sign are errors, one a column} -body {
+    dict get [judged -margin {9 0.001}] read_errors
 } -result 8
 
-test pattern-small-differential {a read of 1 mV of the right sign is no error} -body {
-    dict get [judged -margin {9 0.001}] read_errors
-} -result 0
+# A cell of the last row read in the first half, upset after its read and
+# before the inverse overwrites it, is found when the half ends.
+test pattern-post-upset-last-row {a cell of row 7 upset after its read in cycle 15 is a disturbed cell} -body {
+    post upset_last_row.dat
+} -match glob -result {0 {bit_errors = 1.000*read_errors = 0.000
+disturbed_cells = 1.000*}}
+
+test pattern-pause-no-fall {a word line that does not fall between its strobe and the next access fails} -body {
+    set rows [lmap line [split [string trim [synthetic]] \n] {lmap field $line {scan $field %g}}]
+    mold::pattern::pause $rows 1.2 7 15.575e-9 15.7e-9
+} -returnCodes error -result {the word line of row 7 does not fall between its strobe at 15575.0 ps and the next access at 15700.0 ps}
 
 test pattern-second-wordline {two word lines high at a strobe fail} -body {
     set rows [lmap line [split [string trim [synthetic]] \n] {lmap field $line {scan $field %g}}]
@@ -157,6 +193,32 @@ test pattern-strobes-whole {a run cut short fails where partial is not set} -bod
     set rows [lmap line [split [string trim [synthetic -cycles 9]] \n] {lmap field $line {scan $field %g}}]
     mold::pattern::strobes $rows 1.2
 } -returnCodes error -result {the data end at 8750.0 ps, before the read of row 1 in cycle 9}
+
+# The bench on the schematic sram6t_array8 at tt, 1.2 V, 27 C, with the
+# cell of row 0, column 0 given a Q-side pull-up of 1.5 um, which its access
+# device cannot overcome, so that it cannot be written from 1 to 0. Only a
+# cell that starts from the inverse of its first pattern is written that way
+# at (0,0), where the checkerboard holds 0 first.
+test pattern-bench-weak-write {a cell that cannot be written from 1 to 0 at (0,0) gives bit errors} -body {
+    set folder [file join $scratch weak_write]
+    file mkdir $folder
+    set weak [string map {"sram6t_bitcell " "sram6t_bitcell_weak "} [mold::files::read [file join $root cells sram6t_bitcell.spice]]]
+    if {![regsub -line {^(XPUL .* w=)\S+} $weak {\11.5u} weak]} {
+        error "the bitcell schematic has no device XPUL"
+    }
+    set array [mold::files::read [file join $root cells sram6t_array8.spice]]
+    if {![regsub -line {^(Xbit_0_0 .*) sram6t_bitcell$} $array {\1 sram6t_bitcell_weak} array]} {
+        error "the array schematic has no cell Xbit_0_0"
+    }
+    set parts [lmap cell {sram6t_bitcell sram6t_edge sram6t_strap} {mold::files::read [file join $root cells $cell.spice]}]
+    mold::files::write [file join $folder cells.spice] [join [concat $parts [list $weak $array]] \n]
+    set deck [mold::ngspice::bench_deck [file join $root benches pattern.sp] [file join $folder cells.spice] mos_tt 1.2 27]
+    mold::files::write [file join $folder run.sp] $deck
+    mold::ngspice::run $folder [file join $folder run.sp]
+    set figures [mold::pattern::figures $folder 1.2]
+    set first [lindex [split [mold::files::read [file join $folder pattern_reads.txt]] \n] 0]
+    list [expr {[dict get $figures bit_errors] > 0}] $first
+} -result {1 {cycle 8 row 0 bits 11010101}}
 
 # the Verilog model against the transistor-level reads
 test pattern-model-equal {the model's reads equal those of a correct run} -body {

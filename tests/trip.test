@@ -117,6 +117,33 @@ test trip-empty {an empty sweep fails} -body {
     mold::trip::write_trip {} 1.08
 } -returnCodes error -match glob -result {write trip: the sweep holds 0 points}
 
+# both sides, the weaker taken whichever side it is on, as in sample 7 of
+# the default Monte Carlo run
+foreach {name bl blb} {
+    bl-weaker 0.2685 0.3125
+    blb-weaker 0.3125 0.2685
+} {
+    test trip-both-sides-$name "the write trip is the smaller side's ($name)" -body {
+        set trips [mold::trip::both_sides [flip_at 1.08 $bl] [flip_at 1.08 $blb] 1.08]
+        lmap key {write_trip_mv write_trip_bl_mv write_trip_blb_mv} {format %.1f [dict get $trips $key]}
+    } -result [list 268.5 [format %.1f [expr {1000 * $bl}]] [format %.1f [expr {1000 * $blb}]]]
+}
+
+test trip-both-sides-blb-holds {a BLB side that never flips fails and is named} -body {
+    mold::trip::both_sides [flip_at 1.08 0.3] [write_rows 1.08 {expr {1.08}}] 1.08
+} -returnCodes error -match glob -result {write trip on the BLB side: the sweep does not end flipped*}
+
+test trip-both-sides-bl-empty {an empty BL side fails and is named} -body {
+    mold::trip::both_sides {} [flip_at 1.08 0.3] 1.08
+} -returnCodes error -result {write trip on the BL side: the sweep holds 0 points}
+
+test trip-bench-blb-missing {a write trip run without its BLB sweep fails} -body {
+    set folder [file join $root build tests trip bl_only]
+    file mkdir $folder
+    mold::files::write [file join $folder write_trip.dat] [join [lmap row [flip_at 1.08 0.3] {join $row}] \n]\n
+    mold::measure::bench write_trip $folder 1.08
+} -returnCodes error -match glob -result {data file *write_trip_blb.dat does not exist}
+
 # N-curve
 test ncurve-points {the zeros of a cubic N-curve are A, B and C} -body {
     set figures [mold::trip::ncurve [ncurve_rows 1.08 0.15 0.55 1.08] 1.08]

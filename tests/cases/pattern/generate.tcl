@@ -14,18 +14,27 @@ set offsets {0 250e-12 300e-12 575e-12 700e-12 750e-12}
 # The samples of a run as text. Options:
 #   -wrong {cycle column}   the read of that cycle senses the column wrongly
 #   -margin {cycle volts}   the read of that cycle has this differential
+#   -level {cycle column volts}  that cell's read has this differential in
+#                           the direction of its stored bit, negative for
+#                           the wrong sign
 #   -disturb {cycle row column}  that cell reads wrong on QB at that strobe
+#   -upset {cycle row column}    that cell flips at the word line's last
+#                           high sample of that cycle and stays flipped
 #   -cycles N               the data end after N cycles
 #   -last OFFSET            the last cycle ends after that sample index
 proc synthetic {args} {
     global vdd cycle offsets
-    set options [dict merge {-wrong {} -margin {} -disturb {} -cycles 32 -last end} $args]
+    set options [dict merge {-wrong {} -margin {} -level {} -disturb {} -upset {} -cycles 32 -last end} $args]
     set margins [dict create {*}[dict get $options -margin]]
+    set levels {}
+    foreach {k c volts} [dict get $options -level] {
+        dict set levels $k,$c $volts
+    }
 
-    # cell state on Q, every cell starting at 0
+    # cell state on Q, every cell starting at the inverse of the checkerboard
     for {set row 0} {$row < 8} {incr row} {
         for {set column 0} {$column < 8} {incr column} {
-            set state($row,$column) 0
+            set state($row,$column) [expr {1 - ($row + $column) % 2}]
         }
     }
     set lines {}
@@ -55,13 +64,21 @@ proc synthetic {args} {
                 set blb $vdd
                 if {$operation eq "read" && $index == 3} {
                     set bit $state($row,$c)
+                    set swing $margin
                     if {[dict get $options -wrong] eq [list $k $c]} {
                         set bit [expr {1 - $bit}]
                     }
+                    if {[dict exists $levels $k,$c]} {
+                        set swing [dict get $levels $k,$c]
+                    }
+                    if {$swing < 0} {
+                        set bit [expr {1 - $bit}]
+                        set swing [expr {-$swing}]
+                    }
                     if {$bit} {
-                        set blb [expr {$vdd - $margin}]
+                        set blb [expr {$vdd - $swing}]
                     } else {
-                        set bl [expr {$vdd - $margin}]
+                        set bl [expr {$vdd - $swing}]
                     }
                 }
                 append line " $bl $blb"
@@ -71,6 +88,12 @@ proc synthetic {args} {
             if {$operation eq "write" && $index == 4} {
                 for {set c 0} {$c < 8} {incr c} {
                     set state($row,$c) [expr {($row + $c + $phase) % 2}]
+                }
+            }
+            if {$index == 4 && [llength [dict get $options -upset]]} {
+                lassign [dict get $options -upset] upset_cycle upset_row upset_column
+                if {$upset_cycle == $k} {
+                    set state($upset_row,$upset_column) [expr {1 - $state($upset_row,$upset_column)}]
                 }
             }
             for {set r 0} {$r < 8} {incr r} {
@@ -99,6 +122,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     write_case wrong_first.dat [synthetic -wrong {8 0}]
     write_case wrong_last.dat [synthetic -wrong {31 7}]
     write_case disturbed.dat [synthetic -disturb {12 3 5}]
+    write_case upset_last_row.dat [synthetic -upset {15 7 3}]
     write_case missing_read.dat [synthetic -cycles 31]
     write_case missing_strobe.dat [synthetic -last 2]
     regsub { 1\.2 } [synthetic] { 1,2 } garbled

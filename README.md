@@ -84,7 +84,7 @@ The row of each finished point is added to build/sweep/results.partial.csv befor
 | wpg_um, wpd_um, wpu_um, l_um | um | snapped widths of PG, PD and PU, and the length |
 | vdd_v, temp_c | V, C | supply and temperature |
 | read_snm_mv, hold_snm_mv | mV | SNM of the read and hold butterflies, smaller lobe |
-| write_trip_mv | mV | BL voltage at which Q and QB cross, BL swept down from VDD with the wordline on |
+| write_trip_mv | mV | the smaller of the two sides' trips, as in the write_trip bench |
 | svnm_mv, wtv_mv | mV | N-curve voltages from A to B and from B to C |
 | sinm_ua, wti_ua | uA | N-curve peak currents between A and B and between B and C, as magnitudes |
 | current_ratio | | saturation current of PD over that of PG, both at VGS = VDS = VDD |
@@ -110,7 +110,7 @@ The sweep simulates the schematic, whose models estimate the wiring with their p
 
 `mold mc` simulates one sizing at one corner, supply and temperature with the kit's mismatch, so that the spread of a candidate can be seen before it is drawn. Each sample gives read SNM, hold SNM and write trip, taken by the analyses and the code of the sweep. The corner's section with mismatch (mos_tt_mismatch for mos_tt) is loaded, and a corner whose library has no such section is refused. The sizing must lie within the ranges of the leaf above. `mold mc -cell sram8t` samples the 8T with its wread, `-wread`, whose read SNM is the half-selected one, and writes to build/mc_sram8t/.
 
-Sample k of seed S runs with the ngspice seed 100000 S + k, so every sample has its own seed, a run of 4 samples gives the first 4 of a run of 400, and `-first k -runs 1` repeats sample k alone. The seed is a whole number from 0 to 42948 and the samples are numbered from 1 to 99999, so that every ngspice seed fits in 32 bits. Each sample is one deck in build/mc/samplek/, in the queue and on the workers of the sweep, and each finished sample prints a progress line. The results go to build/mc/results.csv in sample order, with the columns sample, seed, read_snm_mv, hold_snm_mv and write_trip_mv. build/mc/summary.txt gives, for each figure, the mean, σ with the divisor n − 1, the mean less 3σ and the smallest value with its sample. The finished samples go to build/mc/results.partial.csv as the points of the sweep do, and results.csv and summary.txt are renamed into place together when all samples have finished. A sample that fails ends the command non-zero, and a run that fails or is killed leaves results.csv and summary.txt of the earlier complete run as they were. `make mc` runs 40 samples and `make mc-long` 400, both at the chosen sizing, and doc/mc.md records the figures of `make mc-long`. Its histogram of read SNM is one of the plots that `make plots` draws, as described under Plots.
+Sample k of seed S runs with the ngspice seed 100000 S + k, so every sample has its own seed, a run of 4 samples gives the first 4 of a run of 400, and `-first k -runs 1` repeats sample k alone. The seed is a whole number from 0 to 21473 and the samples are numbered from 1 to 99999, so that every ngspice seed fits a signed 32-bit number, which is how ngspice reads it. ngspice drops a larger seed with a warning and then draws a new mismatch at every reset, so the figures of one sample would come from different cells. Every warning of ngspice that it dropped an option is an error of the run. Each sample is one deck in build/mc/samplek/, in the queue and on the workers of the sweep, and each finished sample prints a progress line. The results go to build/mc/results.csv in sample order, with the columns sample, seed, read_snm_mv, hold_snm_mv and write_trip_mv. build/mc/summary.txt gives, for each figure, the mean, σ with the divisor n − 1, the mean less 3σ and the smallest value with its sample. The finished samples go to build/mc/results.partial.csv as the points of the sweep do, and results.csv and summary.txt are renamed into place together when all samples have finished. A sample that fails ends the command non-zero, and a run that fails or is killed leaves results.csv and summary.txt of the earlier complete run as they were. `make mc` runs 40 samples and `make mc-long` 400, both at the chosen sizing, and doc/mc.md records the figures of `make mc-long`. Its histogram of read SNM is one of the plots that `make plots` draws, as described under Plots.
 
 ## Selection
 
@@ -268,15 +268,17 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | bench | condition | figures |
 | --- | --- | --- |
 | snm | one storage node forced and swept, the other read, then the other way round, wordline off and on | hold_snm_mv, read_snm_mv |
-| write_trip | wordline on, BLB at VDD, BL swept down from VDD with Q holding 1 | write_trip_mv |
+| write_trip | wordline on, BLB at VDD and BL swept down from VDD with Q holding 1, then BL at VDD and BLB swept down with QB holding 1 | write_trip_mv, the smaller side, as the SNM is the smaller lobe; write_trip_bl_mv and write_trip_blb_mv |
 | qcrit | a double-exponential current drawn from Q holding 1, bisection on the charge from 0.5 to 20 fC in 12 steps, for pulses of 2/20 ps and 5/50 ps | qcrit_fc, the smaller of the two |
-| write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the cell's supply over the 1 ns cycle from 100 ps) |
+| write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the energy of the supply and both bit line drivers over the 1 ns cycle from 100 ps) |
 | leakage | wordline off, both bit lines at VDD, each stored value | leakage_pa, the larger current drawn from the supply and both bit lines |
 | drv | the hold butterfly at 57 supplies from 40 to 600 mV | drv_mv, the lowest supply from which the hold SNM stays above zero |
 | column | a read of row 15 of sram6t_col16, for each stored value | bl_diff_mv, t_100mv_ps, bl_diff_one_mv, bl_diff_zero_mv |
 | pattern | the checkerboard and its inverse written and read on sram6t_array8 | bit_errors, cycles, read_errors, disturbed_cells, min_differential_mv |
 
 A result that depends on the stored state is accepted only when the run starts and ends in the intended states. The write trip needs Q less QB of at least VDD/2 at its first point, at most minus VDD/2 at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
+
+The write power counts every source of the bench that feeds the cell. The bit line on the side of the rising node charges Q through the access device and carries the current of the fight with the pull-down. The word line's driver is left out, as it belongs to the row. tests/benches.test sets the energy against a hand figure at tt, 1.08 V, 27 C, VDD times the sum of two charges. The switched charge is what the cell's capacitances take from the VDD-level sources between the start and end states, found with ideal sources that ramp Q and QB in 200 and 400 ps, so that the DC currents of the forced cell, which grow with the ramp's length, drop out. The short-circuit share is the charge through meters in the source legs of the pull-down on Q and the pull-up on QB during the write, less those legs' part of the switched charge. The bench and the hand figure must agree within 15 %, on the beta 2 schematic and on its drawn and extracted leaf.
 
 ### Column read
 
@@ -310,7 +312,7 @@ Both figures were made by `make column-hand` at commit da8fde5, on the compacted
 
 ### Pattern test
 
-The pattern bench writes the checkerboard, in which cell r, c holds (r + c) mod 2 on Q, into every row of the extracted sram6t_array8, reads each row back, and does the same with the inverse, one word line per cycle. It runs at the three corners of the pattern rows, tt at 1.2 V and 27 C, ss at 1.08 V and 125 C, and ff at 1.32 V and -40 C. Every cell starts with 0 on Q. The precharge switches, the write drivers and the sense are ideal and in the bench, and the array is not.
+The pattern bench writes the checkerboard, in which cell r, c holds (r + c) mod 2 on Q, into every row of the extracted sram6t_array8, reads each row back, and does the same with the inverse, one word line per cycle. It runs at the three corners of the pattern rows, tt at 1.2 V and 27 C, ss at 1.08 V and 125 C, and ff at 1.32 V and -40 C. Every cell starts from the inverse of the checkerboard, the first pattern written into it, so that every cell is written from 1 to 0 and from 0 to 1. The precharge switches, the write drivers and the sense are ideal and in the bench, and the array is not.
 
 | cycles | access |
 | --- | --- |
@@ -330,7 +332,7 @@ The pattern bench writes the checkerboard, in which cell r, c holds (r + c) mod 
 
 The cycle follows from the column bench. Its slowest time to 100 mV is 114.8 ps, at ss, 1.08 V and 125 C on the 16-row column, whose bit lines carry twice the cells of this array. The strobe comes 2.6 times that time after the word line's 50 % point, and the word line stays up 150 ps after it. The bit lines then have 350 ps of precharge, from 800 ps to 150 ps of the next cycle.
 
-The sense takes a read bit as 1 where BL less BLB is above zero at the strobe, and as 0 where it is below. A read bit that differs from the one last written, or a differential of exactly zero, is a read error. At every read strobe each cell of the other rows must hold its last written value, read from QB against VDD/2, and at the end of the run every cell must. A cell that does not is a disturbed cell. bit_errors is the sum of read errors and disturbed cells, cycles the number of accesses that the run completed, and min_differential_mv the smallest differential at a strobe in the sense of the written bit, negative for a wrong read. The post script gives no figure and exits non-zero when an access of the sequence is missing from the data, when a word line rises out of the sequence, when another word line is high at a strobe, and when the data end before the last strobe. It writes the sensed words to pattern_reads.txt in its run folder.
+The sense takes a read bit as 1 where BL less BLB is at least 100 mV at the strobe, the limit of the bitline differential row, as 0 where it is at most -100 mV, and as x between. A read bit that differs from the one last written is a read error, so a read is right only with 100 mV in the direction of the written bit. At every read strobe each cell of the other rows must hold its last written value, read from QB against VDD/2. Every cell must hold it again after the last read of the checkerboard, halfway from the fall of that word line to the rise of the next, since row 7 is written again before any later read, and at the end of the run. A cell that does not is a disturbed cell. bit_errors is the sum of read errors and disturbed cells, cycles the number of accesses that the run completed, and min_differential_mv the smallest differential at a strobe in the sense of the written bit, negative for a wrong read. The post script gives no figure and exits non-zero when an access of the sequence is missing from the data, when a word line rises out of the sequence, when another word line is high at a strobe, and when the data end before the last strobe. It writes the sensed words to pattern_reads.txt in its run folder.
 
 | corner | bit errors | cycles | smallest differential at the strobe |
 | --- | --- | --- | --- |
@@ -340,7 +342,7 @@ The sense takes a read bit as 1 where BL less BLB is above zero at the strobe, a
 
 These figures come from the signoff run of `.ci/run` at commit 8d27ea2. The deck uses KLU, a shunt of 1 TOhm from every node to ground and a largest step of 50 ps. doc/performance.md gives the runs that chose them and the comparison with the default solver and a 1 ps step.
 
-tests/pattern.test judges hand-made outputs of the bench in tests/cases/pattern/, written by its generate.tcl. A correct run gives no error, one wrong bit in the first or the last read gives one, and a cell of another row changed at one read gives one. A run that ends before its last read or its last strobe, a field that is no number and an empty file fail. The smallest differential is taken whether it comes first or last.
+tests/pattern.test judges hand-made outputs of the bench in tests/cases/pattern/, written by its generate.tcl. A correct run gives no error, one wrong bit in the first or the last read gives one, a cell of another row changed at one read gives one, and so does a cell of row 7 upset after its read in cycle 15. Two cells of one read with 99 and 101 mV, a wrong sign or exactly 0 in the written direction, in both orders, give one error at the weaker cell. The test also runs the bench on the schematic sram6t_array8 at tt, 1.2 V, 27 C with a cell at row 0, column 0 whose Q-side pull-up is widened to 1.5 um, so that it cannot be written from 1 to 0, and requires bit errors. A run that ends before its last read or its last strobe, a field that is no number and an empty file fail. The smallest differential is taken whether it comes first or last.
 
 ## Faults
 
@@ -351,12 +353,13 @@ Each planted fault is a patch under tests/faults/ that `signoff run` applies to 
 | pd_half_width | halves PD in the leaf sizing and in cells/sram6t_bitcell.spice | `make leaf` | spec:read_snm_guarantee_fs |
 | bl_q_short | adds a via from BL on Metal2 to Q at the pull-up contact of the bitcell, on a Metal1 pad drawn to the rules | `make leaf` and `make tile` | lvs |
 | bl_q_short_pattern | the patch of bl_q_short | `make leaf` and `make tile` | spec:pattern_errors |
+| access_off_pattern | places at row 0, column 0 of each array a copy of the bitcell whose BL-side access gate is cut from the word line and tied to ground by a Metal1 bar in the top cell | `make leaf` and `make tile` | spec:pattern_errors |
 | poly_active_space | brings a cross-coupling poly pad 0.05 um from the pull-down diffusion, in the bitcell and the edge leaf | none | `mold leaf`, which must stop on the errors of Magic's rule check |
 | select_min_max | swaps min and max where the selector takes the worst condition | none | the selector tests |
 
 The short of BL to Q passes Magic's rule check, so mold leaf writes the faulty leaves and the LVS of `signoff` judges them. A spacing error never reaches signoff's DRC, because mold leaf writes no view of a leaf with errors. tests/leaf.test applies the patch of poly_active_space to a copy of the tool and requires that the refused run leaves no view in a new build folder and the earlier views unchanged in a used one.
 
-Under the short of BL to Q the layout no longer matches its schematic, so signoff names the extracted nets by the labels of the top cell alone. The pattern bench reads only the ports and the QB labels, which the short leaves apart, and so it runs on that layout and counts its errors.
+Under the short of BL to Q the layout no longer matches its schematic, so signoff names the extracted nets by the labels of the top cell alone. The pattern bench reads only the ports and the QB labels, which the short leaves apart, and so it runs on that layout and counts its errors. The same holds for the access device held off. Its cell reads with BL at VDD on both sides of the written bit, and only the differential of 100 mV in the written direction tells such a read from a good one.
 
 ## Views
 
