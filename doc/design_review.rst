@@ -151,3 +151,43 @@ These rows are those of the section "Review of the next release (8T cell and per
      - One sizing file per cell, sizing/sram6t.tcl and sizing/sram8t.tcl with wread, and the selector's rows go only into the sized cell's configuration. A candidate is a full sizing with its wread.
      - tests/sram8t.test sram8t-choose-leaves-6t and sram8t-choose-leaves-8t, which compare both cells' sizing files, rows and configurations byte for byte after each -choose, and sram8t-select-sram8t_wread in both row orders
 
+
+Review of the benches
+---------------------
+
+A review of the benches and their code, with ngspice runs on scratch copies, found five defects in figures that the project reports. Each row names the repair and the test that failed before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - The pattern bench took a read as right when its differential had the written sign and was not exactly 0. With the BL-side access device of cell (0,0) held off, coupling from the word line left 16.3 mV in the written direction and the bench counted no error.
+     - high
+     - A read bit is 1 or 0 only with at least 100 mV, the limit of the bitline differential row, in that direction, and x otherwise. The smallest differential is reported as before.
+     - tests/pattern.test pattern-sense-*, two cells of one read in both orders; the fault access_off_pattern of ``signoff run``, which must fail spec:pattern_errors
+   * - B2
+     - Every cell started with 0 on Q, so half of the cells were only ever written from 0 to 1, and a cell that could not be written from 1 to 0 passed at (0,0). Row 7 was not checked after its read in cycle 15, because cycle 23 overwrites it first.
+     - high
+     - Each cell starts from the inverse of the first pattern written into it. Every row is checked halfway between the fall of the word line of cycle 15 and the rise of that of cycle 16.
+     - tests/pattern.test pattern-bench-weak-write, on the schematic array at tt, 1.2 V, 27 C, and pattern-post-upset-last-row
+   * - B3
+     - ``mold mc -seed 30000`` gave ngspice seeds past a signed 32-bit number, which ngspice dropped with a warning, drawing a new mismatch at every reset, so the figures of one sample came from different cells.
+     - high
+     - The seed is at most 21473, so that seed 100000 S + k fits for every sample up to 99999, and every warning of a dropped option is an error of the run.
+     - tests/options.test options-mc-seed-*; tests/mc.test mc-option-last, mc-option-seed-large and mc-ngspice-seed-past; tests/ngspice.test ngspice-option-dropped
+   * - B4
+     - The Monte Carlo write trip was taken on the BL side only, so a sample with a weaker BLB side reported the stronger side.
+     - medium
+     - The write trip of the sweep, ``mold mc`` and the write_trip benches is the smaller of the two sides, each swept from its own stored state.
+     - tests/trip.test trip-both-sides-*, in both orders; tests/mc.test mc-trip-transient on each side of the weakest sample
+   * - B5
+     - The write power counted the cell's supply alone, although the bit line driver charges Q in the same write.
+     - medium
+     - The write power is the energy of every source that feeds the cell, the supply and both bit line drivers, over the cycle.
+     - tests/measure.test write-power-bitline and write-power-sources; tests/benches.test write-power-hand and write-power-hand-drawn, against the switched charge and the short-circuit share

@@ -194,6 +194,25 @@ test pattern-strobes-whole {a run cut short fails where partial is not set} -bod
     mold::pattern::strobes $rows 1.2
 } -returnCodes error -result {the data end at 8750.0 ps, before the read of row 1 in cycle 9}
 
+# The bench's initial conditions: QB of every cell at the inverse of the
+# value on Q that it holds before its first write.
+test pattern-bench-initial {every cell of the bench starts from the inverse of its first pattern} -body {
+    set found {}
+    foreach {all row column value} [regexp -all -inline {v\(xdut\.xbit_(\d+)_(\d+)\.qb\)=(\S+)} [mold::files::read [file join $root benches pattern.sp]]] {
+        dict set found $row,$column $value
+    }
+    set wrong {}
+    for {set row 0} {$row < 8} {incr row} {
+        for {set column 0} {$column < 8} {incr column} {
+            set wanted [expr {[mold::pattern::initial $row $column] ? "0" : "{vdd}"}]
+            if {![dict exists $found $row,$column] || [dict get $found $row,$column] ne $wanted} {
+                lappend wrong $row,$column
+            }
+        }
+    }
+    list [dict size $found] $wrong
+} -result {64 {}}
+
 # The bench on the schematic sram6t_array8 at tt, 1.2 V, 27 C, with the
 # cell of row 0, column 0 given a Q-side pull-up of 1.5 um, which its access
 # device cannot overcome, so that it cannot be written from 1 to 0. Only a

@@ -276,7 +276,7 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | column | a read of row 15 of sram6t_col16, for each stored value | bl_diff_mv, t_100mv_ps, bl_diff_one_mv, bl_diff_zero_mv |
 | pattern | the checkerboard and its inverse written and read on sram6t_array8 | bit_errors, cycles, read_errors, disturbed_cells, min_differential_mv |
 
-A result that depends on the stored state is accepted only when the run starts and ends in the intended states. The write trip needs Q less QB of at least VDD/2 at its first point, at most minus VDD/2 at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
+A result that depends on the stored state is accepted only when the run starts and ends in the intended states. Each side of the write trip needs the node that stores 1 at least VDD/2 above the other at its first point, at least VDD/2 below it at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
 
 The write power counts every source of the bench that feeds the cell. The bit line on the side of the rising node charges Q through the access device and carries the current of the fight with the pull-down. The word line's driver is left out, as it belongs to the row. tests/benches.test sets the energy against a hand figure at tt, 1.08 V, 27 C, VDD times the sum of two charges. The switched charge is what the cell's capacitances take from the VDD-level sources between the start and end states, found with ideal sources that ramp Q and QB in 200 and 400 ps, so that the DC currents of the forced cell, which grow with the ramp's length, drop out. The short-circuit share is the charge through meters in the source legs of the pull-down on Q and the pull-up on QB during the write, less those legs' part of the switched charge. The bench and the hand figure must agree within 15 %, on the beta 2 schematic and on its drawn and extracted leaf.
 
@@ -336,11 +336,11 @@ The sense takes a read bit as 1 where BL less BLB is at least 100 mV at the stro
 
 | corner | bit errors | cycles | smallest differential at the strobe |
 | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0 | 32 | 878.1 mV |
-| ss, 1.08 V, 125 C | 0 | 32 | 494.0 mV |
-| ff, 1.32 V, -40 C | 0 | 32 | 1215.0 mV |
+| tt, 1.2 V, 27 C | 0 | 32 | 888.5 mV |
+| ss, 1.08 V, 125 C | 0 | 32 | 500.4 mV |
+| ff, 1.32 V, -40 C | 0 | 32 | 1223.1 mV |
 
-These figures come from the signoff run of `.ci/run` at commit 8d27ea2. The deck uses KLU, a shunt of 1 TOhm from every node to ground and a largest step of 50 ps. doc/performance.md gives the runs that chose them and the comparison with the default solver and a 1 ps step.
+These figures come from the signoff run of `.ci/run` on a clean clone at commit e98ecc0, the first with every cell written both ways. At commit 8d27ea2, with every cell starting at 0 on Q, the same corners gave 878.1, 494.0 and 1215.0 mV. The deck uses KLU, a shunt of 1 TOhm from every node to ground and a largest step of 50 ps. doc/performance.md gives the runs that chose them and the comparison with the default solver and a 1 ps step.
 
 tests/pattern.test judges hand-made outputs of the bench in tests/cases/pattern/, written by its generate.tcl. A correct run gives no error, one wrong bit in the first or the last read gives one, a cell of another row changed at one read gives one, and so does a cell of row 7 upset after its read in cycle 15. Two cells of one read with 99 and 101 mV, a wrong sign or exactly 0 in the written direction, in both orders, give one error at the weaker cell. The test also runs the bench on the schematic sram6t_array8 at tt, 1.2 V, 27 C with a cell at row 0, column 0 whose Q-side pull-up is widened to 1.5 um, so that it cannot be written from 1 to 0, and requires bit errors. A run that ends before its last read or its last strobe, a field that is no number and an empty file fail. The smallest differential is taken whether it comes first or last.
 

@@ -7,7 +7,7 @@ This page is generated; do not edit it. It is written by `mold datasheet` from b
 | item | value |
 | --- | --- |
 | command | `signoff run signoff/sram6t.toml` |
-| commit | 4d8e56c |
+| commit | e98ecc0 |
 | verdict | OPEN |
 
 signoff ended its output with the line below.
@@ -64,7 +64,7 @@ Each figure is the worst that signoff judged at the corner, over the sweep or th
 | hold_snm | at least 250 mV |  | 409.83 | 433.15 | 386.02 | 418.33 | 392.91 |  |  |  | 136.02 | 54.4 | ff_1v08 temp=125 | met |
 | write_trip | at least 150 mV |  | 301.59 | 272.58 | 330.61 | 242.6 | 361.59 |  |  |  | 92.598 | 61.7 | sf_1v08 temp=-40 | met |
 | read_snm_mc | at least 30 mV |  | 187.14 |  |  |  |  |  |  |  | 157.14 | 523.8 | tt_1v08, 3sigma of 40 samples | met |
-| bitline_differential | at least 100 mV |  |  |  |  |  |  | 895.24 |  |  | 795.24 | 795.2 | ss_1v08_hot | met |
+| bitline_differential | at least 100 mV |  |  |  |  |  |  | 895.2 |  |  | 795.2 | 795.2 | ss_1v08_hot | met |
 | bitcell_area | at most 8 um2 |  |  |  |  |  |  |  |  | 7.2688 | 0.7312 | 9.14 | the bounding box of sram6t_bitcell | met |
 | pattern_errors | at most 0 | 0 |  |  |  |  |  | 0 | 0 |  | 0 | - | typical | met |
 | pattern_cycles | at least 16 | 32 |  |  |  |  |  | 32 | 32 |  | 16 | 100.0 | typical | met |
@@ -75,7 +75,7 @@ Each figure is the worst that signoff judged at the corner, over the sweep or th
 | read_snm_guarantee_fs | at least 170.6 mV |  |  |  |  |  | 181.16 |  |  |  | 10.556 | 6.19 | fs_1v08 temp=125 | met |
 | qcrit_constraint | at least 3 fC |  | 4.106 | 4.044 | 4.163 | 4.182 | 4.002 |  |  |  | 1.002 | 33.4 | fs_1v08 temp=125 vdd=1.08 | met |
 | write_time_constraint | at most 200 ps |  | 114.35 | 149.28 | 91.62 | 119.48 | 114.67 |  |  |  | 50.715 | 25.4 | ss_1v08 temp=125 vdd=1.08 | met |
-| write_power_constraint | at most 20 uW |  | 4.793 | 4.687 | 4.98 | 5.405 | 4.28 |  |  |  | 14.595 | 73.0 | sf_1v08 temp=125 vdd=1.32 | met |
+| write_power_constraint | at most 20 uW |  | 8.377 | 8.135 | 8.807 | 9.005 | 8.021 |  |  |  | 10.995 | 55.0 | sf_1v08 temp=125 vdd=1.32 | met |
 
 ### Stretch rows
 
@@ -85,7 +85,7 @@ These rows are measured and printed, and gate nothing.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | qcrit | at least 3 fC |  | 4.106 | 4.044 | 4.163 | 4.182 | 4.002 | 1.002 | 33.4 | fs_1v08 temp=125 | met |
 | write_time | at most 200 ps |  | 114.35 | 149.28 | 91.62 | 119.48 | 114.67 | 50.715 | 25.4 | ss_1v08 temp=125 | met |
-| write_power | at most 20 uW |  | 3.073 | 2.993 | 3.184 | 3.558 | 2.691 | 16.442 | 82.2 | sf_1v08 temp=-40 | met |
+| write_power | at most 20 uW |  | 5.193 | 5.01 | 5.482 | 5.613 | 4.951 | 14.387 | 71.9 | sf_1v08 temp=125 | met |
 | leakage | at most 500 pA | 25.931 |  |  |  |  |  | 474.07 | 94.8 | typical | met |
 | retention_voltage | at most 400 mV |  | 80 | 90 | 80 | 100 | 150 | 250 | 62.5 | fs_1v08 temp=-40 | met |
 
@@ -147,6 +147,7 @@ These rows of signoff/pending name what is not built or not met yet besides the 
 | sram8t:spec:pattern_* | the 8T pattern bench and the extracted sram8t_array8 that it runs on are not built yet |
 | sram_periph:spec:* | the periphery configuration and sram6t_slice16 are not built yet, so none of the 4 rows of the locked periphery limits is measured |
 | mold:cell:sram8t | the 8T leaves sram8t_bitcell, sram8t_edge and sram8t_strap and the arrays sram8t_col16, sram8t_array8 and sram8t_array16 are not drawn yet; the cell is sized on its schematic |
+| mold:cell:sramc | the SRAM-C cell, the 6T with a comb capacitor between Q and QB above it, is not sized or drawn yet, so none of the rows of the locked SRAM-C limits is measured and signoff/sramc.toml does not exist |
 | mold:cell:periphery | the precharge and column-mux periphery with Liberty views is not designed yet |
 
 ## Plots

@@ -2,7 +2,7 @@
 
 ## Sweep
 
-The default sweep holds 225 points: five beta values, one pu, five corners, three supplies and three temperatures. Each point gives four butterflies with the N-curve, the write trip, the saturation currents, two leakage operating points, the Qcrit bisection for two pulses, one write transient and the retention grid.
+The default sweep holds 225 points: five beta values, one pu, five corners, three supplies and three temperatures. Each point gives four butterflies with the N-curve, the write trip of each side, the saturation currents, two leakage operating points, the Qcrit bisection for two pulses, one write transient and the retention grid.
 
 Each point is one ngspice deck that loads the models of its corner, and all 225 decks wait in one queue. A worker takes the next deck as soon as its last one ends, so every core stays busy until the queue is empty. Starting ngspice and reading the corner's models takes 0.17 s (median of ten `ngspice -b` runs of a deck that holds only the model line and the bitcell of the point below), against about 12 s for the point's analyses, so loading the models once a point costs little.
 
@@ -158,4 +158,14 @@ The first timing at commit 6b7d401, before Qcrit, write, leakage and retention w
 | whole run | 14 min 04 s, 21 min 10 s of CPU | |
 | 8T block | 2 min 51 s: 35 s of tests and 2 min 16 s of signoff | 20 min |
 | 6T block | 11 min 13 s | 20 min |
+
+The repairs of commit e98ecc0 add the fault access_off_pattern, which runs the pattern bench at its three corners on the faulted 8x8 array, the pattern bench on the schematic array in tests/pattern.test, the write power's hand check in tests/benches.test, and a second write trip sweep in every sweep point, Monte Carlo sample and write_trip bench. `bash .ci/run` was timed on a clean clone at that commit under `taskset -c 0,1`, with an empty HOME and CI=true, while `make datasheet` ran on four other cores and `mold sweep` on two more. It passed, with 766 unit tests and one listed miss. The 8T block was then timed alone in the same clone under the same taskset, as above.
+
+| block | wall time | budget |
+| --- | --- | --- |
+| whole run | 20 min 25 s, 33 min 32 s of CPU | |
+| 8T block | 3 min 02 s: 35 s of tests and 2 min 27 s of signoff | 15 min |
+| 6T block | 17 min 23 s | 20 min |
+
+Its signoff run of signoff/sram6t.toml printed drc 17 s, lvs 12 s, pex 22 s, spec 411 s and faults 284 s, against 158 s of faults in a run at commit e90b622 before the new fault. The runs on the other cores share the machine's memory and may have slowed this one.
 

@@ -12,13 +12,15 @@ Each figure is the worst over the five process corners, the three supplies and t
 
 | beta | read SNM (mV) | Qcrit (fC) | write time (ps) | write power (uW) | constraints met |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 138.1 | 2.09 | 65.7 | 2.22 | write time, power |
-| 1.5 | 141.7 | 2.46 | 79.7 | 2.67 | write time, power |
-| 2 | 155.5 | 2.77 | 91.9 | 3.17 | write time, power |
-| 2.5 | 168.9 | 3.06 | 104.0 | 3.71 | all |
-| 3 | 180.6 | 3.34 | 115.9 | 4.27 | all |
+| 1 | 138.1 | 2.09 | 65.7 | 3.67 | write time, power |
+| 1.5 | 141.7 | 2.46 | 79.7 | 4.38 | write time, power |
+| 2 | 155.5 | 2.77 | 91.9 | 5.29 | write time, power |
+| 2.5 | 168.9 | 3.06 | 104.0 | 6.25 | all |
+| 3 | 180.6 | 3.34 | 115.9 | 7.26 | all |
 
 Qcrit alone decides the feasible set, which is {2.5, 3}. Every beta meets the write time and power constraints with a wide margin. Beta 3 has the larger worst read SNM and was picked. With `-pick area` the same sweep gives beta 2.5.
+
+The write power of the table counts the supply and both bit line drivers, as it has since commit e98ecc0. Its column comes from `bin/mold sweep -jobs 2` and `bin/mold select -qmin 3fC -tmax 200ps -pmax 20uW` on a clean clone at that commit, which found the same feasible set and the same pick, and every other column of the table unchanged. Before that commit the write power counted the cell's supply alone, and the same sweep gave 2.22, 2.67, 3.17, 3.71 and 4.27 uW from beta 1 to 3. The tables of the extracted cell below were measured before that commit, and their write power rows count the supply alone. The signoff run of `bash .ci/run` at commit e98ecc0 gives 9.005 uW for write_power_constraint, at sf, 1.32 V, 125 C, and 5.613 uW for the stretch row write_power, at sf, 1.08 V, 125 C, on the compacted cell.
 
 ## Extracted cell
 
@@ -98,18 +100,20 @@ Each figure is the worst over the corners and temperatures, taken on the schemat
 
 | beta | wread (um) | read SNM (mV) | Qcrit (fC) | write time (ps) | write power (uW) | estimated area (um2) | constraints met |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1.5 | 0.2 | 141.7 | 2.48 | 88.3 | 1.80 | 8.8125 | write time, power |
-| 1.5 | 0.3 | 141.7 | 2.48 | 92.4 | 1.82 | 8.8125 | write time, power |
-| 1.5 | 0.4 | 141.7 | 2.49 | 96.4 | 1.84 | 9.0625 | write time, power |
-| 2 | 0.2 | 155.5 | 2.79 | 100.2 | 2.13 | 8.8125 | write time, power |
-| 2 | 0.3 | 155.5 | 2.79 | 104.2 | 2.16 | 8.8125 | write time, power |
-| 2 | 0.4 | 155.5 | 2.80 | 108.3 | 2.18 | 9.0625 | write time, power |
-| 2.5 | 0.2 | 168.9 | 3.08 | 111.8 | 2.48 | 9.0000 | all |
-| 2.5 | 0.3 | 168.9 | 3.09 | 115.5 | 2.51 | 9.0000 | all |
-| 2.5 | 0.4 | 168.9 | 3.10 | 119.3 | 2.54 | 9.2500 | all |
-| 3 | 0.2 | 180.6 | 3.37 | 123.2 | 2.84 | 9.1875 | all |
-| 3 | 0.3 | 180.6 | 3.39 | 126.7 | 2.87 | 9.1875 | all |
-| 3 | 0.4 | 180.6 | 3.40 | 130.2 | 2.90 | 9.4375 | all |
+| 1.5 | 0.2 | 141.7 | 2.48 | 88.3 | 2.85 | 8.8125 | write time, power |
+| 1.5 | 0.3 | 141.7 | 2.48 | 92.4 | 2.92 | 8.8125 | write time, power |
+| 1.5 | 0.4 | 141.7 | 2.49 | 96.4 | 2.98 | 9.0625 | write time, power |
+| 2 | 0.2 | 155.5 | 2.79 | 100.2 | 3.43 | 8.8125 | write time, power |
+| 2 | 0.3 | 155.5 | 2.79 | 104.2 | 3.50 | 8.8125 | write time, power |
+| 2 | 0.4 | 155.5 | 2.80 | 108.3 | 3.57 | 9.0625 | write time, power |
+| 2.5 | 0.2 | 168.9 | 3.08 | 111.8 | 4.04 | 9.0000 | all |
+| 2.5 | 0.3 | 168.9 | 3.09 | 115.5 | 4.12 | 9.0000 | all |
+| 2.5 | 0.4 | 168.9 | 3.10 | 119.3 | 4.21 | 9.2500 | all |
+| 3 | 0.2 | 180.6 | 3.37 | 123.2 | 4.67 | 9.1875 | all |
+| 3 | 0.3 | 180.6 | 3.39 | 126.7 | 4.77 | 9.1875 | all |
+| 3 | 0.4 | 180.6 | 3.40 | 130.2 | 4.87 | 9.4375 | all |
+
+The write power column counts the supply and both bit line drivers. It comes from the same sweep command and `bin/mold select -cell sram8t` on a clean clone at commit e98ecc0, which found the same feasible set and the same pick, and every other column of the table unchanged. At commit 98787a1 the write power counted the cell's supply alone, from 1.80 to 2.90 uW.
 
 Qcrit decides the feasible set again, beta 2.5 and 3. The estimate gives beta 2.5 with wread 0.2 and 0.3 um the same smallest area, 9.0 um2, and the tie goes to the smaller sizing, wread 0.2 um. Every candidate's estimate is over the 8 um2 of the 8T's area row, which stays open in signoff/pending until the leaf is drawn.
 
