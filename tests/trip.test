@@ -117,8 +117,9 @@ test trip-empty {an empty sweep fails} -body {
     mold::trip::write_trip {} 1.08
 } -returnCodes error -match glob -result {write trip: the sweep holds 0 points}
 
-# both sides, the weaker taken whichever side it is on, as in sample 7 of
-# the default Monte Carlo run
+# both sides, the weaker taken whichever side it is on, with sides near
+# those of sample 7 of `mold mc` at its defaults, 312.6 mV on BL and
+# 268.6 mV on BLB
 foreach {name bl blb} {
     bl-weaker 0.2685 0.3125
     blb-weaker 0.3125 0.2685
