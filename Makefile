@@ -15,7 +15,7 @@ LEAF_FILES := $(foreach cell,$(LEAVES),build/mag/$(cell).mag build/gds/$(cell).g
 array_files = build/gds/$(1).gds build/cells/$(1).spice build/lef/$(1).lef build/verilog/$(1).v
 ARRAY_FILES := $(foreach cell,$(ARRAYS),$(call array_files,$(cell)))
 
-.PHONY: all leaf schematic8t tile views slices area area-row corners rules sweep select sweep8t select8t sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff signoff8t datasheet pending clean
+.PHONY: all leaf schematic8t tile views slices area area-row corners rules rules-figures sweep select sweep8t select8t sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff signoff8t datasheet pending clean
 
 all: leaf tile schematic8t
 
@@ -71,15 +71,27 @@ corners:
 	signoff run signoff/leaf_corners.toml -D corner=least --only drc,lvs
 	signoff run signoff/leaf_corners.toml -D corner=most --only drc,lvs
 
-# The own rule scripts on every array: the edge ring read from the GDS,
-# the LEF's size and pins against the GDS's box and labels, and the nets
-# of the flat extraction that reach no device and no pin.
+# The own rule scripts: latch-up reach and wide-metal spacing on every leaf
+# and array, and on every array also the strap ties against the tiler's
+# reach, the edge ring, the LEF's size and origin against the GDS, and the
+# nets of the flat extraction that reach no device and no pin.
 rules: leaf tile
+	for cell in $(LEAVES); do \
+		$(PYTHON) rules/latchup.py build/gds/$$cell.gds $$cell && \
+		$(PYTHON) rules/wide_metal.py build/gds/$$cell.gds $$cell || exit 1; \
+	done
 	for cell in $(ARRAYS); do \
+		$(PYTHON) rules/latchup.py build/gds/$$cell.gds $$cell --reach "$$(cat build/tile/$$cell/strap_reach.txt)" && \
+		$(PYTHON) rules/wide_metal.py build/gds/$$cell.gds $$cell && \
 		$(PYTHON) rules/edge_ring.py build/gds/$$cell.gds && \
 		$(PYTHON) rules/lef_match.py build/lef/$$cell.lef build/gds/$$cell.gds && \
 		tclsh rules/floating_nets.tcl build/lef/$$cell.lef build/gds/$$cell.gds || exit 1; \
 	done
+
+# The figures of the latch-up and wide-metal scripts on every leaf and
+# array, for doc/rules.md.
+rules-figures: leaf tile
+	tclsh doc/rules.tcl doc/rules.md
 
 sweep:
 	$(MOLD) sweep

@@ -494,6 +494,10 @@ proc mold::tile {args} {
         file rename -force [file join $waiting [file tail $path]] $path
     }
     file delete $waiting
+
+    # The reckoned reach goes beside the .mag, for rules/latchup.py to
+    # hold the drawn strap ties to it.
+    mold::files::write [file join $work strap_reach.txt] [format "%.4f\n" $reach]
     set earlier $folder.old
     file delete -force $earlier
     if {[file exists $folder]} {

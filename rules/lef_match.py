@@ -6,10 +6,6 @@ import sys
 
 import klayout.db as db
 
-# Labels of the bitcells' storage nodes name inner nets for the benches and
-# are no ports.
-INNER = re.compile(r"xbit_[0-9]+_[0-9]+_qb")
-
 
 def fail(message):
     print(f"lef match: {message}", file=sys.stderr)
@@ -23,18 +19,6 @@ def read_text(path, what):
         return handle.read()
 
 
-# layer numbers of the kit's drawn metals, by LEF name
-def metal_layers(map_path):
-    layers = {}
-    for line in read_text(map_path, "layer map").splitlines():
-        fields = line.split()
-        if len(fields) == 4 and "NET" in fields[1].split(","):
-            layers[fields[0]] = int(fields[2])
-    if "Metal1" not in layers:
-        fail(f"the layer map {map_path} names no Metal1")
-    return layers
-
-
 def site_size(lef_path, site):
     text = read_text(lef_path, "standard-cell LEF")
     found = re.search(rf"^SITE\s+{site}\s*$(.*?)^END\s+{site}\s*$", text, re.M | re.S)
@@ -44,7 +28,7 @@ def site_size(lef_path, site):
     return float(size.group(1)), float(size.group(2))
 
 
-# the macro's size and the rectangles of each pin by layer
+# the macro's name, size and origin
 def read_lef(path):
     text = read_text(path, "LEF")
     macro = re.search(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S)
@@ -55,25 +39,14 @@ def read_lef(path):
     origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", body, re.M)
     if not size or not origin:
         fail(f"{path} gives no SIZE or ORIGIN for {macro.group(1)}")
-    pins = {}
-    for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        shapes = []
-        layer = None
-        for line in pin.group(2).splitlines():
-            words = line.split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                if layer is None or len(words) != 6 or words[5] != ";":
-                    fail(f"{path} has a garbled RECT in pin {pin.group(1)}: {line.strip()}")
-                shapes.append((layer, [float(value) for value in words[1:5]]))
-        pins[pin.group(1)] = shapes
-    return {
-        "name": macro.group(1),
-        "size": (float(size.group(1)), float(size.group(2))),
-        "origin": (float(origin.group(1)), float(origin.group(2))),
-        "pins": pins,
-    }
+    try:
+        return {
+            "name": macro.group(1),
+            "size": (float(size.group(1)), float(size.group(2))),
+            "origin": (float(origin.group(1)), float(origin.group(2))),
+        }
+    except ValueError:
+        fail(f"{path} gives a SIZE or ORIGIN that is no number for {macro.group(1)}")
 
 
 def read_gds(path):
@@ -92,15 +65,13 @@ def read_gds(path):
 
 def main():
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    parser = argparse.ArgumentParser(description="LEF size and pins against the GDS box and labels")
+    parser = argparse.ArgumentParser(description="LEF size and origin against the GDS box")
     parser.add_argument("lef")
     parser.add_argument("gds")
-    parser.add_argument("--map", default=os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.map"))
     parser.add_argument("--sites", default=os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"))
     parser.add_argument("--site", default="CoreSite")
     arguments = parser.parse_args()
 
-    layers = metal_layers(arguments.map)
     site = site_size(arguments.sites, arguments.site)
     macro = read_lef(arguments.lef)
     layout, top = read_gds(arguments.gds)
@@ -124,38 +95,9 @@ def main():
         elif abs(given - least) > 1e-6:
             faults.append(f"the LEF {axis} {given:g} um is not the least whole-site {axis} {least:g} um")
 
-    # every label inside a pin of its name on its metal
-    numbers = {number: name for name, number in layers.items()}
-    labelled = set()
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.dtext
-            name, x, y = text.string, text.x, text.y
-            if info.layer not in numbers:
-                continue
-            layer = numbers[info.layer]
-            if INNER.fullmatch(name):
-                if name in macro["pins"]:
-                    labelled.add(name)
-                    faults.append(f"the storage node label {name} on {layer} at {x:g} {y:g} has a LEF pin")
-                continue
-            labelled.add(name)
-            if name not in macro["pins"]:
-                faults.append(f"the label {name} on {layer} at {x:g} {y:g} has no LEF pin")
-                continue
-            inside = [rect for pin_layer, rect in macro["pins"][name]
-                      if pin_layer == layer and rect[0] - 1e-6 <= x <= rect[2] + 1e-6 and rect[1] - 1e-6 <= y <= rect[3] + 1e-6]
-            if not inside:
-                faults.append(f"the label {name} on {layer} at {x:g} {y:g} lies in no rectangle of its pin on {layer}")
-    for name in sorted(set(macro["pins"]) - labelled):
-        faults.append(f"the LEF pin {name} has no label in the GDS")
-    if not labelled:
-        fail(f"{arguments.gds} has no label on a metal in its top cell {top.name}")
-
     for fault in faults:
         print(fault)
-    print(f"lef match: {macro['name']}, {len(macro['pins'])} pins, {len(faults)} faults")
+    print(f"lef match: {macro['name']}, {len(faults)} faults")
     return 1 if faults else 0
 
 

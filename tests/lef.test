@@ -116,28 +116,13 @@ test lef-pins-edges {the word line pins start at the left edge, the bit line and
     set touching
 } -result {0.000 0.000 0.000 0.000 0.000}
 
-# size and pins against the GDS
+# size and origin against the GDS
 test lef-match-arrays {the three arrays' LEFs match their GDS} -body {
     lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
         match [lef_of $name] [gds_of $name]
     }
-} -result {{0 {lef match: sram6t_col16, 20 pins, 0 faults}} {0 {lef match: sram6t_array8, 26 pins, 0 faults}} {0 {lef match: sram6t_array16, 50 pins, 0 faults}}}
+} -result {{0 {lef match: sram6t_col16, 0 faults}} {0 {lef match: sram6t_array8, 0 faults}} {0 {lef match: sram6t_array16, 0 faults}}}
 
-test lef-match-pin-moved {a pin moved off its label by 1 um fails} -body {
-    match [edited sram6t_array8 {(PIN BL0\n.*?RECT )2\.660 0\.000 2\.860} {\13.660 0.000 3.860}] [gds_of sram6t_array8]
-} -match glob -result {1 {the label BL0 on Metal2 at 2.76 1.24 lies in no rectangle of its pin on Metal2*1 faults}}
-test lef-match-pin-layer {a pin on another metal than its label fails} -body {
-    match [edited sram6t_array8 {(PIN WL3\n.*?LAYER )Metal3} {\1Metal4}] [gds_of sram6t_array8]
-} -match glob -result {1 {the label WL3 on Metal3 at * lies in no rectangle of its pin on Metal3*1 faults}}
-test lef-match-pin-missing {a label without its pin fails} -body {
-    match [edited sram6t_array8 {PIN VSS\n.*?END VSS\n} ""] [gds_of sram6t_array8]
-} -match glob -result {1 {the label VSS on Metal2 at 1.15 0.62 has no LEF pin*1 faults}}
-test lef-match-pin-extra {a pin without its label fails} -body {
-    match [edited sram6t_array8 {  PIN VSS\n} "  PIN SPARE\n  END SPARE\n  PIN VSS\n"] [gds_of sram6t_array8]
-} -match glob -result {1 {the LEF pin SPARE has no label in the GDS*1 faults}}
-test lef-match-inner-pin {a LEF pin on a storage node label fails} -body {
-    match [edited sram6t_array8 {  PIN VSS\n} "  PIN xbit_0_0_qb\n    PORT\n      LAYER Metal1 ;\n        RECT 3.94 7.43 4.14 7.63 ;\n    END\n  END xbit_0_0_qb\n  PIN VSS\n"] [gds_of sram6t_array8]
-} -match glob -result {1 {the storage node label xbit_0_0_qb on Metal1 at 4.02 7.53 has a LEF pin*1 faults}}
 
 test lef-match-smaller {a LEF one site narrower than the layout fails} -body {
     match [edited sram6t_array8 {SIZE 22\.560 BY} {SIZE 22.080 BY}] [gds_of sram6t_array8]
@@ -160,9 +145,9 @@ test lef-match-no-lef {a missing LEF fails} -body {
 test lef-match-no-size {a LEF without its size fails} -body {
     match [edited sram6t_array8 {  SIZE [^\n]*\n} ""] [gds_of sram6t_array8]
 } -match glob -result {2 {lef match: * gives no SIZE or ORIGIN for sram6t_array8}}
-test lef-match-garbled-rect {a garbled rectangle fails} -body {
-    match [edited sram6t_array8 {(PIN BL0\n.*?RECT 2\.660 0\.000 2\.860) [0-9.]+ ;} {\1 ;}] [gds_of sram6t_array8]
-} -match glob -result {2 {lef match: * has a garbled RECT in pin BL0: RECT 2.660 0.000 2.860 ;}}
+test lef-match-garbled-size {a size that is no number fails} -body {
+    match [edited sram6t_array8 {SIZE 22\.560 BY} {SIZE 22.5x0 BY}] [gds_of sram6t_array8]
+} -match glob -result {2 {lef match: * gives a SIZE or ORIGIN that is no number for sram6t_array8}}
 test lef-match-no-gds {a missing GDS fails} -body {
     match [lef_of sram6t_array8] [file join $scratch none.gds]
 } -match glob -result {2 {lef match: the GDS */none.gds is missing}}

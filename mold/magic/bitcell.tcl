@@ -237,7 +237,7 @@ proc draw_core {size} {
     rect psc [expr {$p(x_vss) - $c}] [expr {$tie_contact - $c}] [expr {$p(x_vss) + $c}] [expr {$tie_contact + $c}]
     set implant $p(implant_half)
     set hint [list [expr {$p(x_vss) - $implant}] 0 [expr {$p(x_vss) + $implant}] $p(implant_top)]
-    property MASKHINTS_PSD [join [lmap value $hint {format %.3f [snap $value]}]]
+    property MASKHINTS_PSD {*}[lmap value $hint {format %.3f [snap $value]}]
 
     # n-well and its tie along the top
     rect nwell 0 $p(nwell_bottom) $width $height

@@ -56,7 +56,7 @@ proc draw_strap {size} {
         rect psc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
     }
     set hint [list 0 [expr {$bottom - 0.03}] $width [expr {$bottom + $::diff_contacted + 0.03}]]
-    property MASKHINTS_PSD [join [lmap value $hint {format %.3f [snap $value]}]]
+    property MASKHINTS_PSD {*}[lmap value $hint {format %.3f [snap $value]}]
     rect m1 0 [expr {$y - 0.09}] $width [expr {$y + 0.09}]
     rect m1 [expr {$s(x_vss) - 0.105}] [expr {$y - 0.15}] [expr {$s(x_vss) + 0.105}] [expr {$y + 0.15}]
     rect v1 [expr {$s(x_vss) - 0.1}] [expr {$y - 0.1}] [expr {$s(x_vss) + 0.1}] [expr {$y + 0.1}]

@@ -1,0 +1,197 @@
+import argparse
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# LU.b in the SG13G2 Layout Rules, section 7.2.2 (Additional Rules for
+# Substrate and NWell Ties): max. space from any portion of N+Activ inside
+# PWell to a pSD-PWell tie, in um.
+LU_B = 20.0
+
+# magic's grid, one step of which the strap figure may pass the tiler's
+GRID = 0.005
+
+# The ties are grown by a polygon inside a circle, which makes a distance
+# come out too large by up to 1/cos(pi/n). The final search takes as many
+# sides as keep that within half a database unit, and a first search with
+# few sides brackets it. A figure is at most 3 nm above the true distance
+# and never below it.
+SLACK = 0.5
+COARSE_SIDES = 16
+
+# bisection down to this many database units
+RESOLUTION = 1
+
+LAYERS = ("Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block", "Cont.drawing")
+
+
+def stop(message):
+    print(f"latch-up: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def kit_layers(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        stop(f"{path}: cannot read the layer properties: {error.strerror}")
+    found = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)(?:@\d+)?</source>", text))
+    for name in LAYERS:
+        if name not in found:
+            stop(f"{path}: no layer {name}")
+    return {name: tuple(int(part) for part in found[name].split("/")) for name in LAYERS}
+
+
+def read_top(path, name):
+    if not os.path.isfile(path):
+        stop(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        stop(f"{path}: the file is empty")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        stop(f"{path}: KLayout cannot read it: {error}")
+    top = layout.cell(name)
+    if top is None:
+        stop(f"{path}: no cell {name}")
+    return layout, top
+
+
+def shapes(layout, top, number, within=None):
+    iterator = top.begin_shapes_rec(layout.layer(*number))
+    if within is not None:
+        iterator.unselect_all_cells()
+        iterator.select_cells([within])
+    region = db.Region(iterator)
+    region.merge()
+    return region
+
+
+def sides(radius):
+    return max(COARSE_SIDES, math.ceil(math.pi / math.acos(radius / (radius + SLACK))))
+
+
+# The corners lie one database unit inside the circle, so that rounding
+# never puts one outside it and a distance never comes out too small.
+def disc(radius, count):
+    inside = radius - 1
+    points = [db.Point(round(inside * math.cos(2 * math.pi * index / count)),
+                       round(inside * math.sin(2 * math.pi * index / count)))
+              for index in range(count)]
+    return db.Polygon(points)
+
+
+# The N+ that the ties grown by a radius leave uncovered. Only the ties
+# that can reach it within the radius are grown.
+def uncovered(rest, ties, radius, count):
+    if radius <= 1:
+        return rest - ties
+    near = ties.interacting(rest.sized(radius))
+    return rest - near.minkowski_sum(disc(radius, count))
+
+
+# Each step keeps only the N+ that the last smaller radius left uncovered,
+# since a part covered at one radius stays covered at every larger one.
+def bisect(rest, ties, low, high, count):
+    while high - low > RESOLUTION:
+        middle = (low + high) // 2
+        left = uncovered(rest, ties, middle, count or sides(middle))
+        if left.is_empty():
+            high = middle
+        else:
+            low, rest = middle, left
+    return high, rest
+
+
+# The farthest part of the N+ from the ties: the least radius, to the
+# resolution, by which the ties grow over all of it, and a point of what
+# the radius one step below leaves uncovered.
+def farthest(nplus, ties):
+    box = nplus.bbox() + ties.bbox()
+    coarse, rest = bisect(nplus, ties, 0, math.ceil(math.hypot(box.width(), box.height())), COARSE_SIDES)
+    low = max(0, math.floor(coarse * math.cos(math.pi / COARSE_SIDES)) - RESOLUTION)
+    high = coarse + RESOLUTION
+    if low > 0:
+        rest = uncovered(nplus, ties, low, sides(low))
+    if rest.is_empty():
+        low, rest = 0, nplus
+    distance, rest = bisect(rest, ties, low, high, None)
+    return distance, next(rest.each()).bbox().center()
+
+
+def um(layout, value):
+    return f"{value * layout.dbu:.3f}"
+
+
+parser = argparse.ArgumentParser(
+    description="Measures LU.b: the largest distance from any part of N+ outside an n-well "
+    "to a contacted substrate tie, over every tie and over the strap leaves' ties alone.")
+parser.add_argument("gds")
+parser.add_argument("top")
+parser.add_argument("--strap", default="sram6t_strap", help="the leaf whose ties are the strap ties")
+parser.add_argument("--reach", type=float, help="the tiler's reckoned reach on the strap ties, in um")
+parser.add_argument("--layers", default=os.path.join(
+    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+arguments = parser.parse_args()
+
+numbers = kit_layers(arguments.layers)
+layout, top = read_top(arguments.gds, arguments.top)
+activ, psd, nsd_block, nwell, pwell_block, contact = (
+    shapes(layout, top, numbers[name]) for name in LAYERS)
+
+# N+ and the ties, derived as the kit's deck derives them
+pwell = db.Region(top.bbox().enlarged(1, 1)) - nwell - pwell_block
+nplus = (activ - psd - nsd_block) & pwell
+plus = (activ & psd) & pwell
+ties = plus.interacting(contact)
+failures = []
+print(f"latch-up: {top.name}, LU.b {LU_B:g} um")
+
+# every tie
+if nplus.is_empty():
+    print("every tie: no N+ outside an n-well, nothing to judge")
+elif ties.is_empty():
+    failures.append("N+ lies outside an n-well and the layout has no contacted substrate tie")
+else:
+    distance, point = farthest(nplus, ties)
+    print(f"every tie: {ties.count()} ties, N+ at most {um(layout, distance)} um from a tie, "
+          f"at ({um(layout, point.x)}, {um(layout, point.y)})")
+    if distance * layout.dbu > LU_B:
+        failures.append(f"N+ at ({um(layout, point.x)}, {um(layout, point.y)}) lies "
+                        f"{um(layout, distance)} um from the nearest tie, beyond LU.b's {LU_B:g} um")
+    uncontacted = plus.not_interacting(contact)
+    if not uncontacted.is_empty():
+        print(f"every tie: {uncontacted.count()} P+ areas without a contact are not counted as ties")
+
+# strap ties alone
+strap = layout.cell(arguments.strap)
+if strap is None or strap.cell_index() not in top.called_cells():
+    print(f"strap ties: no {arguments.strap} placed below {top.name}")
+    if arguments.reach is not None:
+        failures.append(f"--reach is given and no {arguments.strap} is placed below {top.name}")
+elif nplus.is_empty():
+    print("strap ties: no N+ outside an n-well, nothing to judge")
+else:
+    strap_ties = ties & shapes(layout, top, numbers["Activ.drawing"], strap.cell_index())
+    if strap_ties.is_empty():
+        failures.append(f"{arguments.strap} holds no contacted substrate tie")
+    else:
+        distance, point = farthest(nplus, strap_ties)
+        line = (f"strap ties: {strap_ties.count()} ties in {arguments.strap}, N+ at most "
+                f"{um(layout, distance)} um from a strap tie, at ({um(layout, point.x)}, {um(layout, point.y)})")
+        if arguments.reach is not None:
+            line += f", against the tiler's {arguments.reach:g} um"
+            if distance * layout.dbu > arguments.reach + GRID + 1e-9:
+                failures.append(f"N+ lies {um(layout, distance)} um from a strap tie, beyond the tiler's "
+                                f"reckoned {arguments.reach:g} um and one grid step of {GRID:g} um")
+        print(line)
+
+for failure in failures:
+    print(failure)
+print(f"latch-up: {top.name}, {len(failures)} failures")
+sys.exit(1 if failures else 0)

@@ -6,6 +6,8 @@ mold sizes 6T and 8T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos 
 
 The machine provides Tcl 8.6 with tcltest and tcllib, gnuplot, Python 3.11 or later with tomllib, Magic, ngspice, KLayout, netgen and the IHP SG13G2 kit under PDK_ROOT. The project also needs `signoff`, the sign-off command of the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+signoff runs three engines on the layouts. DRC is the kit's KLayout deck. LVS is Magic's extraction of the flattened layout matched by netgen, and the kit's KLayout LVS deck is not run by signoff or by the project. The extracted netlists with resistance and capacitance that the benches simulate are Magic's as well.
+
 Two commands run the project from a clean clone.
 
     make          # draws the leaves on the default sizing, tiles the three arrays and writes the 8T schematic
@@ -173,6 +175,8 @@ tests/leaf_grid.test draws every size in tests/cases/leaf/grid.txt, the 16 corne
 
 mold leaf makes every view in build/leaf.new/ and moves the three leaves' .mag, GDS and schematic into build/mag, build/gds and build/cells only when all three leaves pass Magic's rule check. A sizing with an error leaves no view of its own, and the views of an earlier clean run stay as they were. Magic's script and log of each leaf stay in build/mag.
 
+The .mag of each leaf gives the same GDS as the one that mold leaf writes, so a designer who opens a leaf in Magic and writes its GDS gets what signoff judged. The substrate tie's pSD mask hint is therefore given to Magic's `property` as four separate values in um, which Magic keeps in the .mag. Given as one string, it reached the GDS of the drawing run but was saved empty, and a GDS written from the .mag lacked 0.08985 um2 of pSD at the bitcell's tie. tests/mag_gds.test draws the leaves at the default sizing and at both far corners of the drawable range, writes each leaf's GDS from its .mag in Magic and requires tests/gds_xor.py to find no difference in shapes or labels against mold leaf's GDS on any layer. The XOR script has its own cases on the layouts of tests/cases/mag_gds/.
+
 doc/area_table.md gives the drawn bitcell at beta 1 to 3 and PG widths of 0.15, 0.20 and 0.30 um, with pu 1 and the shortest length. `make area` writes it with doc/area_table.tcl, which draws each sizing and stops if Magic's drawn size differs from the plan. `mold select -pick area` takes its area from that plan. `make area-row`, part of `make test`, compares the table's row of the chosen sizing with the bitcell area in signoff's report with rules/area_row.tcl.
 
 `make corners` draws the two far corners of the drawable range, tiles each into an 8x8 array and runs DRC with the kit's KLayout deck and LVS with device sizes through signoff/leaf_corners.toml.
@@ -209,7 +213,7 @@ The array is named sram6t_colR for one column, sram6t_arrayR when rows and colum
 
 The sizes and device counts are those of the signoff run of `bash .ci/run` on a clean clone at commit da8fde5, where each array's extracted netlist holds the devices of the table.
 
-The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.245 um = 32.45 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 34.63 um apart, and no N+ lies further than half of that, 17.32 um, from one of them, 2.68 um inside LU.b. Ten rows would give 20.56 um. The pitch of 8 holds up to a bitcell height of 3.78 um. `mold tile` computes the same reach from the drawn heights and takes the largest even pitch up to 8 that keeps it within 20 um, so that a taller bitcell of the drawable range gets straps more often. The tallest, 4.795 um at beta 3, pu 2, PG 0.40 um and length 0.20 um, gets a strap every 4 rows. A bitcell too tall even for a pitch of 2 is refused. `make tile` prints 17.32 um for each of the three arrays on the drawing of 3.245 um.
+The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.245 um = 32.45 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 34.63 um apart, and no N+ lies further than half of that, 17.32 um, from one of them, 2.68 um inside LU.b. Ten rows would give 20.56 um. The pitch of 8 holds up to a bitcell height of 3.78 um. `mold tile` computes the same reach from the drawn heights and takes the largest even pitch up to 8 that keeps it within 20 um, so that a taller bitcell of the drawable range gets straps more often. The tallest, 4.795 um at beta 3, pu 2, PG 0.40 um and length 0.20 um, gets a strap every 4 rows. A bitcell too tall even for a pitch of 2 is refused. `make tile` prints 17.32 um for each of the three arrays on the drawing of 3.245 um. rules/latchup.py measures the drawn arrays with every tie counted and with the strap ties alone, and doc/rules.md gives both figures.
 
 ### LEF
 
@@ -247,15 +251,27 @@ tests/verilog.test runs tests/cases/verilog/array8_tb.v under Icarus Verilog wit
 
 ### Rule scripts
 
-`make rules` runs three own rule scripts on the GDS of every array, two in KLayout and one through Magic, and `make test` runs them before `signoff run`.
+`make rules` runs the own rule scripts, and `make test` runs them before `signoff run`. The latch-up and wide-metal scripts run on the GDS of every leaf and every array, and the other three on every array. Each measures what signoff does not, beside the kit's deck that signoff runs.
 
 | script | check | fails on |
 | --- | --- | --- |
+| rules/latchup.py | LU.b: every part of N+ outside an n-well lies within 20 um of a contacted substrate tie, every tie counted. On an array it also gives the figure on the ties of the strap rows alone, which must be at most the reach that `mold tile` reckoned, plus one grid step of 0.005 um | N+ beyond 20 um of every tie, N+ with no tie, strap ties beyond the tiler's reach |
+| rules/wide_metal.py | M1.e, M1.f, M2.e to M5.f and TM2.bR: the least space beside a wide line over a parallel run, on each metal | a space below its rule |
 | rules/edge_ring.py | every bitcell instance in the top cell has a bitcell or edge leaf instance exactly one pitch away on each of its eight sides, which closes the ring at the corners, and no two leaves overlap | a missing or shifted leaf, an overlap, a leaf below the top cell |
-| rules/lef_match.py | the LEF's size is the least whole number of sites that holds the GDS's box, its origin is the layout's, every label on a metal in the top cell lies in a rectangle of its pin on the same metal, and every pin has a label; the QB labels xbit_r_c_qb have no pin | any of these, with the pin or label named |
+| rules/lef_match.py | the LEF's size is the least whole number of sites of the kit's CoreSite that holds the GDS's box, and its origin is the layout's | a size that is smaller, larger or off the site grid, a moved origin |
 | rules/floating_nets.tcl | Magic extracts the top cell flat, with the labels of the top cell alone, and every net reaches a device terminal or carries the label of a LEF pin | a floating net, named by its label or by Magic's name for it, with its layer and place |
 
-The two KLayout scripts exit 1 on a failure and 2 on an input they cannot judge: a missing or unreadable GDS or LEF, a GDS with no or several top cells, no bitcell instance or no label, and a garbled LEF rectangle. The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf.
+`make rules-figures` writes doc/rules.md with doc/rules.tcl, the latch-up and wide-metal figures of every leaf and array with the places where they stand, naming the commit of the run.
+
+signoff's lef check judges the rest of the LEF: the block's size and site, each pin on its own net's metal, and all metal under a pin or an obstruction. lef_match.py keeps only the least whole-site size and the origin, which that check does not ask for.
+
+The KLayout scripts exit 1 on a failure and 2 on an input they cannot judge: a missing, empty or unreadable GDS, a GDS without the named top cell or with no or several top cells, a missing or garbled LEF, and a layer file of the kit that lacks a layer. Both new scripts take the GDS and its top cell's name and read the layer numbers from the kit's layer properties, sg13g2.lyp.
+
+rules/latchup.py takes N+ as Activ outside pSD and nSD:block, within the p-well, which is everything outside NWell and PWell:block, as the kit's deck derives them. A tie is P+ Activ in the p-well that holds a contact, so an uncontacted P+ area is not counted. The figure is the least radius by which the ties grow over all of the N+, found by bisection to 1 nm with a many-sided polygon inside the circle, so it is at most 3 nm above the true distance and never below it. The script prints it with a point of the farthest N+. A layout without N+ outside an n-well prints that it has nothing to judge. The strap ties are those of the leaf that `--strap` names, sram6t_strap by default, and `--reach` gives the tiler's figure, which `mold tile` writes to build/tile/NAME/strap_reach.txt. Its tests in tests/latchup.test write the layouts of tests/cases/latchup/ with tests/rule_layout.py: N+ 19.99 and 20.01 um from a tie, two N+ areas 5 and 7 um away in both orders, N+ in an n-well, an uncontacted P+ area, no tie, no N+, and strap leaves against a reach one grid step inside and outside. On the arrays of the beta 3 cell, the figure over every tie must lie within one grid step of the bitcell's own, worked out from the corners of its pull-down strip and tie in the drawing's plan, and the strap figure within one grid step of half the gap between the facing tie edges of two strap rows in the tiler's placement.
+
+rules/wide_metal.py takes the rule values and names once from the SG13G2 Layout Rules, sections 5.16, 5.17 and 5.25, and reports the rules of Metal2 to Metal5 as M2.e to M5.f, as the kit's deck does. A line is wide where it stays after the metal is opened by half the rule's width, so a line of exactly that width is not wide. The space is measured square to the wide line's edges, to every edge of the same metal that faces one of them over a projection longer than the rule's run, out to ten times the rule's space. The script prints the least such space on each metal for each rule with its place, "no wide line" on a metal without one and "no neighbour within" the search distance where a wide line has none, never a figure of zero. TopMetal2 inside the inductor marker IND is not judged, as note 1 of TM2.bR says. A neighbour that steps nearer in pieces, each shorter than the run, is not judged, and neither is it by the kit's deck. The tests in tests/wide_metal.test write the layouts of tests/cases/wide_metal/ with tests/rule_layout.py. For M1.e, M1.f, M2.e, M3.f and TM2.bR they hold a neighbour 0.005 um inside and outside the space, a run and a width of exactly the threshold and 0.005 um more, and two violations of different size in both orders. Wide lines on every metal, a notch, a line and its neighbour in separate cells, IND, and the refused inputs have cases of their own, and the tiled sram6t_array8 must pass.
+
+The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf.
 
 rules/floating_nets.tcl takes the LEF and the GDS, in the order of lef_match.py, and runs Magic in batch with the kit's start-up file in a work folder, build/nets/NAME unless `-work` gives another. A GDS carries no mark of a port, so the pins of the LEF are the ports. The script exits 1 on a floating net and 2 on an input it cannot judge: a missing or unreadable GDS or LEF, a LEF pin without its END, a GDS with no or several top cells or whose top cell is not the LEF's macro, an extraction with no device or with a line that it cannot read, a label on two separate nets, whose device terminals cannot be told apart, and a missing Magic or kit. Its tests in tests/nets.test write the hand-made layouts of tests/cases/nets/ to GDS with Magic. A transistor with a net that reaches only a port and one that reaches only a device passes. The same fails without the pin, or with the drain one grid step short of the gate, and so does a floating strip with or without a label. The tests also tile sram6t_col16 and sram6t_array8, which pass, and the same arrays without the vias of their edge rows, which fail on the strip of each edge row.
 
@@ -416,11 +432,11 @@ The squares of the butterflies and the 100 mV points of the column are taken by 
 | bin/mold | shell entry point |
 | cells/ | generated schematics of the leaves and of the three arrays |
 | lef/, verilog/ | generated LEF and Verilog models of the three arrays |
-| rules/ | the own rule scripts: the edge ring and the LEF against the GDS in KLayout, the floating nets through Magic, and the area table's row against signoff's report |
+| rules/ | the own rule scripts: latch-up reach, wide-metal spacing, the edge ring and the LEF's size in KLayout, the floating nets through Magic, and the area table's row against signoff's report |
 | benches/ | ngspice decks for `signoff`, their post scripts, and the Verilog bench and script that compare the model with the pattern run |
 | signoff/ | sram6t.toml, leaf_corners.toml for the far corners of the drawable range, the copied limits, the rows that `mold select` wrote and the pending list |
 | sizing/ | chosen.tcl, the sizing that `mold select` picked and `mold leaf` draws by default |
 | tests/ | tcltest suites, run by tests/all.tcl, with inputs written here in tests/cases/, the published tables in tests/fixtures/ and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the review table, the bitcell's slice table and area table with their generators, the selection report, the Monte Carlo report, the generator of the plots and the plots, the column's hand check, the pattern bench's solver comparison and the performance record |
+| doc/ | the datasheet, the review table, the bitcell's slice table and area table with their generators, the selection report, the Monte Carlo report, the generator of the plots and the plots, the column's hand check, the pattern bench's solver comparison, the rule scripts' figures with their generator and the performance record |
 
 GDS, extraction output, waveforms and logs stay under build/ and are never committed.
