@@ -1,10 +1,10 @@
 import argparse
 import math
-import os
-import re
 import sys
 
 import klayout.db as db
+
+from layout_input import kit_layer_file, kit_layers, read_top
 
 # LU.b in the SG13G2 Layout Rules, section 7.2.2 (Additional Rules for
 # Substrate and NWell Ties): max. space from any portion of N+Activ inside
@@ -28,38 +28,9 @@ RESOLUTION = 1
 LAYERS = ("Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PWell.block", "Cont.drawing")
 
 
-def stop(message):
-    print(f"latch-up: {message}", file=sys.stderr)
+def stop(path, cause):
+    print(f"latch-up: {path}: {cause}", file=sys.stderr)
     sys.exit(2)
-
-
-def kit_layers(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        stop(f"{path}: cannot read the layer properties: {error.strerror}")
-    found = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)(?:@\d+)?</source>", text))
-    for name in LAYERS:
-        if name not in found:
-            stop(f"{path}: no layer {name}")
-    return {name: tuple(int(part) for part in found[name].split("/")) for name in LAYERS}
-
-
-def read_top(path, name):
-    if not os.path.isfile(path):
-        stop(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        stop(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        stop(f"{path}: KLayout cannot read it: {error}")
-    top = layout.cell(name)
-    if top is None:
-        stop(f"{path}: no cell {name}")
-    return layout, top
 
 
 def shapes(layout, top, number, within=None):
@@ -135,12 +106,11 @@ parser.add_argument("gds")
 parser.add_argument("top")
 parser.add_argument("--strap", default="sram6t_strap", help="the leaf whose ties are the strap ties")
 parser.add_argument("--reach", type=float, help="the tiler's reckoned reach on the strap ties, in um")
-parser.add_argument("--layers", default=os.path.join(
-    os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+parser.add_argument("--layers", default=kit_layer_file())
 arguments = parser.parse_args()
 
-numbers = kit_layers(arguments.layers)
-layout, top = read_top(arguments.gds, arguments.top)
+numbers = kit_layers(arguments.layers, LAYERS, stop)
+layout, top = read_top(arguments.gds, arguments.top, stop)
 activ, psd, nsd_block, nwell, pwell_block, contact = (
     shapes(layout, top, numbers[name]) for name in LAYERS)
 

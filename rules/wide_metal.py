@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
 import sys
 
 import klayout.db as db
+
+from layout_input import kit_layer_file, kit_layers, read_top
 
 # SG13G2 Layout Rules Rev. 0.4, sections 5.16 Metal1, 5.17 Metal(n=2-5) and
 # 5.25 TopMetal2: the least space beside a line wider than the width over a
@@ -30,49 +30,20 @@ def stop(path, cause):
     sys.exit(2)
 
 
-# layer and datatype of each name in the kit's layer properties
-def kit_layers(path):
-    if not os.path.isfile(path):
-        stop(path, "no such file")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        stop(path, f"cannot read it: {error}")
-    found = re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>", text)
-    return {name: (int(layer), int(datatype)) for name, layer, datatype in found}
-
-
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 parser = argparse.ArgumentParser(
     description="Reports, for each wide-metal space rule of each metal, the least space "
     f"beside a wide line over a parallel run above the rule's run, searched out to {REACH} "
     "times the rule's space, and fails where it is below the rule.")
 parser.add_argument("gds")
 parser.add_argument("top")
-parser.add_argument("--layers", default=os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+parser.add_argument("--layers", default=kit_layer_file())
 arguments = parser.parse_args()
 path = arguments.gds
 
-# kit layers
-names = kit_layers(arguments.layers)
-for name in METALS + [rule[-1] for rule in RULES if rule[-1]]:
-    if name + ".drawing" not in names:
-        stop(arguments.layers, f"no layer {name}.drawing")
-
-# layout and top cell
-if not os.path.isfile(path):
-    stop(path, "no such file")
-if os.path.getsize(path) == 0:
-    stop(path, "empty file")
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    stop(path, f"KLayout cannot read it: {error}")
-top = layout.cell(arguments.top)
-if top is None:
-    stop(path, f"no cell {arguments.top}")
+# kit layers, layout and top cell
+wanted = [name + ".drawing" for name in METALS + [rule[-1] for rule in RULES if rule[-1]]]
+names = kit_layers(arguments.layers, wanted, stop)
+layout, top = read_top(path, arguments.top, stop)
 
 
 def um(value):

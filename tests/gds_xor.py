@@ -15,26 +15,18 @@ try:
 except ImportError as error:
     fail(f"the klayout module is missing: {error}")
 
+# the GDS reader of the rule scripts
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rules"))
+from layout_input import read_top
+
+
+def stop(path, cause):
+    fail(f"{path}: {cause}")
+
 
 def number(value):
     text = f"{value:.6f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
-
-
-def read(path, name):
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        fail(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path}: KLayout cannot read it: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        fail(f"{path}: no cell {name}")
-    return layout, cell
 
 
 # The shapes of the cell and all below it on each layer that holds any,
@@ -64,8 +56,8 @@ def main():
     if len(sys.argv) != 4:
         fail(USAGE)
     first, second, name = sys.argv[1:]
-    first_layout, first_cell = read(first, name)
-    second_layout, second_cell = read(second, name)
+    first_layout, first_cell = read_top(first, name, stop)
+    second_layout, second_cell = read_top(second, name, stop)
     if first_layout.dbu != second_layout.dbu:
         fail(f"the database units differ: {first_layout.dbu} um in {first}, {second_layout.dbu} um in {second}")
     unit = first_layout.dbu

@@ -162,6 +162,12 @@ test latchup-layers-garbled {a layer file without Activ is refused} -body {
     list $status $output $errors
 } -match glob -result {2 {} {latch-up: */layers.lyp: no layer Activ.drawing}}
 
+test latchup-layers-missing {a missing layer file is named} -body {
+    set layers [file join $scratch none.lyp]
+    lassign [latchup [layout near] top --layers $layers] status output errors
+    list $status $output [string equal $errors "latch-up: $layers: no such file"]
+} -result {2 {} 1}
+
 test latchup-reach-garbled {a reach that is no number is refused} -body {
     lindex [latchup [layout near] top --reach ""] 0
 } -result 2

@@ -1,9 +1,12 @@
 import argparse
 import os
-import re
 import sys
 
 import klayout.db as db
+
+# the layer file's reader of the rule scripts
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rules"))
+from layout_input import kit_layer_file, kit_layers
 
 DBU = 0.001
 USAGE = """A description holds three kinds of line, with lengths in um.
@@ -32,25 +35,14 @@ def units(where, text):
     return round(value)
 
 
-# layer and datatype of each name in the kit's layer properties
-def kit_layers(path):
-    if not os.path.isfile(path):
-        fail(f"the layer properties {path} are missing")
-    with open(path) as handle:
-        text = handle.read()
-    found = re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>", text)
-    return {name: (int(layer), int(datatype)) for name, layer, datatype in found}
-
-
-kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 parser = argparse.ArgumentParser(description="Writes a test layout of the own rule scripts.",
                                  epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
 parser.add_argument("description")
 parser.add_argument("gds")
-parser.add_argument("--layers", default=os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+parser.add_argument("--layers", default=kit_layer_file())
 arguments = parser.parse_args()
 
-names = kit_layers(arguments.layers)
+names = kit_layers(arguments.layers, [], lambda path, cause: fail(f"{path}: {cause}"))
 layout = db.Layout()
 layout.dbu = DBU
 cells = {}

@@ -289,7 +289,7 @@ test wide-metal-file-missing {a missing GDS is named} -body {
 test wide-metal-file-empty {an empty GDS is named} -body {
     set gds [file join $scratch empty.gds]
     mold::files::write $gds ""
-    refused $gds inside "$gds: empty file"
+    refused $gds inside "$gds: the file is empty"
 } -result {2 {} 1}
 
 test wide-metal-file-unreadable {a text file with a GDS name is named} -body {
