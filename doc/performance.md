@@ -169,3 +169,13 @@ The repairs of commit e98ecc0 add the fault access_off_pattern, which runs the p
 
 Its signoff run of signoff/sram6t.toml printed drc 17 s, lvs 12 s, pex 22 s, spec 411 s and faults 284 s, against 158 s of faults in a run at commit e90b622 before the new fault. The runs on the other cores share the machine's memory and may have slowed this one.
 
+
+The rule scripts of commit ad2ced5 add rules/latchup.py and rules/wide_metal.py on the three leaves and the three arrays in `make rules`, and tests/latchup.test, tests/wide_metal.test and tests/mag_gds.test to the unit tests. `bash .ci/run` was timed on a clean clone at that commit under `taskset -c 0,1`, with an empty HOME and CI=true, while `make rules-figures` ran on two other cores for its first minute. It passed, with 870 unit tests and one listed miss. The 8T block was timed afterwards in the same clone under the same taskset, while `mold signoff` ran on six other cores.
+
+| block | wall time | budget |
+| --- | --- | --- |
+| whole run | 19 min 04 s, 30 min 51 s of CPU | |
+| 8T block | 2 min 50 s: 35 s of tests and 2 min 15 s of signoff | 15 min |
+| 6T block | 16 min 14 s | 20 min |
+
+Run alone on views already built, in the working tree with the sources of that commit, `make rules` took 11 s, of which rules/latchup.py on sram6t_array16 took about 5 s.
