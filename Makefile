@@ -5,7 +5,7 @@ MOLD := bin/mold
 SIGNOFF_CONFIG := signoff/sram6t.toml
 PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-LEAVES := sram6t_bitcell sram6t_edge sram6t_strap
+LEAVES := sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row
 ARRAYS := sram6t_col16 sram6t_array8 sram6t_array16
 
 # Every file that mold leaf and mold tile write is a target of its own, so
@@ -15,7 +15,7 @@ LEAF_FILES := $(foreach cell,$(LEAVES),build/mag/$(cell).mag build/gds/$(cell).g
 array_files = build/gds/$(1).gds build/cells/$(1).spice build/lef/$(1).lef build/verilog/$(1).v
 ARRAY_FILES := $(foreach cell,$(ARRAYS),$(call array_files,$(cell)))
 
-.PHONY: all leaf schematic8t tile views slices area area-row corners rules rules-figures sweep select sweep8t select8t sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff signoff8t datasheet pending clean
+.PHONY: all leaf schematic8t tile views slices area area-row corners array64 rules rules-figures supply-currents sweep select sweep8t select8t sweep-timing mc mc-long mc-timing plots column-hand pattern-model pattern-solver test unit signoff signoff8t datasheet pending clean
 
 all: leaf tile schematic8t
 
@@ -71,17 +71,24 @@ corners:
 	signoff run signoff/leaf_corners.toml -D corner=least --only drc,lvs
 	signoff run signoff/leaf_corners.toml -D corner=most --only drc,lvs
 
+# A 64x64 array tiled from the leaves at the strap pitch that the supply
+# drop sets, and judged in DRC and LVS on a configuration of its own. Not
+# in CI.
+array64: leaf
+	$(MOLD) tile -rows 64 -cols 64
+	signoff run signoff/array64.toml --only drc,lvs
+
 # The own rule scripts: latch-up reach and wide-metal spacing on every leaf
-# and array, and on every array also the strap ties against the tiler's
-# reach, the edge ring, the LEF's size and origin against the GDS, and the
-# nets of the flat extraction that reach no device and no pin.
+# and array, and on every array also the edge ring, the LEF's size and
+# origin against the GDS, and the nets of the flat extraction that reach no
+# device and no pin.
 rules: leaf tile
 	for cell in $(LEAVES); do \
 		$(PYTHON) rules/latchup.py build/gds/$$cell.gds $$cell && \
 		$(PYTHON) rules/wide_metal.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
 	for cell in $(ARRAYS); do \
-		$(PYTHON) rules/latchup.py build/gds/$$cell.gds $$cell --reach "$$(cat build/tile/$$cell/strap_reach.txt)" && \
+		$(PYTHON) rules/latchup.py build/gds/$$cell.gds $$cell && \
 		$(PYTHON) rules/wide_metal.py build/gds/$$cell.gds $$cell && \
 		$(PYTHON) rules/edge_ring.py build/gds/$$cell.gds && \
 		$(PYTHON) rules/lef_match.py build/lef/$$cell.lef build/gds/$$cell.gds && \
@@ -156,7 +163,12 @@ pattern-solver: leaf tile
 	signoff sim $(SIGNOFF_CONFIG) pattern --corner typical --out build/pattern_solver/signoff
 	tclsh doc/pattern_solver.tcl build/pattern_solver/signoff/spec/pattern/typical build/pattern_solver
 
-test: unit rules signoff signoff8t pattern-model area-row
+# The currents of the supply reckoning against the benches' figures of the
+# signoff run.
+supply-currents: signoff
+	tclsh rules/supply_currents.tcl build/signoff/sram6t
+
+test: unit rules signoff signoff8t pattern-model area-row supply-currents
 
 unit:
 	tclsh tests/all.tcl

@@ -3,7 +3,8 @@ Write of sram6t_bitcell, 0 to 1 on Q in a 1 ns cycle
 
 * The write power counts the supply and both bit line drivers, each source
 * that feeds the cell; the word line's driver is left out. The cycle starts
-* when the wordline starts to rise at 100 ps.
+* when the wordline starts to rise at 100 ps. The supply current figures,
+* the average and the peak over the cycle, take VDD alone.
 vdd vdd 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 0

@@ -31,10 +31,14 @@ puts [format "bit line BL0: wiring %.2f fF, %d junctions %.2f fF, load %.2f fF, 
     [dict get $hand load_ff] [dict get $hand total_ff]]
 puts [format "read current at the operating point: %.2f uA" [dict get $hand read_ua]]
 set status 0
-foreach {figure words} {t_100mv_ps "time to 100 mV, ps" bl_diff_mv "differential 1 ns after the wordline's 50 % point, mV"} {
-    set agrees [mold::column::agrees [dict get $bench $figure] [dict get $hand $figure]]
+foreach {figure hand_figure words} {
+    t_100mv_ps t_100mv_ps "time to 100 mV, ps"
+    bl_diff_mv bl_diff_mv "differential 1 ns after the wordline's 50 % point, mV"
+    read_current_ua read_ua "read current into VSS with the bit lines held at VDD, uA"
+} {
+    set agrees [mold::column::agrees [dict get $bench $figure] [dict get $hand $hand_figure]]
     puts [format "%s: bench %.1f, hand %.1f, ratio %.2f, %s" $words [dict get $bench $figure] \
-        [dict get $hand $figure] [expr {[dict get $bench $figure] / [dict get $hand $figure]}] \
+        [dict get $hand $hand_figure] [expr {[dict get $bench $figure] / [dict get $hand $hand_figure]}] \
         [expr {$agrees ? "within" : "outside"}]]
     if {!$agrees} {
         set status 1

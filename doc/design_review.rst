@@ -108,7 +108,7 @@ These rows are those of the section "Review of the thin-cell proposal" in the De
    * - 14
      - Beside a mirrored thin cell the edge leaf shares the word line pad, so an edge leaf that ties its poly to VSS shorts the row's word line to VSS at both sides of the array, and sram6t_col16 fails LVS.
      - high
-     - Withdrawn with the thin cell. An edge leaf never ties to VSS a poly that reaches a bitcell's gate. The word line poly of the compacted tall cell runs through each row and meets the pad of the next leaf, so the edge leaf leaves its poly to the row: at the ends of a bitcell row it is that row's word line, and only in the edge rows, whose poly reaches no bitcell, does the tiler's top cell tie it to VSS.
+     - Withdrawn with the thin cell. An edge leaf never ties to VSS a poly that reaches a bitcell's gate. The word line poly of the compacted tall cell runs through each row and meets the pad of the next leaf, so the edge leaf leaves its poly to the row: at the ends of a bitcell row it is that row's word line, and only in the edge rows, whose poly reaches no bitcell, is it tied to VSS, inside the edge row leaf.
      - the lvs check of ``signoff run`` on sram6t_col16, sram6t_array8 and sram6t_array16, whose schematics give each word line a port of its own apart from VSS; tests/edge_ring.test edge-ring-col16, edge-ring-array8 and edge-ring-array16, which require an edge leaf at both ends of every bitcell row of those arrays
    * - 15
      - The 8T estimate on the thin cell left no room for the write word line contact in the poly break between the read strip and the access strip, 0.73 um needed against 0.54 um, so that its width was short by at least 0.19 um.

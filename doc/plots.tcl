@@ -285,7 +285,7 @@ proc plots::mc_samples {path} {
 # the differential first reaches 100 mV as the bench measures it.
 proc plots::column {folder vdd work} {
     set figures [logged $folder {t_100mv_ps bl_diff_one_mv bl_diff_zero_mv}]
-    set columns [expr {4 + 2 * $mold::measure::column_rows}]
+    set columns $mold::measure::column_fields
     set result {}
     foreach data {1 0} name {one zero} {
         set path [file join $folder column_$data.dat]

@@ -5,28 +5,40 @@ MACRO sram6t_col16
   CLASS BLOCK ;
   FOREIGN sram6t_col16 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.720 BY 75.600 ;
+  SIZE 6.720 BY 64.260 ;
   PIN BL0
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.385000 ;
+    ANTENNADIFFAREA 2.146500 ;
     PORT
       LAYER Metal2 ;
-        RECT 2.660 0.000 2.860 5.415 ;
+        RECT 2.660 0.000 2.860 4.055 ;
     END
   END BL0
   PIN BLB0
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.385000 ;
+    ANTENNADIFFAREA 2.146500 ;
     PORT
       LAYER Metal2 ;
-        RECT 3.920 0.000 4.120 5.415 ;
+        RECT 3.920 0.000 4.120 4.055 ;
     END
   END BLB0
   PIN VDD
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.490 0.210 1.990 ;
+        RECT 0.000 0.000 0.210 0.290 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 4.480 0.000 4.690 0.290 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 60.360 0.210 60.650 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 4.480 60.360 4.690 60.650 ;
     END
   END VDD
   PIN VSS
@@ -35,13 +47,33 @@ MACRO sram6t_col16
       LAYER Metal2 ;
         RECT 1.050 0.000 1.250 1.140 ;
     END
+    PORT
+      LAYER Metal2 ;
+        RECT 3.290 0.000 3.490 1.140 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 5.530 0.000 5.730 1.140 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 1.050 59.510 1.250 60.650 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 3.290 59.510 3.490 60.650 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 5.530 59.510 5.730 60.650 ;
+    END
   END VSS
   PIN WL0
     USE SIGNAL ;
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 6.575 2.245 6.865 ;
+        RECT 0.000 5.215 2.245 5.505 ;
     END
   END WL0
   PIN WL1
@@ -49,7 +81,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 11.075 2.245 11.365 ;
+        RECT 0.000 9.715 2.245 10.005 ;
     END
   END WL1
   PIN WL2
@@ -57,7 +89,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 13.065 2.245 13.355 ;
+        RECT 0.000 11.705 2.245 11.995 ;
     END
   END WL2
   PIN WL3
@@ -65,7 +97,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 17.565 2.245 17.855 ;
+        RECT 0.000 16.205 2.245 16.495 ;
     END
   END WL3
   PIN WL4
@@ -73,7 +105,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 19.555 2.245 19.845 ;
+        RECT 0.000 18.195 2.245 18.485 ;
     END
   END WL4
   PIN WL5
@@ -81,7 +113,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 24.055 2.245 24.345 ;
+        RECT 0.000 22.695 2.245 22.985 ;
     END
   END WL5
   PIN WL6
@@ -89,7 +121,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 26.045 2.245 26.335 ;
+        RECT 0.000 24.685 2.245 24.975 ;
     END
   END WL6
   PIN WL7
@@ -97,7 +129,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 30.545 2.245 30.835 ;
+        RECT 0.000 29.185 2.245 29.475 ;
     END
   END WL7
   PIN WL8
@@ -105,7 +137,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 41.505 2.245 41.795 ;
+        RECT 0.000 31.175 2.245 31.465 ;
     END
   END WL8
   PIN WL9
@@ -113,7 +145,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 46.005 2.245 46.295 ;
+        RECT 0.000 35.675 2.245 35.965 ;
     END
   END WL9
   PIN WL10
@@ -121,7 +153,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 47.995 2.245 48.285 ;
+        RECT 0.000 37.665 2.245 37.955 ;
     END
   END WL10
   PIN WL11
@@ -129,7 +161,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 52.495 2.245 52.785 ;
+        RECT 0.000 42.165 2.245 42.455 ;
     END
   END WL11
   PIN WL12
@@ -137,7 +169,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 54.485 2.245 54.775 ;
+        RECT 0.000 44.155 2.245 44.445 ;
     END
   END WL12
   PIN WL13
@@ -145,7 +177,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 58.985 2.245 59.275 ;
+        RECT 0.000 48.655 2.245 48.945 ;
     END
   END WL13
   PIN WL14
@@ -153,7 +185,7 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 60.975 2.245 61.265 ;
+        RECT 0.000 50.645 2.245 50.935 ;
     END
   END WL14
   PIN WL15
@@ -161,57 +193,66 @@ MACRO sram6t_col16
     ANTENNAGATEAREA 0.117000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 65.475 2.245 65.765 ;
+        RECT 0.000 55.145 2.245 55.435 ;
     END
   END WL15
   OBS
       LAYER GatPoly ;
-        RECT 0.000 0.240 6.720 72.100 ;
+        RECT 0.000 0.240 6.720 60.410 ;
       LAYER Metal1 ;
-        RECT 0.000 0.240 6.720 72.100 ;
+        RECT 0.000 0.240 6.720 60.410 ;
       LAYER Metal2 ;
-        RECT 0.000 5.625 6.360 72.340 ;
-        RECT 0.000 2.200 2.450 5.625 ;
-        RECT 0.420 1.350 2.450 2.200 ;
-        RECT 0.420 0.280 0.840 1.350 ;
-        RECT 0.000 0.000 0.840 0.280 ;
+        RECT 0.420 60.150 0.840 60.650 ;
+        RECT 0.000 59.300 0.840 60.150 ;
+        RECT 1.460 59.300 3.080 60.650 ;
+        RECT 3.700 60.150 4.270 60.650 ;
+        RECT 4.900 60.150 5.320 60.650 ;
+        RECT 3.700 59.300 5.320 60.150 ;
+        RECT 5.940 59.300 6.360 60.650 ;
+        RECT 0.000 4.265 6.360 59.300 ;
+        RECT 0.000 1.350 2.450 4.265 ;
+        RECT 0.000 0.500 0.840 1.350 ;
+        RECT 0.420 0.000 0.840 0.500 ;
         RECT 1.460 0.000 2.450 1.350 ;
-        RECT 3.070 0.000 3.710 5.625 ;
-        RECT 4.330 0.000 6.360 5.625 ;
+        RECT 3.070 1.350 3.710 4.265 ;
+        RECT 3.070 0.000 3.080 1.350 ;
+        RECT 3.700 0.000 3.710 1.350 ;
+        RECT 4.330 1.350 6.360 4.265 ;
+        RECT 4.330 0.500 5.320 1.350 ;
+        RECT 4.900 0.000 5.320 0.500 ;
+        RECT 5.940 0.000 6.360 1.350 ;
       LAYER Metal3 ;
-        RECT 0.000 65.975 6.720 67.755 ;
-        RECT 2.455 65.265 6.720 65.975 ;
-        RECT 0.000 61.475 6.720 65.265 ;
-        RECT 2.455 60.765 6.720 61.475 ;
-        RECT 0.000 59.485 6.720 60.765 ;
-        RECT 2.455 58.775 6.720 59.485 ;
-        RECT 0.000 54.985 6.720 58.775 ;
-        RECT 2.455 54.275 6.720 54.985 ;
-        RECT 0.000 52.995 6.720 54.275 ;
-        RECT 2.455 52.285 6.720 52.995 ;
-        RECT 0.000 48.495 6.720 52.285 ;
-        RECT 2.455 47.785 6.720 48.495 ;
-        RECT 0.000 46.505 6.720 47.785 ;
-        RECT 2.455 45.795 6.720 46.505 ;
-        RECT 0.000 42.005 6.720 45.795 ;
-        RECT 2.455 41.295 6.720 42.005 ;
-        RECT 0.000 31.045 6.720 41.295 ;
-        RECT 2.455 30.335 6.720 31.045 ;
-        RECT 0.000 26.545 6.720 30.335 ;
-        RECT 2.455 25.835 6.720 26.545 ;
-        RECT 0.000 24.555 6.720 25.835 ;
-        RECT 2.455 23.845 6.720 24.555 ;
-        RECT 0.000 20.055 6.720 23.845 ;
-        RECT 2.455 19.345 6.720 20.055 ;
-        RECT 0.000 18.065 6.720 19.345 ;
-        RECT 2.455 17.355 6.720 18.065 ;
-        RECT 0.000 13.565 6.720 17.355 ;
-        RECT 2.455 12.855 6.720 13.565 ;
-        RECT 0.000 11.575 6.720 12.855 ;
-        RECT 2.455 10.865 6.720 11.575 ;
-        RECT 0.000 7.075 6.720 10.865 ;
-        RECT 2.455 6.365 6.720 7.075 ;
-        RECT 0.000 4.585 6.720 6.365 ;
+        RECT 2.455 54.935 6.720 55.435 ;
+        RECT 2.245 51.145 6.720 54.935 ;
+        RECT 2.455 50.435 6.720 51.145 ;
+        RECT 2.245 49.155 6.720 50.435 ;
+        RECT 2.455 48.445 6.720 49.155 ;
+        RECT 2.245 44.655 6.720 48.445 ;
+        RECT 2.455 43.945 6.720 44.655 ;
+        RECT 2.245 42.665 6.720 43.945 ;
+        RECT 2.455 41.955 6.720 42.665 ;
+        RECT 2.245 38.165 6.720 41.955 ;
+        RECT 2.455 37.455 6.720 38.165 ;
+        RECT 2.245 36.175 6.720 37.455 ;
+        RECT 2.455 35.465 6.720 36.175 ;
+        RECT 2.245 31.675 6.720 35.465 ;
+        RECT 2.455 30.965 6.720 31.675 ;
+        RECT 2.245 29.685 6.720 30.965 ;
+        RECT 2.455 28.975 6.720 29.685 ;
+        RECT 2.245 25.185 6.720 28.975 ;
+        RECT 2.455 24.475 6.720 25.185 ;
+        RECT 2.245 23.195 6.720 24.475 ;
+        RECT 2.455 22.485 6.720 23.195 ;
+        RECT 2.245 18.695 6.720 22.485 ;
+        RECT 2.455 17.985 6.720 18.695 ;
+        RECT 2.245 16.705 6.720 17.985 ;
+        RECT 2.455 15.995 6.720 16.705 ;
+        RECT 2.245 12.205 6.720 15.995 ;
+        RECT 2.455 11.495 6.720 12.205 ;
+        RECT 2.245 10.215 6.720 11.495 ;
+        RECT 2.455 9.505 6.720 10.215 ;
+        RECT 2.245 5.715 6.720 9.505 ;
+        RECT 2.455 5.215 6.720 5.715 ;
   END
 END sram6t_col16
 END LIBRARY

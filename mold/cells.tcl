@@ -27,7 +27,7 @@ namespace eval mold::cells {
             signoff signoff/sram6t.toml
             datasheet doc/datasheet.md
             pick snm
-            leaves {sram6t_bitcell draw_bitcell sram6t_edge draw_edge sram6t_strap draw_strap}
+            leaves {sram6t_bitcell draw_bitcell sram6t_edge draw_edge sram6t_strap draw_strap sram6t_edge_row draw_edge_row}
         }
         sram8t {
             ports {WBL WBLB RBL WWL RWL VDD VSS}

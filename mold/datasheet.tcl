@@ -382,6 +382,19 @@ proc mold::datasheet::run_file {folder name} {
     return $text
 }
 
+# The bits of an array by its name as mold tile gives it, or 0 for a cell
+# that is no array.
+proc mold::datasheet::array_bits {cell} {
+    if {[regexp {_col([0-9]+)$} $cell -> rows]} {
+        return $rows
+    } elseif {[regexp {_array([0-9]+)x([0-9]+)$} $cell -> rows columns]} {
+        return [expr {$rows * $columns}]
+    } elseif {[regexp {_array([0-9]+)$} $cell -> rows]} {
+        return [expr {$rows * $rows}]
+    }
+    return 0
+}
+
 proc mold::datasheet::table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat { --- |} [llength $header]]"]
     foreach row $rows {
@@ -496,16 +509,22 @@ proc mold::datasheet::text {config report values_path values report_path chosen 
         [list "area" $area]
     lappend lines [table {quantity value} $quantities] ""
 
-    # areas of the cells that signoff checked
+    # Areas of the cells that signoff checked, and for an array the area
+    # that each bit takes, its bits read from its name as mold tile gives it.
     set cells [get $config {} library cells]
     lappend lines "## Areas" ""
-    lappend lines [table {cell area} [lmap cell $cells {
+    lappend lines [table {cell area "area a bit"} [lmap cell $cells {
         set key $cell.area_um2
         set area missing
+        set per_bit ""
         if {[dict exists $figures $key]} {
             set area "[number [dict get $figures $key]] um2"
+            set bits [array_bits $cell]
+            if {$bits} {
+                set per_bit "[format %.2f [expr {[dict get $figures $key] / $bits}]] um2"
+            }
         }
-        list $cell $area
+        list $cell $area $per_bit
     }]] ""
 
     # corners

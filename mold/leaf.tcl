@@ -6,6 +6,7 @@ namespace eval mold::leaf {
         sram6t_bitcell draw_bitcell
         sram6t_edge draw_edge
         sram6t_strap draw_strap
+        sram6t_edge_row draw_edge_row
     }
 }
 
@@ -28,7 +29,7 @@ proc mold::leaf {args} {
     }
 
     # Every view is made in a staging folder and moved into place only when
-    # all three leaves are clean in magic's check, so that a failed sizing
+    # every leaf is clean in magic's check, so that a failed sizing
     # leaves the earlier clean views as they were.
     set staging [file join $build leaf.new]
     file delete -force $staging
@@ -118,6 +119,7 @@ proc mold::leaf::magic_script {cell draw size staging} {
         "source [file join $library bitcell.tcl]" \
         "source [file join $library edge.tcl]" \
         "source [file join $library strap.tcl]" \
+        "source [file join $library edge_row.tcl]" \
         "drc off" \
         "cellname rename (UNNAMED) $cell" \
         "edit" \

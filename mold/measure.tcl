@@ -13,6 +13,10 @@ namespace eval mold::measure {
     variable column_delay 1e-9
     variable column_swing 0.1
 
+    # Each row of the column bench's data holds the time, the wordline, BL,
+    # BLB, Q and QB of every row of cells, and the current into VSS.
+    variable column_fields [expr {5 + 2 * $column_rows}]
+
     variable benches {snm write_trip qcrit write leakage drv column pattern}
 }
 
@@ -164,6 +168,39 @@ proc mold::measure::integral {rows column from to} {
     return $sum
 }
 
+# The largest value of a column from one time to another, with the ends
+# interpolated.
+proc mold::measure::peak {rows column from to} {
+    if {[lindex $rows 0 0] > $from || [lindex $rows end 0] < $to} {
+        error "the data run from [lindex $rows 0 0] to [lindex $rows end 0] s, short of $from to $to s"
+    }
+    set largest {}
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        set candidates {}
+        if {$time >= $from && $time <= $to} {
+            lappend candidates $value
+        }
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            foreach edge [list $from $to] {
+                if {$edge > $t0 && $edge < $time} {
+                    lappend candidates [expr {$v0 + ($value - $v0) * ($edge - $t0) / ($time - $t0)}]
+                }
+            }
+        }
+        foreach candidate $candidates {
+            if {$largest eq "" || $candidate > $largest} {
+                set largest $candidate
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $largest
+}
+
 # Write time and power from rows {time q qb i(vdd) v(bl) i(vbl) v(blb)
 # i(vblb)} of a write of 1 into Q. The energy is that of every source that
 # feeds the cell over the cycle: the supply and both bit line drivers. The
@@ -188,7 +225,7 @@ proc mold::measure::write {rows vdd} {
     # that it gives is minus its voltage times its current.
     set power [lmap row $rows {
         lassign $row time q qb supply bl bl_current blb blb_current
-        list $time [expr {-$vdd * $supply}] [expr {-$bl * $bl_current - $blb * $blb_current}]
+        list $time [expr {-$vdd * $supply}] [expr {-$bl * $bl_current - $blb * $blb_current}] [expr {-$supply}]
     }]
     set end [expr {$write_start + $write_cycle}]
     set supply [integral $power 1 $write_start $end]
@@ -197,7 +234,20 @@ proc mold::measure::write {rows vdd} {
     return [dict create write_time_ps [expr {1e12 * ($t90 - $t10)}] \
         write_power_uw [expr {1e6 * $energy / $write_cycle}] \
         write_energy_fj [expr {1e15 * $energy}] \
-        supply_energy_fj [expr {1e15 * $supply}] bitline_energy_fj [expr {1e15 * $bitlines}]]
+        supply_energy_fj [expr {1e15 * $supply}] bitline_energy_fj [expr {1e15 * $bitlines}] \
+        supply_current_ua [expr {1e6 * $supply / $vdd / $write_cycle}] \
+        supply_peak_ua [expr {1e6 * [peak $power 3 $write_start $end]}]]
+}
+
+# The write bench's figures. The average supply current must be drawn from
+# VDD, and the peak is never below it.
+proc mold::measure::write_figures {rows vdd} {
+    set figures [write $rows $vdd]
+    if {[dict get $figures supply_current_ua] <= 0} {
+        error [format "the average supply current of the write, %.3f uA, is not drawn from VDD" \
+            [dict get $figures supply_current_ua]]
+    }
+    return [dict filter $figures key write_time_ps write_power_uw supply_current_ua supply_peak_ua]
 }
 
 # Standby current of both stored values from the leakage records, in pA.
@@ -363,20 +413,41 @@ proc mold::measure::column_read {rows vdd data} {
     return [list $value [expr {$reached - $wordline}]]
 }
 
-# The column figures of both stored values: the smaller differential and the
-# longer time to 100 mV, in mV and ps, and each value's differential.
+# The read current in A that the column draws into its VSS port in the run
+# with both bit lines held at VDD, at the delay after the wordline's 50 %
+# point, when the currents of the wordline's rise and of the dummy bit lines
+# have settled. ngspice gives the current that flows out of the column into
+# VSS as positive, through the 0 V source from VSS to ground.
+proc mold::measure::column_current {rows vdd data} {
+    variable column_fields
+    variable column_delay
+    set time [expr {[crossing_time $rows 1 [expr {$vdd / 2.0}] rise] + $column_delay}]
+    set current [peak $rows [expr {$column_fields - 1}] $time $time]
+    if {$current <= 0} {
+        error [format "the current into VSS in the held read of %s, %.3f uA, does not flow out of the column" \
+            $data [expr {1e6 * $current}]]
+    }
+    return $current
+}
+
+# The column figures of both stored values: the smaller differential, the
+# longer time to 100 mV and the larger current into VSS, in mV, ps and uA,
+# and each value's differential.
 proc mold::measure::column {folder vdd} {
-    variable column_rows
+    variable column_fields
     set figures {}
     foreach data {1 0} name {one zero} {
-        set rows [mold::table::read [file join $folder column_$data.dat] [expr {4 + 2 * $column_rows}]]
+        set rows [mold::table::read [file join $folder column_$data.dat] $column_fields]
         lassign [column_read $rows $vdd $data] differential time
         dict set figures bl_diff_${name}_mv [expr {1000 * $differential}]
         dict set figures t_100mv_${name}_ps [expr {1e12 * $time}]
+        set held [mold::table::read [file join $folder column_held_$data.dat] $column_fields]
+        dict set figures current_${name}_ua [expr {1e6 * [column_current $held $vdd $data]}]
     }
     set smaller [expr {min([dict get $figures bl_diff_one_mv], [dict get $figures bl_diff_zero_mv])}]
     set longer [expr {max([dict get $figures t_100mv_one_ps], [dict get $figures t_100mv_zero_ps])}]
-    return [dict merge [dict create bl_diff_mv $smaller t_100mv_ps $longer] \
+    set larger [expr {max([dict get $figures current_one_ua], [dict get $figures current_zero_ua])}]
+    return [dict merge [dict create bl_diff_mv $smaller t_100mv_ps $longer read_current_ua $larger] \
         [dict filter $figures key bl_diff_*_mv]]
 }
 
@@ -406,7 +477,7 @@ proc mold::measure::bench {name folder vdd} {
         }
         write {
             set rows [mold::table::read [file join $folder write.dat] 8]
-            return [dict filter [write $rows $vdd] key write_time_ps write_power_uw]
+            return [write_figures $rows $vdd]
         }
         leakage {
             return [dict filter [leakage [log $folder] $vdd] key leakage_pa]

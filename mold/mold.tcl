@@ -5,7 +5,7 @@ namespace eval mold {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {files format cells units options sizing table snm trip measure ngspice bench schematic leaf workers sweep select mc tile verilog column pattern datasheet signoff} {
+foreach part {files format cells units options sizing table snm trip measure ngspice bench schematic leaf workers sweep select mc supply tile verilog column pattern datasheet signoff} {
     source [file join $mold::library $part.tcl]
 }
 

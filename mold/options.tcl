@@ -16,7 +16,7 @@ namespace eval mold::options {
     }
 
     variable commands {
-        leaf "draws the bitcell, edge and strap leaves of one sizing and writes their schematics"
+        leaf "draws the bitcell, edge, strap and edge row leaves of one sizing and writes their schematics"
         tile "tiles the drawn leaves into an array and writes its GDS, netlist, LEF and Verilog model"
         sweep "simulates every combination of sizing and condition on the schematic"
         select "finds the sizings that meet the constraints and, with -choose, records the pick"

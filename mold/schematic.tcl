@@ -67,6 +67,16 @@ proc mold::schematic::sram6t_strap {size} {
         ".ends sram6t_strap"] \n]\n
 }
 
+# The edge row leaf: the lower half of the edge leaf, with the word line,
+# the inverter gates and both storage nodes on ground. The pull-ups lie in
+# the n-well that the leaf leaves out, and VDD only passes through.
+proc mold::schematic::sram6t_edge_row {size} {
+    set text [subckt sram6t_edge_row "BL BLB VDD VSS" [comments sram6t_edge_row $size] \
+        [widths $size] [mold::units::format_um [dict get $size length]]u \
+        {Q VSS QB VSS WL VSS}]
+    return [join [lsearch -all -inline -not -glob [split $text \n] {* sg13_lv_pmos *}] \n]
+}
+
 # The 8T cell: the 6T core written through WWL on WBL and WBLB, and the
 # read stack of RPD, gate on QB, and RPG, gate on RWL, onto RBL.
 proc mold::schematic::sram8t_bitcell {size} {

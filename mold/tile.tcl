@@ -1,15 +1,8 @@
 namespace eval mold::tile {
-    # the most bitcell rows between two strap rows
-    variable strap_pitch 8
-
-    # LU.b of the kit: the farthest N+ area outside a well from a substrate
-    # tie, in um
-    variable latch_up_reach 20.0
-
     # magic's internal unit in um, as the leaves are written
     variable grid 0.005
 
-    variable leaves {sram6t_bitcell sram6t_edge sram6t_strap}
+    variable leaves {sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row}
 
     # the kit's standard-cell site, on whose grid the LEF size lies
     variable site CoreSite
@@ -34,14 +27,14 @@ proc mold::tile::name {rows columns} {
 
 # The rows of leaves from the bottom, each {kind orientation row}. The rows
 # of bitcells come in groups of at most the strap pitch, each between two
-# rows of edge leaves, and a strap row lies below, between and above the
-# groups. A bitcell row is mirrored every other row, so that two rows share
-# the bit line contacts at one side and the n-well at the other. Every edge
-# row turns its bit line side to the group and its n-well side to the strap.
+# edge rows, and a strap row lies below, between and above the groups. A
+# bitcell row is mirrored every other row, so that two rows share the bit
+# line contacts at one side and the n-well at the other. Every edge row
+# turns its bit line side to the group and its cut n-well edge to the
+# strap. Without a pitch the strap rows lie at the two ends alone.
 proc mold::tile::plan {rows {pitch ""}} {
-    variable strap_pitch
     if {$pitch eq ""} {
-        set pitch $strap_pitch
+        set pitch $rows
     }
     if {$rows % 2} {
         error "-rows: $rows is odd; rows come in mirrored pairs"
@@ -50,12 +43,12 @@ proc mold::tile::plan {rows {pitch ""}} {
     set row 0
     while {$row < $rows} {
         set size [expr {min($pitch, $rows - $row)}]
-        lappend plan {edge MX -}
+        lappend plan {edge_row MX -}
         for {set index 0} {$index < $size} {incr index} {
             lappend plan [list bitcell [expr {$index % 2 ? "MX" : "R0"}] $row]
             incr row
         }
-        lappend plan {edge R0 -} {strap R0 -}
+        lappend plan {edge_row R0 -} {strap R0 -}
     }
     return $plan
 }
@@ -74,16 +67,7 @@ proc mold::tile::leaf {path} {
         dict set labels $name [list $layer $x $y]
     }
 
-    # lowest and highest edge of the substrate tie diffusion
-    set tie {}
-    if {[regexp {<< psubdiff >>\n((?:rect [^\n]*\n)+)} $text -> rects]} {
-        set edges {}
-        foreach {all bottom top} [regexp -all -inline -line {^rect -?[0-9]+ (-?[0-9]+) -?[0-9]+ (-?[0-9]+)$} $rects] {
-            lappend edges $bottom $top
-        }
-        set tie [list [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]]
-    }
-    return [dict create width $width height $height labels $labels tie $tie]
+    return [dict create width $width height $height labels $labels]
 }
 
 # The leaf rows of the plan with the y of their lower edges, and the array's
@@ -99,44 +83,22 @@ proc mold::tile::stack {plan heights} {
     return [list $placed $y]
 }
 
-# The LU.b reckoning on the strap ties alone, in um: the ties of the
-# bitcells and edge leaves are left out. N+ lies at most half the distance
-# between the facing edges of two strap ties from one of them, and the
-# largest such half over the array is returned. The tie is given by its
-# lower and upper edge within the strap row.
-proc mold::tile::reach {plan heights tie} {
+# The strap pitch of an array with the reckoned supply drop at it. The
+# array takes the fewest groups of rows at which a whole-row read and a
+# whole-row write keep within the drop that mold::supply allows, each group
+# at most the pitch. Rows come in pairs, so the pitch is even.
+proc mold::tile::pitch {rows columns heights geometry currents} {
     variable grid
-    set strap [dict get $heights strap]
-    lassign $tie low high
-    set span 0
-    set largest 0
-    foreach entry [lrange $plan 1 end] {
-        set kind [lindex $entry 0]
-        if {$kind eq "strap"} {
-            set gap [expr {($strap - $high) + $span + $low}]
-            set largest [expr {max($largest, $gap)}]
-            set span 0
-        } else {
-            incr span [dict get $heights $kind]
+    for {set groups 1} {$groups <= $rows / 2} {incr groups} {
+        set pitch [expr {2 * int(ceil($rows / (2.0 * $groups)))}]
+        lassign [stack [plan $rows $pitch] $heights] placed
+        set figures [mold::supply::drop $placed $heights $grid $columns $geometry $currents]
+        if {[mold::supply::within $figures]} {
+            return [list $pitch $figures]
         }
     }
-    return [expr {$largest * $grid / 2.0}]
-}
-
-# The strap pitch of an array: the most rows, an even number up to the
-# strap pitch, that keep the LU.b reckoning on the strap ties within reach.
-# A tall bitcell gets straps more often.
-proc mold::tile::pitch {rows heights tie} {
-    variable strap_pitch
-    variable latch_up_reach
-    for {set pitch $strap_pitch} {$pitch >= 2} {incr pitch -2} {
-        set reach [reach [plan $rows $pitch] $heights $tie]
-        if {$reach <= $latch_up_reach} {
-            return $pitch
-        }
-    }
-    error [format "N+ lies up to %.2f um from a strap tie at a strap pitch of 2 rows, beyond LU.b's %.1f um; this bitcell is too tall to tile" \
-        $reach $latch_up_reach]
+    error [format "a whole-row read drops %.2f mV on VSS and a whole-row write %.2f mV on VDD at the farthest cell with a strap row every 2 rows, beyond the %g mV that sets the strap pitch; no strap pitch keeps this array within it" \
+        [dict get $figures vss_mv] [dict get $figures vdd_mv] $mold::supply::limit]
 }
 
 # The array's ports in the order of every view.
@@ -172,13 +134,12 @@ proc mold::tile::netlist {name plan rows columns} {
             set at [expr {$column + 1}]
             if {$kind eq "strap"} {
                 lappend lines "Xstrap_${index}_$at VDD VSS sram6t_strap"
-            } elseif {$kind eq "bitcell" && !$edge_column} {
+            } elseif {$kind eq "edge_row"} {
+                lappend lines "Xrow_${index}_$at [join $bitlines] VDD VSS sram6t_edge_row"
+            } elseif {!$edge_column} {
                 lappend lines "Xbit_${row}_$column [join $bitlines] WL$row VDD VSS sram6t_bitcell"
             } else {
-                # An edge leaf ends a bitcell row on its word line; the edge
-                # rows have their word line strip tied to ground.
-                set word_line [expr {$kind eq "bitcell" ? "WL$row" : "VSS"}]
-                lappend lines "Xedge_${index}_$at [join $bitlines] $word_line VDD VSS sram6t_edge"
+                lappend lines "Xedge_${index}_$at [join $bitlines] WL$row VDD VSS sram6t_edge"
             }
         }
         incr index
@@ -187,28 +148,16 @@ proc mold::tile::netlist {name plan rows columns} {
     return [join $lines \n]\n
 }
 
-# A via from metal2 to metal3 centred on x and y, 0.20 um square as the
-# one on the bitcell's word line pad.
-proc mold::tile::via2 {x y} {
-    variable grid
-    set half [expr {round(0.10 / $grid)}]
-    return "rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]"
-}
-
-# The array's .mag: the leaves placed by their boxes, the labels of the
-# ports over the leaves' own and of each bitcell's QB, and the vias that tie
-# the word line strip of each edge row to ground, in the top cell.
+# The array's .mag: the leaves placed by their boxes, and the labels of the
+# ports over the leaves' own and of each bitcell's QB, in the top cell.
 proc mold::tile::layout {placed leaves columns} {
-    variable grid
     set bitcell [dict get $leaves sram6t_bitcell]
-    set edge [dict get $leaves sram6t_edge]
     set strap [dict get $leaves sram6t_strap]
     set width [dict get $bitcell width]
+    set last [lindex $placed end 3]
     set lines [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp 0"]
     set labels {}
     set inner {}
-    set ties {}
-    set bars {}
     set index 0
     foreach entry $placed {
         lassign $entry kind orientation row y
@@ -228,37 +177,7 @@ proc mold::tile::layout {placed leaves columns} {
                 "box 0 0 $width $height"
         }
 
-        # An edge row carries the word line strip on metal3 with no word line
-        # to drive it, so each of its leaves ties the strip to its ground line
-        # on metal2 where the two cross. The bitcell's word line label marks
-        # the middle of the strip.
-        if {$kind eq "edge"} {
-            set strip_y [lindex [dict get $bitcell labels WL] 2]
-            if {$orientation eq "MX"} {
-                set strip_y [expr {$height - $strip_y}]
-            }
-            set ground_x [lindex [dict get $edge labels VSS] 1]
-            for {set at 0} {$at < $columns + 2} {incr at} {
-                lappend ties [via2 [expr {$at * $width + $ground_x}] [expr {$y + $strip_y}]]
-            }
-
-            # The word line poly of an edge row runs through its leaves, so
-            # a metal1 bar from each leaf's poly pad, which the leaf's WL
-            # label marks, to its ground column ties the poly to ground. The
-            # bar lies a contact's height above the pad's centre, where it
-            # keeps the metal1 space to the bit line pads below.
-            set pad_y [lindex [dict get $edge labels WL] 2]
-            set bar [list $pad_y [expr {$pad_y + round(0.16 / $grid)}]]
-            if {$orientation eq "MX"} {
-                set bar [lmap value [lreverse $bar] {expr {$height - $value}}]
-            }
-            for {set at 0} {$at < $columns + 2} {incr at} {
-                lappend bars "rect [expr {$at * $width}] [expr {$y + [lindex $bar 0]}] [expr {$at * $width + $ground_x}] [expr {$y + [lindex $bar 1]}]"
-            }
-        }
-
-        # word line on metal3 over the left edge leaf, bit lines and supplies
-        # on metal2 over the lowest strap
+        # word line on metal3 over the left edge leaf
         if {$kind eq "bitcell"} {
             lassign [dict get $bitcell labels WL] layer label_x label_y
             if {$orientation eq "MX"} {
@@ -278,6 +197,8 @@ proc mold::tile::layout {placed leaves columns} {
                     [expr {$y + $label_y}]]
             }
         }
+
+        # bit lines on metal2 over the lowest strap
         if {$index == 0} {
             for {set column 0} {$column < $columns} {incr column} {
                 foreach pin {BL BLB} {
@@ -286,23 +207,37 @@ proc mold::tile::layout {placed leaves columns} {
                         [expr {$height / 2}] signal]
                 }
             }
-            # The supplies are labelled on their metal2 lines below the
-            # strap's vias, since the strap's own VSS label sits on a via
-            # and its LEF pin would be that via alone.
-            foreach pin {VDD VSS} use {power ground} {
-                set label_x [lindex [dict get $strap labels $pin] 1]
-                lappend labels [list $pin metal2 $label_x [expr {$height / 4}] $use]
+        }
+
+        # Every strap row holds the supply, so each carries the supply pins:
+        # VSS on the ground line of every column and VDD on the supply line
+        # of both edge columns. The labels sit one grid step inside the
+        # strap's outer edge, or its lower edge within the array, below the
+        # strap's vias, whose metal2 would be the pin alone.
+        if {$kind eq "strap"} {
+            set label_y [expr {$y == $last ? $y + $height - 1 : $y + 1}]
+            for {set at 0} {$at < $columns + 2} {incr at} {
+                set pins [expr {$at == 0 || $at == $columns + 1 ? {VDD VSS} : {VSS}}]
+                foreach pin $pins {
+                    set label_x [lindex [dict get $strap labels $pin] 1]
+                    lappend labels [list $pin metal2 [expr {$at * $width + $label_x}] $label_y \
+                        [expr {$pin eq "VDD" ? "power" : "ground"}]]
+                }
             }
         }
         incr index
     }
 
-    # magic reads the paint and the labels before the uses
-    set text [concat [list "<< metal1 >>"] $bars [list "<< via2 >>"] $ties [list "<< labels >>"]]
-    set number 0
+    # Magic reads the labels before the uses. The labels of one port share
+    # its number.
+    set text [list "<< labels >>"]
+    set numbers {}
     foreach label $labels {
         lassign $label name layer x y use
-        lappend text "rlabel $layer $x $y $x $y 0 $name" "port [incr number] nsew $use default"
+        if {![dict exists $numbers $name]} {
+            dict set numbers $name [expr {[dict size $numbers] + 1}]
+        }
+        lappend text "rlabel $layer $x $y $x $y 0 $name" "port [dict get $numbers $name] nsew $use default"
     }
     foreach label $inner {
         lassign $label name layer x y
@@ -408,6 +343,13 @@ proc mold::tile::write {folder name build found gds size} {
     }
 }
 
+# The strap pitch and the reckoned drop as lines of a small report.
+proc mold::tile::supply_report {pitch figures} {
+    return [format "pitch %d\nvss_read_mv %.3f row %d\nvdd_write_mv %.3f row %d column %d\n" $pitch \
+        [dict get $figures vss_mv] [dict get $figures vss_row] \
+        [dict get $figures vdd_mv] [dict get $figures vdd_row] [dict get $figures vdd_column]]
+}
+
 proc mold::tile {args} {
     variable tile::leaves
     set options [mold::options::parse tile $args]
@@ -453,13 +395,14 @@ proc mold::tile {args} {
         error "sram6t_edge is not as tall as sram6t_bitcell; draw the leaves again with mold leaf"
     }
 
-    # latch-up reach on the strap ties alone
-    set tie [dict get $found sram6t_strap tie]
-    if {$tie eq ""} {
-        error "sram6t_strap has no substrate tie in [file join $build mag sram6t_strap.mag]"
-    }
-    set plan [tile::plan $rows [tile::pitch $rows $heights $tie]]
-    set reach [tile::reach $plan $heights $tie]
+    # strap pitch from the supply drop
+    set grid $tile::grid
+    set geometry [dict create \
+        width [expr {[dict get $found sram6t_bitcell width] * $grid}] \
+        ground_x [expr {[lindex [dict get $found sram6t_bitcell labels VSS] 1] * $grid}] \
+        supply_x [expr {[lindex [dict get $found sram6t_edge labels VDD] 1] * $grid}]]
+    lassign [tile::pitch $rows $columns $heights $geometry $mold::supply::currents] pitch figures
+    set plan [tile::plan $rows $pitch]
 
     # layout and LEF through magic, then the netlist and the model
     lassign [tile::stack $plan $heights] placed height
@@ -495,9 +438,8 @@ proc mold::tile {args} {
     }
     file delete $waiting
 
-    # The reckoned reach goes beside the .mag, for rules/latchup.py to
-    # hold the drawn strap ties to it.
-    mold::files::write [file join $work strap_reach.txt] [format "%.4f\n" $reach]
+    # The pitch and the drop go beside the .mag, for doc/rules.md.
+    mold::files::write [file join $work supply.txt] [tile::supply_report $pitch $figures]
     set earlier $folder.old
     file delete -force $earlier
     if {[file exists $folder]} {
@@ -509,7 +451,8 @@ proc mold::tile {args} {
     set width_um [expr {$width * $tile::grid}]
     set height_um [expr {$height * $tile::grid}]
     set straps [llength [lsearch -all -index 0 $plan strap]]
-    puts [format "%s: %d x %d bitcells, %s x %s um, %d strap rows, N+ at most %.2f um from a strap tie" \
-        $name $rows $columns [mold::units::format_um $width_um] [mold::units::format_um $height_um] $straps $reach]
+    puts [format "%s: %d x %d bitcells, %s x %s um, %d strap rows, a drop of %.2f mV on VSS in a whole-row read and %.2f mV on VDD in a whole-row write at the farthest cell" \
+        $name $rows $columns [mold::units::format_um $width_um] [mold::units::format_um $height_um] $straps \
+        [dict get $figures vss_mv] [dict get $figures vdd_mv]]
     return $name
 }

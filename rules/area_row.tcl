@@ -8,7 +8,7 @@ proc refuse {cause} {
 }
 
 # The rows of the area table, each a dict of beta, pu, pg, length and
-# area. Every row under the header must hold seven numbers.
+# area. Every row of the table under the header must hold seven numbers.
 proc read_table {path} {
     if {![file isfile $path]} {
         refuse "the area table $path is missing"
@@ -24,7 +24,15 @@ proc read_table {path} {
             set under 1
             continue
         }
-        if {!$under || $line eq "" || [string match {| ---*} $line]} {
+        if {!$under || [string match {| ---*} $line]} {
+            continue
+        }
+
+        # the first line that is no table row ends the table
+        if {[string index $line 0] ne "|"} {
+            if {[llength $rows]} {
+                break
+            }
             continue
         }
         set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]

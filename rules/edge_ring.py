@@ -32,10 +32,18 @@ def placements(top):
 
 parser = argparse.ArgumentParser(
     description="Checks that every bitcell in the top cell of an array GDS has a bitcell "
-    "or an edge leaf on each of its eight sides, and that no two leaves overlap.")
+    "or an edge leaf on each of its eight sides, and that no two leaves overlap. A neighbour "
+    "counts when its box lies exactly one bitcell pitch away. Above the bitcell, at its upper "
+    "left and at its upper right, an edge row leaf also counts when its box has the bitcell's "
+    "width, its lower edge on the bitcell's upper edge and its left edge where the full "
+    "neighbour's would be. Below the bitcell the same holds with its upper edge on the "
+    "bitcell's lower edge. A bitcell or a full edge leaf one pitch away still counts on "
+    "these sides, so a full edge leaf may stand where an array has an edge row leaf. At the "
+    "left and right sides an edge row leaf never counts.")
 parser.add_argument("gds")
 parser.add_argument("--bitcell", default="sram6t_bitcell")
 parser.add_argument("--edge", default="sram6t_edge")
+parser.add_argument("--row", default="sram6t_edge_row", help="the edge row leaf")
 arguments = parser.parse_args()
 path = arguments.gds
 
@@ -51,9 +59,12 @@ tops = layout.top_cells()
 if len(tops) != 1:
     stop(path, f"{len(tops)} top cells, where the check needs exactly one")
 top = tops[0]
-bitcell = layout.cell(arguments.bitcell)
-if bitcell is not None and bitcell.bbox().empty():
-    stop(path, f"{arguments.bitcell} has an empty bounding box")
+for name in (arguments.bitcell, arguments.row):
+    cell = layout.cell(name)
+    if cell is not None and cell.bbox().empty():
+        stop(path, f"{name} has an empty bounding box")
+row = layout.cell(arguments.row)
+row_height = row.bbox().height() if row is not None else None
 
 leaves = list(placements(top))
 count = sum(name == arguments.bitcell for name, box in leaves)
@@ -73,7 +84,7 @@ failures = []
 
 # Only placements in the top cell are checked, so a ring leaf placed one
 # level further down is reported rather than passed over.
-for name in (arguments.bitcell, arguments.edge):
+for name in (arguments.bitcell, arguments.edge, arguments.row):
     cell = layout.cell(name)
     for parent in cell.each_parent_cell() if cell is not None else ():
         if parent != top.cell_index():
@@ -81,12 +92,22 @@ for name in (arguments.bitcell, arguments.edge):
 
 # eight neighbours of each bitcell
 ring = {box for name, box in leaves if name in (arguments.bitcell, arguments.edge)}
+rows = {box for name, box in leaves if name == arguments.row}
 for name, box in leaves:
     if name != arguments.bitcell:
         continue
     for (across, up), side in SIDES.items():
-        if box.moved(across * box.width(), up * box.height()) not in ring:
-            failures.append(f"{where(name, box)}: no bitcell or edge leaf in place, side {side}")
+        if box.moved(across * box.width(), up * box.height()) in ring:
+            continue
+
+        # An edge row leaf is shorter than the bitcell, so it stands against
+        # the bitcell's upper or lower edge rather than one pitch away.
+        if up != 0 and rows:
+            left = box.left + across * box.width()
+            bottom = box.top if up > 0 else box.bottom - row_height
+            if db.Box(left, bottom, left + box.width(), bottom + row_height) in rows:
+                continue
+        failures.append(f"{where(name, box)}: no bitcell or edge leaf in place, side {side}")
 
 # overlaps between any two leaves
 leaves.sort(key=lambda leaf: leaf[1].left)

@@ -11,9 +11,6 @@ from layout_input import kit_layer_file, kit_layers, read_top
 # PWell to a pSD-PWell tie, in um.
 LU_B = 20.0
 
-# magic's grid, one step of which the strap figure may pass the tiler's
-GRID = 0.005
-
 # The ties are grown by a polygon inside a circle, which makes a distance
 # come out too large by up to 1/cos(pi/n). The final search takes as many
 # sides as keep that within half a database unit, and a first search with
@@ -33,12 +30,8 @@ def stop(path, cause):
     sys.exit(2)
 
 
-def shapes(layout, top, number, within=None):
-    iterator = top.begin_shapes_rec(layout.layer(*number))
-    if within is not None:
-        iterator.unselect_all_cells()
-        iterator.select_cells([within])
-    region = db.Region(iterator)
+def shapes(layout, top, number):
+    region = db.Region(top.begin_shapes_rec(layout.layer(*number)))
     region.merge()
     return region
 
@@ -101,11 +94,9 @@ def um(layout, value):
 
 parser = argparse.ArgumentParser(
     description="Measures LU.b: the largest distance from any part of N+ outside an n-well "
-    "to a contacted substrate tie, over every tie and over the strap leaves' ties alone.")
+    "to a contacted substrate tie, every tie counted.")
 parser.add_argument("gds")
 parser.add_argument("top")
-parser.add_argument("--strap", default="sram6t_strap", help="the leaf whose ties are the strap ties")
-parser.add_argument("--reach", type=float, help="the tiler's reckoned reach on the strap ties, in um")
 parser.add_argument("--layers", default=kit_layer_file())
 arguments = parser.parse_args()
 
@@ -122,7 +113,6 @@ ties = plus.interacting(contact)
 failures = []
 print(f"latch-up: {top.name}, LU.b {LU_B:g} um")
 
-# every tie
 if nplus.is_empty():
     print("every tie: no N+ outside an n-well, nothing to judge")
 elif ties.is_empty():
@@ -137,29 +127,6 @@ else:
     uncontacted = plus.not_interacting(contact)
     if not uncontacted.is_empty():
         print(f"every tie: {uncontacted.count()} P+ areas without a contact are not counted as ties")
-
-# strap ties alone
-strap = layout.cell(arguments.strap)
-if strap is None or strap.cell_index() not in top.called_cells():
-    print(f"strap ties: no {arguments.strap} placed below {top.name}")
-    if arguments.reach is not None:
-        failures.append(f"--reach is given and no {arguments.strap} is placed below {top.name}")
-elif nplus.is_empty():
-    print("strap ties: no N+ outside an n-well, nothing to judge")
-else:
-    strap_ties = ties & shapes(layout, top, numbers["Activ.drawing"], strap.cell_index())
-    if strap_ties.is_empty():
-        failures.append(f"{arguments.strap} holds no contacted substrate tie")
-    else:
-        distance, point = farthest(nplus, strap_ties)
-        line = (f"strap ties: {strap_ties.count()} ties in {arguments.strap}, N+ at most "
-                f"{um(layout, distance)} um from a strap tie, at ({um(layout, point.x)}, {um(layout, point.y)})")
-        if arguments.reach is not None:
-            line += f", against the tiler's {arguments.reach:g} um"
-            if distance * layout.dbu > arguments.reach + GRID + 1e-9:
-                failures.append(f"N+ lies {um(layout, distance)} um from a strap tie, beyond the tiler's "
-                                f"reckoned {arguments.reach:g} um and one grid step of {GRID:g} um")
-        print(line)
 
 for failure in failures:
     print(failure)

@@ -20,6 +20,10 @@ test area-row-equal-reversed {the row is found in either order of the table} -bo
     lindex [check table_reversed.md report.json chosen_beta3.tcl] 0
 } -result 0
 
+test area-row-arrays-after {a table of arrays after the bitcell's table is not read as its rows} -body {
+    lindex [check table_arrays.md report.json chosen_beta3.tcl] 0
+} -result 0
+
 # the other row, smaller than the report, in both orders of the table
 foreach table {table.md table_reversed.md} {
     test area-row-other-$table "the row of another sizing fails ($table)" -body {

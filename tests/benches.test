@@ -242,6 +242,27 @@ test write-power-hand-drawn {the write energy of the extracted cell agrees with 
     list [agrees $drawn] [expr {[lindex $drawn 0] > [lindex $schematic_energies 0]}]
 } -result {ok 1}
 
+# The supply currents of the schematic's write, from the run that the hand
+# figure above compared with.
+test write-supply-currents {the write of the schematic draws its supply current from VDD, its peak above its average} -body {
+    set figures [mold::measure::bench write [file join $scratch power schematic bench] 1.08]
+    set average [dict get $figures supply_current_ua]
+    set energy [dict get [mold::measure::write [mold::table::read [file join $scratch power schematic bench write.dat] 8] 1.08] supply_energy_fj]
+    list [expr {$average > 0}] [expr {[dict get $figures supply_peak_ua] > $average}] \
+        [expr {abs($average * 1.08 - $energy) < 1e-9 * $energy}]
+} -result {1 1 1}
+
+# The column's read on its schematic, the leaves typed out before the
+# column, with the 0 V source that meters VSS as the bench places it.
+test column-current-sense {the schematic column's read current flows out of the column into VSS} -body {
+    set netlist [file join $scratch sram6t_col16_cells.spice]
+    mold::files::write $netlist [join [lmap cell {sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row sram6t_col16} {
+        mold::files::read [file join $root cells $cell.spice]
+    }] \n]
+    set figures [mold::bench::run column $netlist mos_tt 1.08 27 [file join $scratch column]]
+    expr {[dict get $figures read_current_ua] > 0}
+} -result 1
+
 test write-power-legs-missing {a netlist without the pull-down on Q cannot be metered} -body {
     set path [file join $scratch power no_pd.spice]
     mold::files::write $path [join [lsearch -all -inline -not [split [mold::files::read $schematic] \n] {XPDL *}] \n]

@@ -73,7 +73,7 @@ test datasheet-pass-cell {the sizing, the drawn size and the area of the cell} -
     set text [datasheet pass]
     list [table_row $text "beta, PD width over PG width"] [table_row $text "PD width"] \
         [table_row $text "drawn width x height"] [table_row $text area] [table_row $text sram6t_array8]
-} -result {{{beta, PD width over PG width} 3} {{PD width} {0.45 um}} {{drawn width x height} {2.24 x 3.245 um}} {area {7.2688 um2}} {sram6t_array8 {837.98 um2}}}
+} -result {{{beta, PD width over PG width} 3} {{PD width} {0.45 um}} {{drawn width x height} {2.24 x 3.245 um}} {area {7.2688 um2}} {sram6t_array8 {837.98 um2} {13.09 um2}}}
 
 test datasheet-pass-rows {the figure at each corner, the least margin and its place} -body {
     set text [datasheet pass]
@@ -114,7 +114,7 @@ test datasheet-missing {a figure, a row, the last line and the commit missing fr
         [lsort -unique [lrange [dict values $trip] 2 end]] [dict get $trip tt_1v08] \
         [dict get $leakage typical] [dict get $leakage status] [table_row $text sram6t_edge] \
         [table_row $text commit] [regexp -line {^    missing$} $text]
-} -result {missing 207.08 missing failed {{} missing} missing missing missing {sram6t_edge missing} {commit missing} 1}
+} -result {missing 207.08 missing failed {{} missing} missing missing missing {sram6t_edge missing {}} {commit missing} 1}
 
 test datasheet-garbled {a garbled report fails with the file named} -body {
     datasheet garbled
@@ -279,5 +279,11 @@ test datasheet-signoff-fail {a failed run ends mold signoff with signoff's statu
 } -cleanup {
     file delete -force [file join $root build signoff datasheet_test]
 } -result {1 {mold signoff: signoff run build/tests/datasheet/fake.toml ended with status 1} {SIGNOFF FAIL sram6t (not signed off)} missing}
+
+test datasheet-array-bits {the bits of an array from its name, and none for a leaf} -body {
+    lmap cell {sram6t_col16 sram6t_array8 sram6t_array4x3 sram6t_bitcell sram6t_edge_row} {
+        mold::datasheet::array_bits $cell
+    }
+} -result {16 64 12 0 0}
 
 cleanupTests

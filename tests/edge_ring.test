@@ -115,6 +115,92 @@ test edge-ring-edge-option {an edge leaf of another name leaves only the bitcell
     list $status [lindex [split $output \n] end]
 } -result {1 {edge ring: 6 bitcells, 26 failures}}
 
+# rings with edge row leaves
+test edge-ring-row-ring {two rows of bitcells between edge rows of edge row leaves pass} -body {
+    ring [layout row_ring]
+} -result {0 {edge ring: 6 bitcells, 0 failures} {}}
+
+test edge-ring-row-corners {edge row leaves at the four corners of a ring of full edge leaves pass} -body {
+    ring [layout row_corners]
+} -result {0 {edge ring: 6 bitcells, 0 failures} {}}
+
+test edge-ring-row-full-edge {a full edge leaf where an edge row leaf stands passes} -body {
+    ring [layout row_full_edge]
+} -result {0 {edge ring: 6 bitcells, 0 failures} {}}
+
+test edge-ring-row-missing {a missing edge row leaf fails below its bitcell and at two corners} -body {
+    ring [layout row_missing]
+} -result {1 {sram6t_bitcell at (2.295, 4.52) um: no bitcell or edge leaf in place, side lower right
+sram6t_bitcell at (4.59, 4.52) um: no bitcell or edge leaf in place, side below
+sram6t_bitcell at (6.885, 4.52) um: no bitcell or edge leaf in place, side lower left
+edge ring: 6 bitcells, 3 failures} {}}
+
+test edge-ring-row-corner-missing {a missing edge row leaf at a corner fails on the lower left of the corner bitcell alone} -body {
+    ring [layout row_corner_missing]
+} -result {1 {sram6t_bitcell at (2.295, 4.52) um: no bitcell or edge leaf in place, side lower left
+edge ring: 6 bitcells, 1 failures} {}}
+
+test edge-ring-row-shifted-up {an edge row leaf one grid step up fails above its bitcell, at two corners, and overlaps the strap above} -body {
+    ring [layout row_shifted_up]
+} -result {1 {sram6t_bitcell at (2.295, 7.92) um: no bitcell or edge leaf in place, side upper right
+sram6t_bitcell at (4.59, 7.92) um: no bitcell or edge leaf in place, side above
+sram6t_bitcell at (6.885, 7.92) um: no bitcell or edge leaf in place, side upper left
+sram6t_edge_row at (4.59, 11.325) um overlaps sram6t_strap at (4.59, 13.36) um
+edge ring: 6 bitcells, 4 failures} {}}
+
+test edge-ring-row-shifted-sideways {an edge row leaf one grid step to the right fails above its bitcell, at two corners, and overlaps its neighbour} -body {
+    ring [layout row_shifted_sideways]
+} -result {1 {sram6t_bitcell at (2.295, 7.92) um: no bitcell or edge leaf in place, side upper right
+sram6t_bitcell at (4.59, 7.92) um: no bitcell or edge leaf in place, side above
+sram6t_bitcell at (6.885, 7.92) um: no bitcell or edge leaf in place, side upper left
+sram6t_edge_row at (4.595, 11.32) um overlaps sram6t_edge_row at (6.885, 11.32) um
+edge ring: 6 bitcells, 4 failures} {}}
+
+test edge-ring-row-narrow {an edge row leaf one grid step narrower than the bitcell fails on every side above and below} -body {
+    lassign [ring [layout row_narrow]] status output errors
+    set lines [split $output \n]
+    set sides {}
+    foreach line [lrange $lines 0 end-1] {
+        regexp {side (.*)$} $line -> side
+        dict incr sides $side
+    }
+    list $status [lsort -stride 2 $sides] [lindex $lines end] $errors
+} -result {1 {above 3 below 3 {lower left} 3 {lower right} 3 {upper left} 3 {upper right} 3} {edge ring: 6 bitcells, 18 failures} {}}
+
+test edge-ring-row-at-left {an edge row leaf in place of the edge leaf at the left end of a row fails on the left and on the lower left of the row above} -body {
+    ring [layout row_at_left]
+} -result {1 {sram6t_bitcell at (2.295, 4.52) um: no bitcell or edge leaf in place, side left
+sram6t_bitcell at (2.295, 7.92) um: no bitcell or edge leaf in place, side lower left
+edge ring: 6 bitcells, 2 failures} {}}
+
+test edge-ring-row-overlap-above {an edge row leaf one grid step down overlaps the bitcell below it} -body {
+    ring [layout row_overlap_above]
+} -result {1 {sram6t_bitcell at (2.295, 7.92) um: no bitcell or edge leaf in place, side upper right
+sram6t_bitcell at (4.59, 7.92) um: no bitcell or edge leaf in place, side above
+sram6t_bitcell at (6.885, 7.92) um: no bitcell or edge leaf in place, side upper left
+sram6t_bitcell at (4.59, 7.92) um overlaps sram6t_edge_row at (4.59, 11.315) um
+edge ring: 6 bitcells, 4 failures} {}}
+
+test edge-ring-row-overlap-below {an edge row leaf one grid step up overlaps the bitcell above it} -body {
+    ring [layout row_overlap_below]
+} -result {1 {sram6t_bitcell at (2.295, 4.52) um: no bitcell or edge leaf in place, side lower right
+sram6t_bitcell at (4.59, 4.52) um: no bitcell or edge leaf in place, side below
+sram6t_bitcell at (6.885, 4.52) um: no bitcell or edge leaf in place, side lower left
+sram6t_edge_row at (4.59, 2.485) um overlaps sram6t_bitcell at (4.59, 4.52) um
+edge ring: 6 bitcells, 4 failures} {}}
+
+test edge-ring-row-nested {an edge row leaf inside another cell below the top is reported} -body {
+    ring [layout row_nested]
+} -result {1 {sram6t_edge_row is placed in sram6t_wrap, below the top cell
+sram6t_bitcell at (2.295, 2.04) um: no bitcell or edge leaf in place, side upper right
+sram6t_bitcell at (4.59, 2.04) um: no bitcell or edge leaf in place, side above
+edge ring: 2 bitcells, 3 failures} {}}
+
+test edge-ring-row-option {an edge row leaf of another name leaves every side above and below the bitcell rows open} -body {
+    lassign [ring [layout row_ring] --row sram6t_other] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {edge ring: 6 bitcells, 18 failures}}
+
 # inputs that the check cannot judge
 test edge-ring-file-missing {a missing GDS is named} -body {
     refused [file join $scratch missing.gds] {no such file}
@@ -141,6 +227,10 @@ test edge-ring-no-bitcell {a top cell without a bitcell is refused} -body {
 
 test edge-ring-bitcell-empty {a bitcell without shapes is refused} -body {
     refused [layout bitcell_empty] {sram6t_bitcell has an empty bounding box}
+} -result {2 {} 1}
+
+test edge-ring-row-empty {an edge row leaf without shapes is refused} -body {
+    refused [layout row_empty] {sram6t_edge_row has an empty bounding box}
 } -result {2 {} 1}
 
 test edge-ring-description-garbled {the generator refuses an orientation it does not place} -body {

@@ -89,7 +89,6 @@ test latchup-uncontacted {a P+ area without a contact 0.5 um from the N+ is no t
 test latchup-no-tie {N+ without any tie fails with its reason} -body {
     latchup [layout no_tie] top
 } -result {1 {latch-up: top, LU.b 20 um
-strap ties: no sram6t_strap placed below top
 N+ lies outside an n-well and the layout has no contacted substrate tie
 latch-up: top, 1 failures} {}}
 
@@ -97,36 +96,6 @@ test latchup-no-nplus {a layout without N+ says so and gives no figure} -body {
     lassign [latchup [layout no_nplus] top] status output
     list $status [lines $output "every tie"]
 } -result {0 {{every tie: no N+ outside an n-well, nothing to judge}}}
-
-# strap ties alone against the tiler's reach
-test latchup-strap-figure {the strap ties alone leave the N+ 10.5 um away, every tie 2 um} -body {
-    lassign [latchup [layout strap] top] status output
-    list $status [lines $output "every tie"] [lines $output "strap ties"]
-} -result {0 {{every tie: 3 ties, N+ at most 2.001 um from a tie, at (1.000, 0.000)}} {{strap ties: 2 ties in sram6t_strap, N+ at most 10.501 um from a strap tie, at (1.000, 0.500)}}}
-
-test latchup-strap-within {a reach one grid step below the strap figure passes} -body {
-    lindex [latchup [layout strap] top --reach 10.5] 0
-} -result 0
-
-test latchup-strap-beyond {a reach two grid steps below the strap figure fails} -body {
-    lassign [latchup [layout strap] top --reach 10.49] status output
-    list $status [lines $output "N+ lies"]
-} -result {1 {{N+ lies 10.501 um from a strap tie, beyond the tiler's reckoned 10.49 um and one grid step of 0.005 um}}}
-
-test latchup-strap-missing {a reach with no strap leaf placed fails} -body {
-    lassign [latchup [layout near] top --reach 20] status output
-    list $status [lines $output "--reach"]
-} -result {1 {{--reach is given and no sram6t_strap is placed below top}}}
-
-test latchup-strap-other-name {a strap leaf of another name leaves no strap figure} -body {
-    lassign [latchup [layout strap] top --strap sram6t_other] status output
-    list $status [lines $output "strap ties"]
-} -result {0 {{strap ties: no sram6t_other placed below top}}}
-
-test latchup-strap-no-nplus {strap rows without N+ give no strap figure, and the reach is not judged} -body {
-    lassign [latchup [layout strap_only] top --reach 10] status output
-    list $status [lines $output "strap ties"]
-} -result {0 {{strap ties: no N+ outside an n-well, nothing to judge}}}
 
 # inputs that the check cannot judge
 test latchup-file-missing {a missing GDS is named} -body {
@@ -168,10 +137,6 @@ test latchup-layers-missing {a missing layer file is named} -body {
     list $status $output [string equal $errors "latch-up: $layers: no such file"]
 } -result {2 {} 1}
 
-test latchup-reach-garbled {a reach that is no number is refused} -body {
-    lindex [latchup [layout near] top --reach ""] 0
-} -result 2
-
 # arrays of mold tile, from leaves of the beta 3 cell
 set leaves [file join $scratch leaves]
 mold leaf -beta 3 -build $leaves
@@ -200,42 +165,14 @@ test latchup-bitcell-hand {the bitcell's figure is the hand figure from its plan
     list $status [format %.4f $hand] [expr {abs($figure - $hand) <= 0.005}]
 } -result {0 1.1622 1}
 
-# The strap ties' figure is half the gap between the facing tie edges of
-# two strap rows, the largest over the array.
-proc strap_hand {rows} {
-    set heights {}
-    foreach kind {bitcell edge strap} {
-        set found [mold::tile::leaf [file join $::leaves mag sram6t_$kind.mag]]
-        dict set heights $kind [dict get $found height]
-        if {$kind eq "strap"} {
-            lassign [dict get $found tie] low high
-        }
-    }
-    lassign [mold::tile::stack [mold::tile::plan $rows] $heights] placed
-    set edges {}
-    foreach entry $placed {
-        lassign $entry kind orientation row y
-        if {$kind eq "strap"} {
-            lappend edges [expr {$y + $low}] [expr {$y + $high}]
-        }
-    }
-    set largest 0
-    foreach {below above} [lrange $edges 1 end-1] {
-        set largest [expr {max($largest, ($above - $below) / 2.0)}]
-    }
-    return [expr {$largest * 0.005}]
-}
-
-foreach {name rows} {sram6t_col16 16 sram6t_array8 8 sram6t_array16 16} {
-    test latchup-$name {every tie and the strap ties alone, against the bitcell's own figure and the tiler's placement} -body {
-        set reach [string trim [mold::files::read [file join $leaves tile $name strap_reach.txt]]]
-        lassign [latchup [file join $leaves gds $name.gds] $name --reach $reach] status output
+# Every bitcell, edge leaf and edge row leaf carries its own tie, so each
+# array's figure is that of the bitcell.
+foreach name {sram6t_col16 sram6t_array8 sram6t_array16} {
+    test latchup-$name {every tie counted, the array's figure is the bitcell's own} -body {
+        lassign [latchup [file join $leaves gds $name.gds] $name] status output
         regexp {N\+ at most ([0-9.]+) um from a tie} $output -> every
-        regexp {N\+ at most ([0-9.]+) um from a strap tie} $output -> strap
-        set hand [strap_hand $rows]
-        list $status [expr {abs($every - [bitcell_hand]) <= 0.005}] \
-            [expr {abs($strap - $hand) <= 0.005}] [expr {abs($reach - $hand) < 1e-6}]
-    } -result {0 1 1 1}
+        list $status [expr {abs($every - [bitcell_hand]) <= 0.005}]
+    } -result {0 1}
 }
 
 cleanupTests

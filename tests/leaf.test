@@ -133,7 +133,7 @@ test leaf-refused-kept {a sizing that fails magic's check leaves the earlier cle
     set before [views $build]
     set status [catch {exec [info nameofexecutable] [file join $copy bin mold] leaf -beta 3 -build $build 2>@1} output]
     list $status [regexp {errors in magic's rule check} $output] [expr {[views $build] eq $before}] [llength $before] [file exists [file join $build leaf.new]]
-} -output {*beta 2*} -match glob -result {1 1 1 18 0}
+} -output {*beta 2*} -match glob -result {1 1 1 24 0}
 
 # Magic stamps each .mag with the time it was saved, and the GDS with the
 # date, so those are left out of the comparison.
@@ -154,7 +154,7 @@ test leaf-replaced {a clean sizing replaces every view of the earlier one} -body
     set fresh [file join $scratch replaced_fresh]
     mold leaf -beta 3 -build $fresh
     list [expr {[drawn_views $build] eq [drawn_views $fresh]}] [llength [glob -directory $build/gds *.gds]]
-} -output {*beta 3*} -match glob -result {1 3}
+} -output {*beta 3*} -match glob -result {1 4}
 
 test leaf-labels {pins and the storage nodes are labelled on metal in the top cell} -body {
     set channel [open $scratch/beta3/mag/sram6t_bitcell.mag]
@@ -191,6 +191,36 @@ test leaf-edge-extracted {the extracted edge leaf has the ports of its schematic
     set found [mold::leaf::connectivity $scratch/beta3 sram6t_edge]
     list [lsort [dict get $found ports]] [llength [dict get $found devices]]
 } -result {{BL BLB VDD VSS WL} 6}
+
+test leaf-edge-row-schematic {the edge row leaf holds the bitcell's four nmos devices, all held off at ground} -body {
+    set text [mold::schematic::sram6t_edge_row [size_of -beta 3]]
+    list [regexp -all -inline -line {^\.subckt .*$} $text] [lsort [regexp -all -inline -line {^X\w+ \S+ \S+ \S+ \S+ \S+ w=\S+ l=\S+} $text]]
+} -result {{{.subckt sram6t_edge_row BL BLB VDD VSS}} {{XPDL VSS VSS VSS VSS sg13_lv_nmos w=0.45u l=0.13u} {XPDR VSS VSS VSS VSS sg13_lv_nmos w=0.45u l=0.13u} {XPGL VSS VSS BL VSS sg13_lv_nmos w=0.15u l=0.13u} {XPGR VSS VSS BLB VSS sg13_lv_nmos w=0.15u l=0.13u}}}
+
+# Magic names the drain and source of a device in either order, so each
+# device is given with its other terminals sorted.
+test leaf-edge-row-extracted {the extracted edge row leaf has the ports of its schematic and four devices at ground} -body {
+    set found [mold::leaf::connectivity $scratch/beta3 sram6t_edge_row]
+    set devices [lmap line [dict get $found devices] {
+        regexp {^\S+ (\S+) (\S+) (\S+) (\S+) (\S+) .* w=(\S+) l=(\S+)$} $line -> drain gate source body model width length
+        list $model $gate [lsort [list $drain $source]] $body $width $length
+    }]
+    list [lsort [dict get $found ports]] [lsort $devices]
+} -result {{BL BLB VDD VSS} {{sg13_lv_nmos VSS {BL VSS} VSS 0.15u 0.13u} {sg13_lv_nmos VSS {BLB VSS} VSS 0.15u 0.13u} {sg13_lv_nmos VSS {VSS VSS} VSS 0.45u 0.13u} {sg13_lv_nmos VSS {VSS VSS} VSS 0.45u 0.13u}}}
+
+# The box is read from each .mag in magic's units of 5 nm and set beside
+# the plan's width and n-well edge.
+test leaf-edge-row-size {the edge row leaf is as wide as the bitcell and as tall as the bitcell's n-well edge} -body {
+    set boxes {}
+    foreach cell {sram6t_bitcell sram6t_edge_row} {
+        regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} [mold::files::read $scratch/beta3/mag/$cell.mag] -> width height
+        dict set boxes $cell [list $width $height]
+    }
+    array set plan [mold::leaf::drawing bitcell_plan [size_of -beta 3]]
+    list [lindex [dict get $boxes sram6t_bitcell] 0] [dict get $boxes sram6t_edge_row] \
+        [expr {round($plan(nwell_bottom) / 0.005)}] [file isfile $scratch/beta3/gds/sram6t_edge_row.gds] \
+        [file isfile $scratch/beta3/cells/sram6t_edge_row.spice]
+} -result {448 {448 377} 377 1 1}
 
 # signoff's LVS refuses a cell whose schematic holds no device, so the strap
 # is held to its extraction here: both supplies reach their ports apart and

@@ -17,7 +17,7 @@ set scratch [file join $root build tests leaf_box]
 file delete -force $scratch
 file mkdir $scratch
 
-set leaves {sram6t_bitcell sram6t_edge sram6t_strap}
+set leaves {sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row}
 
 # A Python script with its exit status, its output and its error output. A
 # script that cannot be started at all is an error of the test.
@@ -130,11 +130,11 @@ set beta2 [draw 2]
 # the drawn leaves
 test leaf-box-beta3 {every leaf of the beta 3 cell has its box over all layers at its printed size from 0,0} -body {
     judged $beta3
-} -result {{sram6t_bitcell {}} {sram6t_edge {}} {sram6t_strap {}}}
+} -result {{sram6t_bitcell {}} {sram6t_edge {}} {sram6t_strap {}} {sram6t_edge_row {}}}
 
 test leaf-box-beta2 {every leaf of the beta 2 cell has its box over all layers at its printed size from 0,0} -body {
     judged $beta2
-} -result {{sram6t_bitcell {}} {sram6t_edge {}} {sram6t_strap {}}}
+} -result {{sram6t_bitcell {}} {sram6t_edge {}} {sram6t_strap {}} {sram6t_edge_row {}}}
 
 # The slice table comes from the procedure that gives the drawn positions,
 # and its sums must be the drawn box at each beta.

@@ -8,20 +8,27 @@ if {[llength $argv] != 5} {
     exit 2
 }
 
-# draw, then extract the bitcell
+# draw, then extract the bitcell and the edge row leaf
 if {[catch {
     mold leaf -beta $beta -pu $pu -wpg ${wpg}um -l ${l}um -build $build
-    set found [mold::leaf::connectivity $build sram6t_bitcell]
+    set found {}
+    foreach cell {sram6t_bitcell sram6t_edge_row} {
+        dict set found $cell [mold::leaf::connectivity $build $cell]
+    }
 } message]} {
     puts "failed: [lindex [split $message \n] 0]"
     exit 1
 }
 
-# each device as model, gate, the pair of its other terminals, width and length
-foreach line [dict get $found devices] {
-    if {![regexp {^\S+ (\S+) (\S+) (\S+) \S+ (\S+) .* w=([0-9.]+)u l=([0-9.]+)u} $line -> drain gate source model width length]} {
-        puts "failed: unread device line $line"
-        exit 1
+# each device as its cell, model, gate, the pair of its other terminals,
+# width and length
+dict for {cell extracted} $found {
+    puts [list ports $cell {*}[lsort [dict get $extracted ports]]]
+    foreach line [dict get $extracted devices] {
+        if {![regexp {^\S+ (\S+) (\S+) (\S+) \S+ (\S+) .* w=([0-9.]+)u l=([0-9.]+)u} $line -> drain gate source model width length]} {
+            puts "failed: unread device line $line"
+            exit 1
+        }
+        puts [list device $cell $model $gate [lsort [list $drain $source]] $width $length]
     }
-    puts [list device $model $gate [lsort [list $drain $source]] $width $length]
 }

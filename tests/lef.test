@@ -71,7 +71,7 @@ test lef-size-arrays {the arrays' sizes rounded up to whole sites} -body {
         regexp -line {^\s*SIZE (\S+) BY (\S+) ;} [mold::files::read [lef_of $name]] -> width height
         list $width $height
     }
-} -result {{6.720 75.600} {22.560 37.800} {40.320 75.600}}
+} -result {{6.720 64.260} {22.560 37.800} {40.320 64.260}}
 
 # magic's LEF as mold tile takes it
 test lef-obsolete-statement {the statement that OpenROAD calls obsolete is dropped} -body {
@@ -115,6 +115,46 @@ test lef-pins-edges {the word line pins start at the left edge, the bit line and
     }
     set touching
 } -result {0.000 0.000 0.000 0.000 0.000}
+
+# The x centres in um of a pin's rectangles that touch an edge of the
+# drawn block, the lower edge at y 0 or the upper one at the given height.
+proc pins_at {path pin edge {height 0}} {
+    set centres {}
+    foreach {line left bottom right top} [pin_rects $path $pin] {
+        if {($edge eq "lower" && $bottom == 0) || ($edge eq "upper" && abs($top - $height) < 1e-6)} {
+            lappend centres [format %.3f [expr {($left + $right) / 2}]]
+        }
+    }
+    lsort -real $centres
+}
+
+# every column's ground line and the edge columns' supply line, in um
+proc lines_of {columns offset {every 1}} {
+    set centres {}
+    for {set at 0} {$at < $columns + 2} {incr at} {
+        if {$every || $at == 0 || $at == $columns + 1} {
+            lappend centres [format %.3f [expr {$at * 2.24 + $offset}]]
+        }
+    }
+    return $centres
+}
+
+test lef-vss-every-column {each array's LEF has a VSS pin on every column's ground line at the lower and the upper edge} -body {
+    lmap {name columns height} {sram6t_col16 1 60.65 sram6t_array8 8 34.69 sram6t_array16 16 60.65} {
+        set path [lef_of $name]
+        set lower [pins_at $path VSS lower]
+        set upper [pins_at $path VSS upper $height]
+        list [llength $lower] [expr {$lower eq [lines_of $columns 1.15]}] [expr {$upper eq [lines_of $columns 1.15]}]
+    }
+} -result {{3 1 1} {10 1 1} {18 1 1}}
+
+test lef-vdd-edge-columns {each array's LEF has a VDD pin on both edge columns' supply lines at the lower and the upper edge} -body {
+    lmap {name columns height} {sram6t_col16 1 60.65 sram6t_array8 8 34.69 sram6t_array16 16 60.65} {
+        set path [lef_of $name]
+        set expected [lines_of $columns 0.105 0]
+        list [expr {[pins_at $path VDD lower] eq $expected}] [expr {[pins_at $path VDD upper $height] eq $expected}]
+    }
+} -result {{1 1} {1 1} {1 1}}
 
 # size and origin against the GDS
 test lef-match-arrays {the three arrays' LEFs match their GDS} -body {
@@ -176,7 +216,7 @@ test lef-openroad-place {each array's LEF is read and the block placed on the si
     lmap name {sram6t_col16 sram6t_array8 sram6t_array16} {
         place $name inst
     }
-} -result {{0 {} {{placed sram6t_col16 20160 22680 26880 98280 FIRM}}} {0 {} {{placed sram6t_array8 20160 22680 42720 60480 FIRM}}} {0 {} {{placed sram6t_array16 20160 22680 60480 98280 FIRM}}}}
+} -result {{0 {} {{placed sram6t_col16 20160 22680 26880 86940 FIRM}}} {0 {} {{placed sram6t_array8 20160 22680 42720 60480 FIRM}}} {0 {} {{placed sram6t_array16 20160 22680 60480 86940 FIRM}}}}
 
 # The macro placer aligns pins to the routing tracks, and the arrays' pins
 # lie on the bitcell's pitch, so it warns; the case is a listed miss.

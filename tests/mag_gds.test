@@ -139,7 +139,7 @@ set sizes {
     smallest {-beta 1 -pu 1 -wpg 0.15um -l 0.13um} {sram6t_bitcell: 2.24 x 3.095 um*}
     largest {-beta 3 -pu 2 -wpg 0.40um -l 0.20um} {sram6t_bitcell: 2.34 x 4.795 um*}
 }
-set layers {sram6t_bitcell 14 sram6t_edge 12 sram6t_strap 9}
+set layers {sram6t_bitcell 14 sram6t_edge 12 sram6t_strap 9 sram6t_edge_row 9}
 foreach {size options drawn} $sizes {
     test mag-gds-$size-drawn "mold leaf draws the leaves at the $size sizing" -body {
         mold leaf {*}$options -build [file join $scratch $size]

@@ -142,6 +142,57 @@ test write-power-outside {current before the cycle starts is not counted} -body 
     expr {abs([dict get $figures write_energy_fj]) < 1e-9}
 } -result 1
 
+# supply current over the cycle from 100 to 1100 ps
+proc supply_currents {rows} {
+    set figures [mold::measure::write_figures $rows 1.08]
+    lmap name {supply_current_ua supply_peak_ua} {format %.4f [dict get $figures $name]}
+}
+
+test write-supply-constant {a steady 1 uA from the supply is an average and a peak of 1 uA} -body {
+    supply_currents [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}]
+} -result {1.0000 1.0000}
+
+# The pulses lie on whole samples, so each adds its height times 101 ps to
+# the 1 ns of the steady 1 uA.
+foreach {name first second} {larger-first 5e-6 3e-6 larger-second 3e-6 5e-6} {
+    test write-supply-peak-$name "the larger of two pulses is the peak ($name)" -body {
+        supply_currents [write_rows 1.08 200e-12 300e-12 [list expr "-1e-6 - (\$t >= 300e-12 && \$t <= 400e-12 ? $first : 0.0) - (\$t >= 700e-12 && \$t <= 800e-12 ? $second : 0.0)"]]
+    } -result {1.8080 6.0000}
+}
+
+# The samples next to the cycle lie at 99 and 1101 ps.
+test write-supply-outside {pulses that end at 99 ps and start at 1101 ps add nothing} -body {
+    supply_currents [write_rows 1.08 200e-12 300e-12 {expr {$t <= 99e-12 || $t >= 1101e-12 ? -9e-6 : -1e-6}}]
+} -result {1.0000 1.0000}
+
+test write-supply-reversed {a current that flows back into the supply fails} -body {
+    supply_currents [write_rows 1.08 200e-12 300e-12 {expr {1e-6}}]
+} -returnCodes error -result {the average supply current of the write, -1.000 uA, is not drawn from VDD}
+
+test write-supply-small {a steady 1 nA from the supply is a figure} -body {
+    supply_currents [write_rows 1.08 200e-12 300e-12 {expr {-1e-9}}]
+} -result {0.0010 0.0010}
+
+test write-supply-none {no supply current fails} -body {
+    supply_currents [write_rows 1.08 200e-12 300e-12 {expr {0.0}}]
+} -returnCodes error -result {the average supply current of the write, 0.000 uA, is not drawn from VDD}
+
+test write-bench-figures {the write bench prints the write time and power and both supply currents} -body {
+    set folder [file join $scratch write_figures]
+    file mkdir $folder
+    mold::files::write [file join $folder write.dat] [join [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {join $row}] \n]\n
+    dict map {name value} [mold::measure::bench write $folder 1.08] {format %.3f $value}
+} -result {write_time_ps 80.000 write_power_uw 1.080 supply_current_ua 1.000 supply_peak_ua 1.000}
+
+test write-file-supply-missing {a write file without the supply current fails} -body {
+    set folder [file join $scratch supply_missing]
+    file mkdir $folder
+    mold::files::write [file join $folder write.dat] [join [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
+        join [lreplace $row 3 3]
+    }] \n]\n
+    mold::measure::bench write $folder 1.08
+} -returnCodes error -match glob -result {*expected 8 numbers, found 7 fields}
+
 test write-falling {a node that falls instead of rising fails} -body {
     set rows [lmap row [write_rows 1.08 200e-12 300e-12 {expr {-1e-6}}] {
         lassign $row t q qb

@@ -157,24 +157,25 @@ proc built {name} {
     nets [file join $::leaves lef $name.lef] [file join $::leaves gds $name.gds]
 }
 
-# The array's GDS as the tiler wrote it before the edge rows were tied, from
-# its .mag without the vias of the top cell.
-proc untied {name} {
-    set folder [file join $::scratch untied]
+# The array's GDS with a strip of Metal3 added to its top cell over the
+# lowest strap row, where the array has no Metal3 of its own, written by
+# Magic from the tiler's .mag.
+proc with_strip {name} {
+    set folder [file join $::scratch strip]
     file mkdir $folder
     set text [mold::files::read [file join $::leaves tile $name $name.mag]]
-    if {![regsub {<< via2 >>\n(rect [^\n]*\n)+} $text {} text]} {
-        error "the top cell of $name holds no via2"
+    if {![regsub {<< labels >>\n} $text "<< metal3 >>\nrect 100 100 400 160\n<< labels >>\n" text]} {
+        error "the .mag of $name holds no labels"
     }
     mold::files::write [file join $folder $name.mag] $text
     set script {}
-    foreach cell {sram6t_bitcell sram6t_edge sram6t_strap} {
+    foreach cell {sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row} {
         lappend script "gds read [file join $::leaves gds $cell.gds]"
     }
     lappend script "load $name" "gds write $name.gds" "puts {layout written}" "quit -noprompt"
     mold::files::write [file join $folder $name.tcl] [join $script \n]\n
     if {![regexp {layout written} [mold::leaf::magic $folder $name.tcl [file join $folder $name.log]]]} {
-        error "magic did not write the untied $name"
+        error "magic did not write $name with the strip"
     }
     nets [file join $::leaves lef $name.lef] [file join $folder $name.gds]
 }
@@ -189,18 +190,9 @@ test nets-array8 {the 8 x 8 array has no floating net} -body {
     built sram6t_array8
 } -output {sram6t_array8: 8 x 8 bitcells*} -match glob -result {0 {floating nets: sram6t_array8, 158 nets, 0 floating} {}}
 
-test nets-col16-untied {the 16-row column without the ties fails on the word line strip of each of its four edge rows} -body {
-    untied sram6t_col16
-} -result {1 {floating net m3_0_917# on m3 at (0, 4.585) um
-floating net m3_0_6507# on m3 at (0, 32.535) um
-floating net m3_0_7903# on m3 at (0, 39.515) um
-floating net m3_0_13493# on m3 at (0, 67.465) um
-floating nets: sram6t_col16, 60 nets, 4 floating} {}}
-
-test nets-array8-untied {the 8 x 8 array without the ties fails on the word line strip of each of its two edge rows} -body {
-    untied sram6t_array8
-} -result {1 {floating net m3_0_917# on m3 at (0, 4.585) um
-floating net m3_0_6507# on m3 at (0, 32.535) um
-floating nets: sram6t_array8, 160 nets, 2 floating} {}}
+test nets-array8-strip {the 8 x 8 array with a strip of Metal3 that touches nothing fails on the strip} -body {
+    with_strip sram6t_array8
+} -result {1 {floating net m3_100_100# on m3 at (0.5, 0.5) um
+floating nets: sram6t_array8, 159 nets, 1 floating} {}}
 
 cleanupTests

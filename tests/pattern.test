@@ -229,7 +229,7 @@ test pattern-bench-weak-write {a cell that cannot be written from 1 to 0 at (0,0
     if {![regsub -line {^(Xbit_0_0 .*) sram6t_bitcell$} $array {\1 sram6t_bitcell_weak} array]} {
         error "the array schematic has no cell Xbit_0_0"
     }
-    set parts [lmap cell {sram6t_bitcell sram6t_edge sram6t_strap} {mold::files::read [file join $root cells $cell.spice]}]
+    set parts [lmap cell {sram6t_bitcell sram6t_edge sram6t_strap sram6t_edge_row} {mold::files::read [file join $root cells $cell.spice]}]
     mold::files::write [file join $folder cells.spice] [join [concat $parts [list $weak $array]] \n]
     set deck [mold::ngspice::bench_deck [file join $root benches pattern.sp] [file join $folder cells.spice] mos_tt 1.2 27]
     mold::files::write [file join $folder run.sp] $deck

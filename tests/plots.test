@@ -64,8 +64,10 @@ proc make_pristine {} {
 
     set column [file join $folder signoff spec column ss_1v08_hot]
     file mkdir $column
-    column_waveform [file join $column column_1.dat] 1.08 1 0.3
-    column_waveform [file join $column column_0.dat] 1.08 0 0.2
+    foreach prefix {column column_held} {
+        column_waveform [file join $column ${prefix}_1.dat] 1.08 1 0.3
+        column_waveform [file join $column ${prefix}_0.dat] 1.08 0 0.2
+    }
     set ::env(SIGNOFF_DIR) $column
     set ::env(SIGNOFF_VDD) 1.08
     mold::files::write [file join $column post.log] \
@@ -315,7 +317,7 @@ test plots-garbled-column {a column line short of its fields fails} -body {
     set folder [inputs garbled_column]
     replace_line [file join $folder signoff spec column ss_1v08_hot column_1.dat] 5 "1.0e-10 0.0 1.08"
     refused $folder
-} -result {1 {plots: */column_1.dat line 5: expected 36 numbers, found 3 fields} {}} -match glob
+} -result {1 {plots: */column_1.dat line 5: expected 37 numbers, found 3 fields} {}} -match glob
 
 test plots-missing-sweep {missing sweep results fail} -body {
     set folder [inputs missing_sweep]

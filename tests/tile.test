@@ -108,72 +108,18 @@ test tile-names {the names of a column, a square and another array} -body {
     list [mold::tile::name 16 1] [mold::tile::name 8 8] [mold::tile::name 4 3]
 } -result {sram6t_col16 sram6t_array8 sram6t_array4x3}
 
-test tile-plan-column {16 rows: two groups of 8 between edge rows, with a strap below, between and above} -body {
+test tile-plan-column {16 rows at the ends' pitch: one group between edge rows, a strap below and above} -body {
     set kinds {}
     foreach entry [mold::tile::plan 16] {
         lassign $entry kind orientation row
         lappend kinds [expr {$kind eq "bitcell" ? "$orientation$row" : "$kind$orientation"}]
     }
     set kinds
-} -result {strapR0 edgeMX R00 MX1 R02 MX3 R04 MX5 R06 MX7 edgeR0 strapR0 edgeMX R08 MX9 R010 MX11 R012 MX13 R014 MX15 edgeR0 strapR0}
+} -result {strapR0 edge_rowMX R00 MX1 R02 MX3 R04 MX5 R06 MX7 R08 MX9 R010 MX11 R012 MX13 R014 MX15 edge_rowR0 strapR0}
 
-test tile-plan-remainder {10 rows: a group of 8 and one of 2} -body {
-    lmap entry [mold::tile::plan 10] {lindex $entry 0}
-} -result {strap edge bitcell bitcell bitcell bitcell bitcell bitcell bitcell bitcell edge strap edge bitcell bitcell edge strap}
-
-# LU.b on the strap ties alone: ten leaf rows and a strap between two tie
-# edges, half of it from the nearer tie. The strap of 2.48 um holds its tie
-# from 1.09 to 1.39 um.
-proc reach_for {height {tie {218 278}}} {
-    set unit [expr {round($height / 0.005)}]
-    mold::tile::reach [mold::tile::plan 16] [dict create bitcell $unit edge $unit strap 496] $tie
-}
-
-test tile-strap-tie {the strap's tie is read from its .mag} -body {
-    dict get [mold::tile::leaf [file join $leaves mag sram6t_strap.mag]] tie
-} -result {218 278}
-
-test tile-reach-tie {a tie 0.5 um taller brings the farthest N+ 0.25 um closer} -body {
-    format %.2f [reach_for 3.4 {168 328}]
-} -result 17.84
-
-test tile-strap-untied {a strap without a substrate tie is refused} -body {
-    set build [copy_build untied]
-    set path [file join $build mag sram6t_strap.mag]
-    mold::files::write $path [regsub {<< psubdiff >>\n(rect [^\n]*\n)+} [mold::files::read $path] ""]
-    lassign [refused $build -rows 16 -cols 1] status message left
-    list $status [string match "sram6t_strap has no substrate tie in *" $message] $left
-} -result {1 1 {}}
-
-test tile-reach {the drawn cell of 3.245 um keeps N+ 17.32 um from a strap tie} -body {
-    format %.2f [reach_for 3.245]
-} -result 17.32
-
-test tile-reach-limit {a cell of 3.78 um keeps within LU.b, one of 3.785 um does not} -body {
-    list [expr {[reach_for 3.78] <= 20}] [expr {[reach_for 3.785] <= 20}]
-} -result {1 0}
-
-# The strap pitch: the most rows up to 8 that keep within LU.b.
-proc pitch_for {height {rows 16}} {
-    set unit [expr {round($height / 0.005)}]
-    mold::tile::pitch $rows [dict create bitcell $unit edge $unit strap 496] {218 278}
-}
-
-test tile-pitch-limit {a cell of 3.78 um keeps a strap every 8 rows, one of 3.785 um every 6} -body {
-    list [pitch_for 3.78] [pitch_for 3.785]
-} -result {8 6}
-
-test tile-pitch-largest {the largest drawn cell, 4.795 um tall, gets a strap every 4 rows} -body {
-    pitch_for 4.795
-} -result 4
-
-test tile-pitch-short-array {an array of 4 rows of the largest cell keeps the full pitch, as its one group is short} -body {
-    pitch_for 4.795 4
-} -result 8
-
-test tile-pitch-too-tall {a cell too tall even for a strap every 2 rows is refused} -body {
-    pitch_for 14
-} -returnCodes error -match glob -result {N+ lies up to * um from a strap tie at a strap pitch of 2 rows, beyond LU.b's 20.0 um; this bitcell is too tall to tile}
+test tile-plan-remainder {10 rows at a pitch of 8: a group of 8 and one of 2} -body {
+    lmap entry [mold::tile::plan 10 8] {lindex $entry 0}
+} -result {strap edge_row bitcell bitcell bitcell bitcell bitcell bitcell bitcell bitcell edge_row strap edge_row bitcell bitcell edge_row strap}
 
 test tile-plan-pitch {16 rows at a pitch of 6: groups of 6, 6 and 4} -body {
     set groups {}
@@ -189,33 +135,54 @@ test tile-plan-pitch {16 rows at a pitch of 6: groups of 6, 6 and 4} -body {
     set groups
 } -result {6 6 4}
 
+# The strap pitch from the supply drop, on the leaf heights of the beta 3
+# cell: the fewest groups of rows, each at most the pitch. The tests of
+# mold::supply hold the reckoning itself.
+proc pitch_for {rows columns currents} {
+    set heights {}
+    foreach kind {bitcell edge strap edge_row} {
+        dict set heights $kind [dict get [mold::tile::leaf [file join $::leaves mag sram6t_$kind.mag]] height]
+    }
+    lindex [mold::tile::pitch $rows $columns $heights {width 2.24 ground_x 1.15 supply_x 0.105} $currents] 0
+}
+
+test tile-pitch-ends {the built arrays keep their straps at the ends at the design's currents} -body {
+    lmap {rows columns} {16 1 8 8 16 16} {pitch_for $rows $columns $mold::supply::currents}
+} -result {16 8 16}
+
+test tile-pitch-groups {64 rows with a large read current take the pitch of the fewest groups that keep within} -body {
+    list [pitch_for 64 1 {read 150 write 1}] [pitch_for 64 1 {read 300 write 1}]
+} -result {32 6}
+
 # netlist
 test tile-netlist-column {the column's netlist has its ports and leaves} -body {
     set text [mold::tile::netlist sram6t_col16 [mold::tile::plan 16] 16 1]
     regexp -line {^\.subckt (.*)$} $text -> ports
     list $ports [regexp -all -line {sram6t_bitcell$} $text] [regexp -all -line {sram6t_edge$} $text] \
-        [regexp -all -line {sram6t_strap$} $text] [regexp -all -line {^Xbit_15_0 BL0 BLB0 WL15 VDD VSS } $text]
-} -result {{sram6t_col16 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS} 16 44 9 1}
+        [regexp -all -line {sram6t_edge_row$} $text] [regexp -all -line {sram6t_strap$} $text] \
+        [regexp -all -line {^Xbit_15_0 BL0 BLB0 WL15 VDD VSS } $text]
+} -result {{sram6t_col16 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS} 16 32 6 6 1}
 
-test tile-netlist-dummies {dummy cells of the edge columns have bit lines of their own, those above a column its bit lines} -body {
+test tile-netlist-dummies {dummy cells of the edge columns have bit lines of their own, the edge rows above a column its bit lines} -body {
     set text [mold::tile::netlist sram6t_array2x2 [mold::tile::plan 2] 2 2]
-    list [regexp -all -line {^Xedge_\S+ DUMMY_BL_LEFT DUMMY_BLB_LEFT } $text] \
-        [regexp -all -line {^Xedge_\S+ BL1 BLB1 } $text] [regexp -all -line {^Xbit_\S+ BL1 BLB1 } $text]
-} -result {4 2 2}
+    list [regexp -all -line {^Xedge_\S+ DUMMY_BL_LEFT DUMMY_BLB_LEFT WL\d } $text] \
+        [regexp -all -line {^Xrow_\S+ DUMMY_BL_LEFT DUMMY_BLB_LEFT VDD VSS } $text] \
+        [regexp -all -line {^Xrow_\S+ BL1 BLB1 VDD VSS } $text] [regexp -all -line {^Xbit_\S+ BL1 BLB1 } $text]
+} -result {2 2 2 2}
 
 # layout
 test tile-column {the 16-row column is written with its four views and labels} -body {
     set build [copy_build column]
     mold tile -rows 16 -cols 1 -build $build
     set text [mold::files::read [file join $build tile sram6t_col16 sram6t_col16.mag]]
-    set ports [lsort [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport } $text] {set name}]]
+    set ports [lsort -unique [lmap {line name} [regexp -all -inline -line {^rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport } $text] {set name}]]
     set labels [regexp -all -line {^rlabel } $text]
     set views [lmap view {gds/sram6t_col16.gds cells/sram6t_col16.spice lef/sram6t_col16.lef verilog/sram6t_col16.v} {
         file isfile [file join $build $view]
     }]
     list $views [llength $ports] [lrange $ports 0 3] [lrange $ports end-1 end] $labels
-} -output {sram6t_col16: 16 x 1 bitcells, 6.72 x 72.34 um, 3 strap rows*} -match glob \
-    -result {{1 1 1 1} 20 {BL0 BLB0 VDD VSS} {WL8 WL9} 36}
+} -output {sram6t_col16: 16 x 1 bitcells, 6.72 x 60.65 um, 2 strap rows*} -match glob \
+    -result {{1 1 1 1} 20 {BL0 BLB0 VDD VSS} {WL8 WL9} 44}
 
 # The point of a leaf's label under a use's transform "a b c d e f".
 proc transformed {transform x y} {
@@ -251,12 +218,12 @@ test tile-storage-labels {each bitcell's QB is labelled on its metal1 in the top
     list [llength $orientations] [lsort -unique $orientations] $wrong
 } -output {sram6t_array4x2: 4 x 2 bitcells*} -match glob -result {8 {-1 1} {}}
 
-test tile-supply-labels {the supplies are labelled on their metal2 lines in the lowest strap} -body {
+test tile-supply-labels {the supplies are labelled on their metal2 lines at the outer edge of both straps, VSS on every column and VDD on the edge columns} -body {
     set build [copy_build supplies]
     mold tile -rows 2 -cols 1 -build $build
     set text [mold::files::read [file join $build tile sram6t_col2 sram6t_col2.mag]]
     lsearch -all -inline -regexp [split $text \n] {^rlabel .* V(DD|SS)$}
-} -output {*} -match glob -result {{rlabel metal2 21 124 21 124 0 VDD} {rlabel metal2 230 124 230 124 0 VSS}}
+} -output {*} -match glob -result {{rlabel metal2 21 1 21 1 0 VDD} {rlabel metal2 230 1 230 1 0 VSS} {rlabel metal2 678 1 678 1 0 VSS} {rlabel metal2 917 1 917 1 0 VDD} {rlabel metal2 1126 1 1126 1 0 VSS} {rlabel metal2 21 3043 21 3043 0 VDD} {rlabel metal2 230 3043 230 3043 0 VSS} {rlabel metal2 678 3043 678 3043 0 VSS} {rlabel metal2 917 3043 917 3043 0 VDD} {rlabel metal2 1126 3043 1126 3043 0 VSS}}
 
 # The views and the .mag of an array as bytes, or missing.
 proc array_files {build name} {

@@ -1,6 +1,6 @@
 # mold
 
-mold sizes 6T and 8T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf and a strap row. `mold tile` places the leaves into arrays and writes each array's GDS, SPICE netlist, LEF and behavioural Verilog model. The leaves, the 16-row column and the 8x8 and 16x16 arrays are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The 8T read-decoupled cell of the next release is sized on its schematic and signed off there until its leaves are drawn. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
+mold sizes 6T and 8T SRAM bitcells on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) from stated constraints and draws the chosen cell under logic rules, together with a dummy edge leaf, an edge row leaf and a strap row. `mold tile` places the leaves into arrays and writes each array's GDS, SPICE netlist, LEF and behavioural Verilog model. The leaves, the 16-row column and the 8x8 and 16x16 arrays are extracted with the resistance and capacitance of their wiring and signed off with `signoff`. The 8T read-decoupled cell of the next release is sized on its schematic and signed off there until its leaves are drawn. The design is described in doc/design_review.rst together with the findings of its review, and the open items are listed in signoff/pending.
 
 ## Set-up
 
@@ -25,8 +25,8 @@ A failing test case that stands in signoff/pending as mold:test:NAME is a listed
 
 | command | what it does | output |
 | --- | --- | --- |
-| `mold leaf` | draws sram6t_bitcell, sram6t_edge and sram6t_strap in Magic and writes their schematics from the same sizing; for the 8T it writes the bitcell schematic alone | build/mag, build/gds, build/cells |
-| `mold tile` | tiles the leaves of the build folder into an array with its edge ring and strap rows | build/gds/NAME.gds, build/cells/NAME.spice, build/lef/NAME.lef, build/verilog/NAME.v, build/tile/NAME/ |
+| `mold leaf` | draws sram6t_bitcell, sram6t_edge, sram6t_strap and sram6t_edge_row in Magic and writes their schematics from the same sizing; for the 8T it writes the bitcell schematic alone | build/mag, build/gds, build/cells |
+| `mold tile` | tiles the leaves of the build folder into an array with its edge ring, and with strap rows at the pitch that the reckoned supply drop sets | build/gds/NAME.gds, build/cells/NAME.spice, build/lef/NAME.lef, build/verilog/NAME.v, build/tile/NAME/ |
 | `mold select` | finds the sizings that meet the constraints at their worst swept condition, and with `-choose` records the pick | the feasible set and the pick; with `-choose` also the cell's sizing file and signoff rows |
 | `mold sweep` | simulates every combination of sizing and condition on the schematic | build/sweep/results.csv, a summary table |
 | `mold mc` | simulates read SNM, hold SNM and write trip of one sizing over mismatch | build/mc/results.csv, build/mc/summary.txt |
@@ -44,7 +44,7 @@ Without `-beta` the whole sizing of the `-chosen` file is drawn or simulated (be
 
 ### Ranges
 
-Every physical option has a range, and each end belongs to it. The leaf, the sweep and Monte Carlo refuse a value outside it before any work, as they do a sizing file that holds one, and the message names the command, the option, the value and the range. The selector refuses a results table with a sizing outside the ranges of beta, pu, PG width and length, naming the data row and the column. These four ranges are the drawable range. `mold leaf` draws its three leaves clean in Magic's rule check at every combination of them, and a size inside them that fails the check is a defect of the generator.
+Every physical option has a range, and each end belongs to it. The leaf, the sweep and Monte Carlo refuse a value outside it before any work, as they do a sizing file that holds one, and the message names the command, the option, the value and the range. The selector refuses a results table with a sizing outside the ranges of beta, pu, PG width and length, naming the data row and the column. These four ranges are the drawable range. `mold leaf` draws its four leaves clean in Magic's rule check at every combination of them, and a size inside them that fails the check is a defect of the generator.
 
 | quantity | options | range | source |
 | --- | --- | --- | --- |
@@ -146,18 +146,20 @@ At the pick, beta 2.5 with wread 0.2 um, the estimate is 2.5 x 3.6 um = 9.0 um2,
 
 ## Leaves
 
-`mold leaf` draws three leaves from one sizing, each with its schematic from the writer in mold/schematic.tcl. Every shape stays inside the leaf's box, so the box is the pitch. The edge leaf and the strap row have the bitcell's width, and the edge leaf also its height.
+`mold leaf` draws four leaves from one sizing, each with its schematic from the writer in mold/schematic.tcl. Every shape stays inside the leaf's box, so the box is the pitch. The edge leaf, the strap row and the edge row leaf have the bitcell's width, and the edge leaf also its height.
 
 | leaf | contents | ports |
 | --- | --- | --- |
 | sram6t_bitcell | the 6T cell with its own substrate tie and n-well tie | BL, BLB, WL, VDD, VSS, and the labelled nodes Q and QB |
 | sram6t_edge | the bitcell's diffusion, poly and bit line wiring, with the word line poly and Q on VSS and QB on VDD | BL, BLB, VDD, VSS |
 | sram6t_strap | a VDD strap over an n-well tie on each side and a VSS strap over a substrate tie in the middle, with the bit lines and both supply lines passing on Metal2 | VDD, VSS |
+| sram6t_edge_row | the half of the edge leaf next to the bitcells, cut at its n-well edge, with every device held off at VSS | BL, BLB, VDD, VSS |
 
 Rows of leaves abut mirrored about their horizontal edge. Two rows meet either at their n-well side, where the wells merge, or at their bit line side, where the bit line contacts of both rows share one diffusion. Each contact lies 0.09 um and each via 0.11 um from the edge, half the kit's spaces, and the substrate tie lies 0.105 um from it, half the diffusion space. Columns abut without mirroring. The word line pad sits on the left side of each cell only, and the word line poly runs to the right side, where it meets the pad of the next leaf, so that the poly of a row is one line. The word line runs on Metal3 through every leaf. The bitcell joins its poly to the Metal3 line through its pad, while the edge leaf leaves both its poly and its Metal3 strip to the row, since at the ends of a bitcell row they carry the word line of that row.
 
-In the edge leaf Q is tied to VSS and QB to VDD, so that the inverters' off devices are held off. The pull-down of Q and the pull-up of QB have source and drain on one rail, and LVS drops them as shorted devices. The access devices of an edge leaf sit on the word line of its row. At the ends of a bitcell row they open with the row and connect the dummy bit lines to the tied nodes, and in the edge rows of an array the tiler ties their word line to VSS. The edge leaf carries a VDD line on Metal2 along its left side, fed from its supply rail, which joins the rails of all rows in the edge columns of an array.
+In the edge leaf Q is tied to VSS and QB to VDD, so that the inverters' off devices are held off. The pull-down of Q and the pull-up of QB have source and drain on one rail, and LVS drops them as shorted devices. The access devices of an edge leaf sit on the word line of its row. At the ends of a bitcell row they open with the row and connect the dummy bit lines to the tied nodes. The edge rows of an array are made of the edge row leaf, which ties its own word line to VSS. The edge leaf carries a VDD line on Metal2 along its left side, fed from its supply rail, which joins the rails of all rows in the edge columns of an array.
 
+The edge row leaf stands above and below the bitcell rows of an array. It keeps what lies next to the bitcells, at the bitcell's positions: the shared bit line contacts, the substrate tie, the word line poly with its pad, the access legs and the pull-down strip. It ends at the bitcell's n-well edge, 1.885 um at the chosen sizing against 3.245 um for the edge leaf, where a strap row abuts it. A poly bar above the strip joins both inverter gates, and Metal1 ties that bar, the word line pad and both storage nodes on the strip to the ground column, so that its four devices are off with every terminal but the bit line contacts at VSS. It has no Metal3. A VDD line on Metal2 at its left side carries the supply of the edge columns through the edge row to the strap row, and touches nothing else in the leaf.
 The cell's width and height are sums of slices, each a rule of the kit or a sum of rules, a device width or the length. The rule values are named once, in the table of mold/magic/common.tcl, and doc/bitcell_slices.md lists the slices at beta 2 and 3, written by doc/bitcell_slices.tcl from the procedure that gives the drawn positions. At beta 3 the bitcell measures 2.24 x 3.245 um, 7.2688 um2 against the limit of 8 um2, and 2.24 x 3.095 um at beta 2. doc/selection.md gives the run that measured it and the figures before and after the cell was compacted from 2.295 x 3.40 um. Before commit a8eca03 the bitcell was 2.31 um wide, as `bin/mold leaf` at commit a7ffd84 prints. The strap row is 2.48 um tall, as `mold leaf` prints in `bash .ci/run` at commit 5dffb15.
 
 ### Sizes across the range
@@ -171,9 +173,9 @@ The slices that depend on the sizing are worked out from the rules of the table,
 | a long gate on a PD or PU narrower than a contacted diffusion | The ground column moves out, so that the strip's contact keeps Cnt.c from the part that keeps the gate width for Gat.d. | Gat.d, Cnt.c, Cnt.f |
 | a length of an odd number of grid steps | The gates are placed by their edges, which stay on the 5 nm grid. | the grid |
 
-tests/leaf_grid.test draws every size in tests/cases/leaf/grid.txt, the 16 corners of the range and 17 sizes inside it, each in a process of its own and as many at a time as there are cores. Each size must pass Magic's rule check, and its extracted bitcell must hold the six devices of the schematic at the sizing's widths and length.
+tests/leaf_grid.test draws every size in tests/cases/leaf/grid.txt, the 16 corners of the range and 17 sizes inside it, each in a process of its own and as many at a time as there are cores. Each size must pass Magic's rule check, its extracted bitcell must hold the six devices of the schematic at the sizing's widths and length, and its extracted edge row leaf the ports BL, BLB, VDD and VSS and its four devices, the edge row leaf being as tall as the bitcell's n-well edge.
 
-mold leaf makes every view in build/leaf.new/ and moves the three leaves' .mag, GDS and schematic into build/mag, build/gds and build/cells only when all three leaves pass Magic's rule check. A sizing with an error leaves no view of its own, and the views of an earlier clean run stay as they were. Magic's script and log of each leaf stay in build/mag.
+mold leaf makes every view in build/leaf.new/ and moves the four leaves' .mag, GDS and schematic into build/mag, build/gds and build/cells only when all four leaves pass Magic's rule check. A sizing with an error leaves no view of its own, and the views of an earlier clean run stay as they were. Magic's script and log of each leaf stay in build/mag.
 
 The .mag of each leaf gives the same GDS as the one that mold leaf writes, so a designer who opens a leaf in Magic and writes its GDS gets what signoff judged. The substrate tie's pSD mask hint is therefore given to Magic's `property` as four separate values in um, which Magic keeps in the .mag. Given as one string, it reached the GDS of the drawing run but was saved empty, and a GDS written from the .mag lacked 0.08985 um2 of pSD at the bitcell's tie. tests/mag_gds.test draws the leaves at the default sizing and at both far corners of the drawable range, writes each leaf's GDS from its .mag in Magic and requires tests/gds_xor.py to find no difference in shapes or labels against mold leaf's GDS on any layer. The XOR script has its own cases on the layouts of tests/cases/mag_gds/.
 
@@ -192,28 +194,67 @@ signoff's LVS stops on the strap row with "the schematic holds no device", since
 
 ## Arrays
 
-`mold tile -rows R -cols C` reads the three leaves from build/mag and build/gds and places them as below, from the bottom.
+`mold tile -rows R -cols C` reads the four leaves from build/mag and build/gds and places them as below, from the bottom.
 
 1. A strap row.
-2. For each group of at most the strap pitch of bitcell rows, a row of edge leaves, the group and another row of edge leaves, then a strap row.
+2. For each group of at most the strap pitch of bitcell rows, an edge row, the group and another edge row, then a strap row.
 
-Each bitcell row has an edge leaf at its left and right end, and a row of edge leaves or of straps spans the whole width, so that every bitcell has a bitcell or an edge leaf on each of its eight sides. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its n-well side to the strap row. Rows therefore come in pairs, and an odd count is refused. The size must lie in the ranges given under Commands. A size outside them, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message.
+Each bitcell row has an edge leaf at its left and right end, and an edge row or a strap row spans the whole width, corners included, so that every bitcell has a bitcell, an edge leaf or an edge row leaf on each of its eight sides. An edge row is a row of edge row leaves. Within a group the rows alternate between unmirrored and mirrored from row 0, and every edge row turns its bit line side to the group and its cut n-well edge to the strap row. The strap rows lie at the two ends of the array, and between groups only where the supply drop asks for them, as the section on the strap pitch gives. Rows therefore come in pairs, and an odd count is refused. The size must lie in the ranges given under Commands. A size outside them, a count that is not a whole number, an unknown option, a missing leaf GDS or .mag file, and a leaf GDS that Magic cannot read or whose box differs from its .mag stop the command with a message.
 
 The views and the .mag are written into build/tile/NAME.new/ and renamed into place only when all of them are complete, so that a run that is refused, fails or is killed leaves no view of the new array and keeps those of an earlier run of the same name as they were. A failed run leaves only Magic's script and log in build/tile/NAME.new/, which the message names, and a killed run leaves that folder as it was. The next run of the same name that passes its checks removes it.
 
-The array is named sram6t_colR for one column, sram6t_arrayR when rows and columns are equal and sram6t_arrayRxC otherwise, unless `-name` gives another. Its .mag in build/tile/NAME/ places the leaves by their boxes and labels the ports in the top cell: WLr on Metal3 over the left edge leaf of row r, and BLc, BLBc, VDD and VSS on Metal2 over the lowest strap row. The supplies are labelled on their Metal2 lines below the strap's vias, so that each names a line and not a via. The top cell also labels QB of the bitcell of row r and column c as xbit_r_c_qb on its Metal1, a net name and no port, so that a bench can read each cell's state on a layout that no longer matches its schematic. A row of edge leaves carries a word line over dummy cells alone, on poly and on the Metal3 strip, so the top cell ties both to VSS in each edge leaf of the row: the strip with a via to the Metal2 ground line where the two cross, and the poly with a Metal1 bar from the leaf's poly pad, where its WL label sits, to its ground column. Magic reads the leaves from their GDS and writes build/gds/NAME.gds and the LEF. The netlist, build/cells/NAME.spice, is typed out from the same placement and is the LVS reference, and the Verilog model, build/verilog/NAME.v, is written from the same ports. The ports of every view are BL0, BLB0 and so on for each column, WL0 and so on for each row, then VDD and VSS. The dummy cells in the edge columns connect to bit lines of their own, DUMMY_BL_LEFT and so on, which no port reaches.
+The array is named sram6t_colR for one column, sram6t_arrayR when rows and columns are equal and sram6t_arrayRxC otherwise, unless `-name` gives another. Its .mag in build/tile/NAME/ places the leaves by their boxes and labels the ports in the top cell: WLr on Metal3 over the left edge leaf of row r, BLc and BLBc on Metal2 over the lowest strap row, and the supplies on Metal2 in every strap row, VSS on the ground line of every column and VDD on the supply line of both edge columns. The supply labels lie one grid step inside the outer edge of the lowest and the highest strap row, and inside the lower edge of a strap row between groups, below the strap's vias, so that each names a line and not a via. The top cell also labels QB of the bitcell of row r and column c as xbit_r_c_qb on its Metal1, a net name and no port, so that a bench can read each cell's state on a layout that no longer matches its schematic. Magic reads the leaves from their GDS and writes build/gds/NAME.gds and the LEF. The netlist, build/cells/NAME.spice, is typed out from the same placement and is the LVS reference, and the Verilog model, build/verilog/NAME.v, is written from the same ports. The ports of every view are BL0, BLB0 and so on for each column, WL0 and so on for each row, then VDD and VSS. The dummy cells in the edge columns connect to bit lines of their own, DUMMY_BL_LEFT and so on, which no port reaches.
 
 `make tile` builds the three arrays of the specification, and `make views` copies their netlists to cells/, their LEF to lef/ and their models to verilog/. signoff's rebuilt check compares each committed view with the one just built. DRC, LVS and RC extraction of each array are those of `signoff run`. Density and fill are left to the finished tile that holds an array and its periphery, so no array is marked for signoff's density rules.
 
-| array | bitcells | drawn size | LEF size | strap rows | devices after merging |
+| array | bitcells | drawn size | LEF size | strap rows | drawn um2 a bit |
 | --- | --- | --- | --- | --- | --- |
-| sram6t_col16 | 16 x 1 | 6.72 x 72.34 um | 6.72 x 75.60 um | 3 | 360 |
-| sram6t_array8 | 8 x 8 | 22.40 x 37.41 um | 22.56 x 37.80 um | 2 | 600 |
-| sram6t_array16 | 16 x 16 | 40.32 x 72.34 um | 40.32 x 75.60 um | 3 | 2160 |
+| sram6t_col16 | 16 x 1 | 6.72 x 60.65 um | 6.72 x 64.26 um | 2 | 25.47 |
+| sram6t_array8 | 8 x 8 | 22.40 x 34.69 um | 22.56 x 37.80 um | 2 | 12.14 |
+| sram6t_array16 | 16 x 16 | 40.32 x 60.65 um | 40.32 x 64.26 um | 2 | 9.55 |
 
-The sizes and device counts are those of the signoff run of `bash .ci/run` on a clean clone at commit da8fde5, where each array's extracted netlist holds the devices of the table.
+Before the edge row leaf and the strap pitch of the supply, with full edge leaves in the edge rows and a strap row every 8 rows, the same arrays measured 6.72 x 72.34, 22.40 x 37.41 and 40.32 x 72.34 um, 30.38, 13.09 and 11.39 um2 a bit, in the signoff run of `bash .ci/run` at commit b2808c0. doc/area_table.md gives the sizes and areas a bit of each array with those of its LEF.
 
-The strap pitch of 8 rows follows from LU.b of the kit, which asks that every N+ area outside a well lie within 20 um of a substrate tie. The reckoning counts only the ties of the strap rows, although every bitcell and edge leaf carries a tie of its own. Between two strap rows lie the 8 rows of a group and two edge rows, 10 x 3.245 um = 32.45 um, and each strap's tie, 0.30 um tall, lies 1.09 um inside its row. The facing edges of two ties are thus 34.63 um apart, and no N+ lies further than half of that, 17.32 um, from one of them, 2.68 um inside LU.b. Ten rows would give 20.56 um. The pitch of 8 holds up to a bitcell height of 3.78 um. `mold tile` computes the same reach from the drawn heights and takes the largest even pitch up to 8 that keeps it within 20 um, so that a taller bitcell of the drawable range gets straps more often. The tallest, 4.795 um at beta 3, pu 2, PG 0.40 um and length 0.20 um, gets a strap every 4 rows. A bitcell too tall even for a pitch of 2 is refused. `make tile` prints 17.32 um for each of the three arrays on the drawing of 3.245 um. rules/latchup.py measures the drawn arrays with every tie counted and with the strap ties alone, and doc/rules.md gives both figures.
+### Strap pitch
+
+Every bitcell, edge leaf and edge row leaf carries a substrate tie of its own, so that no N+ of an array lies further than 1.163 um from a tie, as rules/latchup.py measures with every tie counted, and LU.b of 20 um sets no strap pitch. The supply sets it. Each strap row holds the supply through its pins, and `mold tile` reckons with mold/supply.tcl the drop at the farthest cell, on VSS for a read of a whole row and on VDD for a write of a whole row. The array takes the fewest groups of rows, each at most the pitch and the pitch even, at which both drops stay at most 5 mV. Strap rows stand at the two ends always. An array that no pitch keeps within 5 mV is refused with both drops at a strap row every 2 rows.
+
+The reckoning is static. Every bitcell row is taken in turn as the accessed row, and each of its cells draws its current at the row's centre.
+
+| supply | path |
+| --- | --- |
+| VSS | the cell's Via1 onto its column's ground line on Metal2, 0.20 um wide, which runs to the centre of the nearest strap row below and above, the two lengths in parallel |
+| VDD | the row's supply rail on Metal1, 0.16 um high, fed at both ends through the Via1 of an edge leaf from the supply lines of the edge columns on Metal2, 0.21 um wide, each of which runs to the nearest strap row below and above. The voltages of the rail's nodes are solved along the row |
+
+The strap rows also join the lines of all columns. Under the even load of a whole-row access they carry little current across, and the reckoning leaves them out, which can only raise its figure.
+
+| quantity | value | source |
+| --- | --- | --- |
+| Metal1 sheet resistance | 110 mohm/sq at 27 C, TC1 3400 ppm/K | SG13G2 Process Specification, section 2.13, targets |
+| Metal2 sheet resistance | 88 mohm/sq at 27 C, TC1 3500 ppm/K | the same |
+| Via1 resistance | 9 ohm, with Metal2's TC1, as the document gives none for vias | the same, section 2.14 |
+| temperature | 125 C, a factor of 1.333 on Metal1 and 1.343 on Metal2 and Via1 | |
+| read current | 35.0 uA a cell | the column bench's read_current_ua at ss, 1.08 V, 125 C, 34.7 uA, rounded up |
+| write current | 2.75 uA a cell | the write bench's supply_current_ua at ss, 1.08 V, 125 C, 2.727 uA, rounded up |
+
+The read current is that of the column with both bit lines held at VDD, 1 ns after the wordline's 50 % point. `make supply-currents`, part of `make test` after signoff, compares the same two figures of the signoff run with the reckoning's currents and fails when either passes them. The write current is the average over the write bench's cycle of 1 ns. Its peak, 18.0 uA at the same corner, is left out, as is the array's own capacitance on its supply, which carries a peak that short. At the other process corners the write draws up to 3.25 uA, at sf, which would put a strap row every 2 rows into a 64x64 array.
+
+| array | strap rows | VSS drop, read | VDD drop, write |
+| --- | --- | --- | --- |
+| sram6t_col16 | 2 | 0.72 mV | 0.03 mV |
+| sram6t_array8 | 2 | 0.59 mV | 0.24 mV |
+| sram6t_array16 | 2 | 0.72 mV | 0.65 mV |
+| sram6t_array64 | 5 | 0.72 mV | 4.76 mV |
+
+The figures are those that `make tile` and `make array64` print, and doc/rules.md gives the row and column of the farthest cell for the three arrays of the specification. A read of the whole row fed only from the left column of the lowest strap row, as the array's single VSS pin gave before every column had one, drops about 5.6 mV along the strap's Metal1 rail of a 16-column array, by a study's reckoning. tests/supply.test holds the reckoning against hand figures for the 16-row column, the read within 10 % of the current through the via and the two lengths of ground line in parallel and the write within 10 % of the two feeds of the rail in parallel. A read current whose drop is 5.01 mV at the ends' pitch takes a strap row in the middle, and 4.99 mV does not, and the same holds for the write on a 16x16 array. With groups of 2 and 6 rows in either order, the farthest cell is found in the group of 6.
+
+`make array64` tiles a 64x64 array of the chosen sizing and runs DRC and LVS on it through signoff/array64.toml. It is not part of CI. The array takes a strap row every 16 rows, 5 in all, for the write's drop on VDD.
+
+| array | drawn size | strap rows | um2 a bit | DRC | LVS | run time |
+| --- | --- | --- | --- | --- | --- | --- |
+| sram6t_array64 | 147.84 x 235.16 um | 5 | 8.49 | pass | pass, the strap row aside | 2 min 10 s |
+
+DRC passes the four leaves and the array, and LVS matches the bitcell, both edge leaves and the array with their device sizes. LVS stops on the strap row as it does in signoff/sram6t.toml, a tool row of signoff/pending, so `make array64` ends with SIGNOFF FAIL on that item alone. The run time is the whole of `make array64` on one core of the 8-core machine, tiling included, and doc/performance.md gives the run. With strap rows at the ends alone the 64x64 array would measure 147.84 x 216.41 um, 7.81 um2 a bit, and drop 6.7 mV on VDD in a whole-row write.
 
 ### LEF
 
@@ -223,8 +264,8 @@ Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BL
 | --- | --- | --- |
 | WL0 and up | Metal3 | over the left edge leaf of each row, from the left edge |
 | BL0, BLB0 and up | Metal2 | over the lowest strap row and edge row, from the lower edge |
-| VDD | Metal2 | the line at the left edge of the lowest strap row |
-| VSS | Metal2 | the line of the left edge column in the lowest strap row, from the lower edge |
+| VDD | Metal2 | the supply line of both edge columns in every strap row, from the lower and the upper edge |
+| VSS | Metal2 | the ground line of every column in every strap row, from the lower and the upper edge |
 
 The size is the drawn size rounded up to whole sites of the kit's standard-cell site CoreSite, 0.48 x 3.78 um, read from the kit's standard-cell LEF, so that the block takes whole site columns and rows beside standard cells. The margin lies at the top and the right of the layout. Magic writes the statement NOWIREEXTENSIONATPIN, which OpenROAD calls obsolete since LEF 5.6, and `mold tile` drops it. `mold tile` refuses a LEF that lacks a pin of a port or gives another size.
 
@@ -255,25 +296,25 @@ tests/verilog.test runs tests/cases/verilog/array8_tb.v under Icarus Verilog wit
 
 | script | check | fails on |
 | --- | --- | --- |
-| rules/latchup.py | LU.b: every part of N+ outside an n-well lies within 20 um of a contacted substrate tie, every tie counted. On an array it also gives the figure on the ties of the strap rows alone, which must be at most the reach that `mold tile` reckoned, plus one grid step of 0.005 um | N+ beyond 20 um of every tie, N+ with no tie, strap ties beyond the tiler's reach |
+| rules/latchup.py | LU.b: every part of N+ outside an n-well lies within 20 um of a contacted substrate tie, every tie counted | N+ beyond 20 um of every tie, N+ with no tie |
 | rules/wide_metal.py | M1.e, M1.f, M2.e to M5.f and TM2.bR: the least space beside a wide line over a parallel run, on each metal | a space below its rule |
-| rules/edge_ring.py | every bitcell instance in the top cell has a bitcell or edge leaf instance exactly one pitch away on each of its eight sides, which closes the ring at the corners, and no two leaves overlap | a missing or shifted leaf, an overlap, a leaf below the top cell |
+| rules/edge_ring.py | every bitcell instance in the top cell has a bitcell or edge leaf instance exactly one pitch away on each of its eight sides, which closes the ring at the corners, or an edge row leaf against its upper or lower edge on the three sides above or below it, and no two leaves overlap | a missing or shifted leaf, an edge row leaf at the left or right side, an overlap, a leaf below the top cell |
 | rules/lef_match.py | the LEF's size is the least whole number of sites of the kit's CoreSite that holds the GDS's box, and its origin is the layout's | a size that is smaller, larger or off the site grid, a moved origin |
 | rules/floating_nets.tcl | Magic extracts the top cell flat, with the labels of the top cell alone, and every net reaches a device terminal or carries the label of a LEF pin | a floating net, named by its label or by Magic's name for it, with its layer and place |
 
-`make rules-figures` writes doc/rules.md with doc/rules.tcl, the latch-up and wide-metal figures of every leaf and array with the places where they stand, naming the commit of the run.
+`make rules-figures` writes doc/rules.md with doc/rules.tcl, the latch-up and wide-metal figures of every leaf and array with the places where they stand, and the supply drop that `mold tile` reckoned for each array, naming the commit of the run.
 
 signoff's lef check judges the rest of the LEF: the block's size and site, each pin on its own net's metal, and all metal under a pin or an obstruction. lef_match.py keeps only the least whole-site size and the origin, which that check does not ask for.
 
 The KLayout scripts exit 1 on a failure and 2 on an input they cannot judge: a missing, empty or unreadable GDS, a GDS without the named top cell or with no or several top cells, a missing or garbled LEF, and a layer file of the kit that lacks a layer. Both new scripts take the GDS and its top cell's name and read the layer numbers from the kit's layer properties, sg13g2.lyp.
 
-rules/latchup.py takes N+ as Activ outside pSD and nSD:block, within the p-well, which is everything outside NWell and PWell:block, as the kit's deck derives them. A tie is P+ Activ in the p-well that holds a contact, so an uncontacted P+ area is not counted. The figure is the least radius by which the ties grow over all of the N+, found by bisection to 1 nm with a many-sided polygon inside the circle, so it is at most 3 nm above the true distance and never below it. The script prints it with a point of the farthest N+. A layout without N+ outside an n-well prints that it has nothing to judge. The strap ties are those of the leaf that `--strap` names, sram6t_strap by default, and `--reach` gives the tiler's figure, which `mold tile` writes to build/tile/NAME/strap_reach.txt. Its tests in tests/latchup.test write the layouts of tests/cases/latchup/ with tests/rule_layout.py: N+ 19.99 and 20.01 um from a tie, two N+ areas 5 and 7 um away in both orders, N+ in an n-well, an uncontacted P+ area, no tie, no N+, and strap leaves against a reach one grid step inside and outside. On the arrays of the beta 3 cell, the figure over every tie must lie within one grid step of the bitcell's own, worked out from the corners of its pull-down strip and tie in the drawing's plan, and the strap figure within one grid step of half the gap between the facing tie edges of two strap rows in the tiler's placement.
+rules/latchup.py takes N+ as Activ outside pSD and nSD:block, within the p-well, which is everything outside NWell and PWell:block, as the kit's deck derives them. A tie is P+ Activ in the p-well that holds a contact, so an uncontacted P+ area is not counted. The figure is the least radius by which the ties grow over all of the N+, found by bisection to 1 nm with a many-sided polygon inside the circle, so it is at most 3 nm above the true distance and never below it. The script prints it with a point of the farthest N+. A layout without N+ outside an n-well prints that it has nothing to judge. Its tests in tests/latchup.test write the layouts of tests/cases/latchup/ with tests/rule_layout.py: N+ 19.99 and 20.01 um from a tie, two N+ areas 5 and 7 um away in both orders, N+ in an n-well, an uncontacted P+ area, no tie and no N+. On the arrays of the beta 3 cell, the figure must lie within one grid step of the bitcell's own, worked out from the corners of its pull-down strip and tie in the drawing's plan, since every bitcell, edge leaf and edge row leaf carries its own tie.
 
 rules/wide_metal.py takes the rule values and names once from the SG13G2 Layout Rules, sections 5.16, 5.17 and 5.25, and reports the rules of Metal2 to Metal5 as M2.e to M5.f, as the kit's deck does. A line is wide where it stays after the metal is opened by half the rule's width, so a line of exactly that width is not wide. The space is measured square to the wide line's edges, to every edge of the same metal that faces one of them over a projection longer than the rule's run, out to ten times the rule's space. The script prints the least such space on each metal for each rule with its place, "no wide line" on a metal without one and "no neighbour within" the search distance where a wide line has none, never a figure of zero. TopMetal2 inside the inductor marker IND is not judged, as note 1 of TM2.bR says. A neighbour that steps nearer in pieces, each shorter than the run, is not judged, and neither is it by the kit's deck. The tests in tests/wide_metal.test write the layouts of tests/cases/wide_metal/ with tests/rule_layout.py. For M1.e, M1.f, M2.e, M3.f and TM2.bR they hold a neighbour 0.005 um inside and outside the space, a run and a width of exactly the threshold and 0.005 um more, and two violations of different size in both orders. Wide lines on every metal, a notch, a line and its neighbour in separate cells, IND, and the refused inputs have cases of their own, and the tiled sram6t_array8 must pass.
 
-The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf.
+The edge-ring script reads the instances and their transforms from the GDS and not the tiler's placement. The edge row leaf, which `--row` names and which is sram6t_edge_row by default, is shorter than the bitcell. Above a bitcell, at its upper left and at its upper right, it counts when its box has the bitcell's width, its lower edge on the bitcell's upper edge and its left edge where the full neighbour's would be. Below the bitcell it counts in the same way with its upper edge on the bitcell's lower edge. A bitcell or a full edge leaf one pitch away still counts on these sides, so a full edge leaf may stand where an array has an edge row leaf. At the left and right sides of a bitcell only a bitcell or a full edge leaf counts. An edge row leaf without shapes stops the script, as a bitcell without shapes does. Its tests in tests/edge_ring.test build small layouts from the descriptions in tests/cases/edge_ring/ with tests/edge_ring_layout.py: a complete ring, the same with its rows as cell arrays, a missing side leaf, a missing corner leaf, an edge leaf and a bitcell each shifted by one grid step of 0.005 um, an overlap and a nested leaf. For the edge row leaf they hold a ring of edge rows, edge row leaves at the corners of a ring of full edge leaves, and a full edge leaf in place of an edge row leaf, all of which pass, and a missing edge row leaf, a missing corner, an edge row leaf shifted one grid step up, sideways or into a bitcell, one a grid step narrower than the bitcell, one at a bitcell's left side, a nested one and one without shapes, all of which fail.
 
-rules/floating_nets.tcl takes the LEF and the GDS, in the order of lef_match.py, and runs Magic in batch with the kit's start-up file in a work folder, build/nets/NAME unless `-work` gives another. A GDS carries no mark of a port, so the pins of the LEF are the ports. The script exits 1 on a floating net and 2 on an input it cannot judge: a missing or unreadable GDS or LEF, a LEF pin without its END, a GDS with no or several top cells or whose top cell is not the LEF's macro, an extraction with no device or with a line that it cannot read, a label on two separate nets, whose device terminals cannot be told apart, and a missing Magic or kit. Its tests in tests/nets.test write the hand-made layouts of tests/cases/nets/ to GDS with Magic. A transistor with a net that reaches only a port and one that reaches only a device passes. The same fails without the pin, or with the drain one grid step short of the gate, and so does a floating strip with or without a label. The tests also tile sram6t_col16 and sram6t_array8, which pass, and the same arrays without the vias of their edge rows, which fail on the strip of each edge row.
+rules/floating_nets.tcl takes the LEF and the GDS, in the order of lef_match.py, and runs Magic in batch with the kit's start-up file in a work folder, build/nets/NAME unless `-work` gives another. A GDS carries no mark of a port, so the pins of the LEF are the ports. The script exits 1 on a floating net and 2 on an input it cannot judge: a missing or unreadable GDS or LEF, a LEF pin without its END, a GDS with no or several top cells or whose top cell is not the LEF's macro, an extraction with no device or with a line that it cannot read, a label on two separate nets, whose device terminals cannot be told apart, and a missing Magic or kit. Its tests in tests/nets.test write the hand-made layouts of tests/cases/nets/ to GDS with Magic. A transistor with a net that reaches only a port and one that reaches only a device passes. The same fails without the pin, or with the drain one grid step short of the gate, and so does a floating strip with or without a label. The tests also tile sram6t_col16 and sram6t_array8, which pass, and sram6t_array8 with a strip of Metal3 added in its top cell that touches nothing, which fails on that strip.
 
 rules/area_row.tcl takes the area table, signoff's report and the sizing file, finds the table's one row of that sizing and compares its area with the report's sram6t_bitcell.area_um2. The table prints the product of two lengths on the grid in full, so the two must agree to 5e-7 um2. The script exits 1 when they differ and 2 on an input it cannot judge: a missing or garbled table, report or sizing file, a table row that does not hold seven numbers, a sizing with no row or with several, and a report without the figure. tests/area_row.test runs it on the inputs of tests/cases/area/, among them reports 0.0001 um2 above and below the row and a sizing whose row is smaller, with the table in both orders.
 
@@ -286,15 +327,15 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | snm | one storage node forced and swept, the other read, then the other way round, wordline off and on | hold_snm_mv, read_snm_mv |
 | write_trip | wordline on, BLB at VDD and BL swept down from VDD with Q holding 1, then BL at VDD and BLB swept down with QB holding 1 | write_trip_mv, the smaller side, as the SNM is the smaller lobe; write_trip_bl_mv and write_trip_blb_mv |
 | qcrit | a double-exponential current drawn from Q holding 1, bisection on the charge from 0.5 to 20 fC in 12 steps, for pulses of 2/20 ps and 5/50 ps | qcrit_fc, the smaller of the two |
-| write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the energy of the supply and both bit line drivers over the 1 ns cycle from 100 ps) |
+| write | 1 written into Q with BL at VDD and BLB at 0, wordline on from 100 to 620 ps | write_time_ps (10 to 90 % of Q), write_power_uw (the energy of the supply and both bit line drivers over the 1 ns cycle from 100 ps), supply_current_ua and supply_peak_ua (the average and the largest current from VDD over the same cycle) |
 | leakage | wordline off, both bit lines at VDD, each stored value | leakage_pa, the larger current drawn from the supply and both bit lines |
 | drv | the hold butterfly at 57 supplies from 40 to 600 mV | drv_mv, the lowest supply from which the hold SNM stays above zero |
-| column | a read of row 15 of sram6t_col16, for each stored value | bl_diff_mv, t_100mv_ps, bl_diff_one_mv, bl_diff_zero_mv |
+| column | a read of row 15 of sram6t_col16, for each stored value | bl_diff_mv, t_100mv_ps, read_current_ua, bl_diff_one_mv, bl_diff_zero_mv |
 | pattern | the checkerboard and its inverse written and read on sram6t_array8 | bit_errors, cycles, read_errors, disturbed_cells, min_differential_mv |
 
 A result that depends on the stored state is accepted only when the run starts and ends in the intended states. Each side of the write trip needs the node that stores 1 at least VDD/2 above the other at its first point, at least VDD/2 below it at its last and one sign change between them. Each Qcrit pulse must leave the cell holding at its lower bracket and flipped at its upper one, every bisection step must end at least VDD/2 one way or the other, and the last bracket must be narrower than 1 % of the charge. The write must start with 0 and end with 1 on Q, and each leakage point must hold its value. Otherwise the bench prints no figure and exits non-zero.
 
-The write power counts every source of the bench that feeds the cell. The bit line on the side of the rising node charges Q through the access device and carries the current of the fight with the pull-down. The word line's driver is left out, as it belongs to the row. tests/benches.test sets the energy against a hand figure at tt, 1.08 V, 27 C, VDD times the sum of two charges. The switched charge is what the cell's capacitances take from the VDD-level sources between the start and end states, found with ideal sources that ramp Q and QB in 200 and 400 ps, so that the DC currents of the forced cell, which grow with the ramp's length, drop out. The short-circuit share is the charge through meters in the source legs of the pull-down on Q and the pull-up on QB during the write, less those legs' part of the switched charge. The bench and the hand figure must agree within 15 %, on the beta 2 schematic and on its drawn and extracted leaf.
+The write power counts every source of the bench that feeds the cell. The bit line on the side of the rising node charges Q through the access device and carries the current of the fight with the pull-down. The word line's driver is left out, as it belongs to the row. supply_current_ua is the supply's share of the write energy divided by VDD and by the 1 ns cycle, and supply_peak_ua is the largest current drawn from VDD in the same cycle. A write whose average supply current is not drawn from VDD prints no figure and fails. supply_current_ua feeds the supply reckoning of the strap pitch, described under Arrays. tests/benches.test sets the energy against a hand figure at tt, 1.08 V, 27 C, VDD times the sum of two charges. The switched charge is what the cell's capacitances take from the VDD-level sources between the start and end states, found with ideal sources that ramp Q and QB in 200 and 400 ps, so that the DC currents of the forced cell, which grow with the ramp's length, drop out. The short-circuit share is the charge through meters in the source legs of the pull-down on Q and the pull-up on QB during the write, less those legs' part of the switched charge. The bench and the hand figure must agree within 15 %, on the beta 2 schematic and on its drawn and extracted leaf.
 
 ### Column read
 
@@ -307,7 +348,7 @@ The column bench runs on the extracted sram6t_col16 at ss, 1.08 V, 125 C, the co
 | load on each bit line | 5 fF for the column multiplexer and the sense amplifier |
 | run | 1.4 ns, once with 1 and once with 0 on Q of row 15 |
 
-The differential is the bit line on the side storing 1 less the one on the side storing 0, taken 1 ns after the wordline's 50 % point. bl_diff_mv is the smaller of the two stored values, and t_100mv_ps, the time from the 50 % point until the differential first reaches 100 mV, the longer. bl_diff_one_mv and bl_diff_zero_mv give each value's differential. Every cell must hold its value at every sample, with Q and QB at least VDD/2 apart at the first and last, or the bench prints no figure and fails. So does a differential that never reaches 100 mV within the run.
+The differential is the bit line on the side storing 1 less the one on the side storing 0, taken 1 ns after the wordline's 50 % point. bl_diff_mv is the smaller of the two stored values, and t_100mv_ps, the time from the 50 % point until the differential first reaches 100 mV, the longer. bl_diff_one_mv and bl_diff_zero_mv give each value's differential. The column's VSS returns to ground through a 0 V source. read_current_ua is the largest current that flows out of the column into VSS while the wordline stands at VDD, from 5 ps after it first reaches 99.9 % of VDD until 1 ns after its 50 % point, the larger of the two stored values. The current that charges the wordline's wiring flows into VSS while the wordline rises, about 42 uA, and stops within a picosecond of the rise's end, so the window leaves it out. The figure holds the accessed cell's read current and the current of the edge leaves' access devices on the dummy bit lines, and lacks the part of the bit line's discharge that returns to VSS inside the column, through its wiring capacitance. A current that does not flow out of the column, or a data file without it, fails the bench. Every cell must hold its value at every sample, with Q and QB at least VDD/2 apart at the first and last, or the bench prints no figure and fails. So does a differential that never reaches 100 mV within the run.
 
 `make column-hand` sets the bench against a hand figure. The bit line's capacitance is the sum of every capacitor on a piece of BL0 in the netlist of `signoff extract`, the junctions of the 20 access devices on BL0 at their extracted areas and at VDD, from an operating point of the kit's models, and the bench's load. The read current is that of an operating point of the bitcell schematic with both bit lines and the wordline at VDD and 0 on Q. The junction capacitance leaves out the devices' gate overlap. The hand time to 100 mV is C x 0.1 V / I, and the hand differential at 1 ns is I x 1 ns / C, which holds while the current stays as at the start. A ratio of bench to hand figure from 0.67 to 1.5 agrees, which a factor of 2 either way falls outside.
 
@@ -379,7 +420,7 @@ Under the short of BL to Q the layout no longer matches its schematic, so signof
 
 ## Views
 
-After a change of sizing or of the tiling, `make views` copies the generated schematics of the three leaves and the three arrays over those in cells/, which are the LVS references, and the arrays' LEF and Verilog models over those in lef/ and verilog/. The rebuilt check of `signoff run` fails while any pair differs.
+After a change of sizing or of the tiling, `make views` copies the generated schematics of the four leaves and the three arrays over those in cells/, which are the LVS references, and the arrays' LEF and Verilog models over those in lef/ and verilog/. The rebuilt check of `signoff run` fails while any pair differs.
 
 ## Datasheet
 
