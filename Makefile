@@ -71,11 +71,13 @@ corners:
 	signoff run signoff/leaf_corners.toml -D corner=least --only drc,lvs
 	signoff run signoff/leaf_corners.toml -D corner=most --only drc,lvs
 
-# A 64x64 array tiled from the leaves at the strap pitch that the supply
-# drop sets, and judged in DRC and LVS on a configuration of its own. Not
-# in CI.
-array64: leaf
-	$(MOLD) tile -rows 64 -cols 64
+# A 64x64 array tiled at the strap pitch that the supply drop sets, and
+# judged in DRC and LVS on a configuration of its own. It is built in a
+# folder of its own, so that signoff's rebuilt check of the specification's
+# arrays does not meet its views. Not in CI.
+array64:
+	$(MOLD) leaf -build build/array64
+	$(MOLD) tile -rows 64 -cols 64 -build build/array64
 	signoff run signoff/array64.toml --only drc,lvs
 
 # The own rule scripts: latch-up reach and wide-metal spacing on every leaf

@@ -41,10 +41,10 @@ foreach wpg $widths {
 set folder [file join $build default]
 exec [info nameofexecutable] $mold leaf -build $folder
 set array_rows {}
-foreach {rows columns} {16 1 8 8 16 16 64 64} {
-    set printed [exec [info nameofexecutable] $mold tile -rows $rows -cols $columns -build $folder]
+foreach {array_height array_width} {16 1 8 8 16 16 64 64} {
+    set printed [exec [info nameofexecutable] $mold tile -rows $array_height -cols $array_width -build $folder]
     if {![regexp {^(\S+): [0-9]+ x [0-9]+ bitcells, ([0-9.]+) x ([0-9.]+) um, ([0-9]+) strap rows} $printed -> name width height straps]} {
-        puts stderr "area_table.tcl: mold tile printed no size of the $rows x $columns array"
+        puts stderr "area_table.tcl: mold tile printed no size of the $array_height x $array_width array"
         exit 1
     }
     set lef [mold::files::read [file join $folder lef $name.lef]]
@@ -52,8 +52,8 @@ foreach {rows columns} {16 1 8 8 16 16 64 64} {
         puts stderr "area_table.tcl: the LEF of $name gives no size"
         exit 1
     }
-    set bits [expr {$rows * $columns}]
-    lappend array_rows [format "| %s | %d x %d | %s x %s | %s x %s | %d | %.2f | %.2f |" $name $rows $columns \
+    set bits [expr {$array_height * $array_width}]
+    lappend array_rows [format "| %s | %d x %d | %s x %s | %s x %s | %d | %.2f | %.2f |" $name $array_height $array_width \
         [mold::units::format_um $width] [mold::units::format_um $height] $lef_width $lef_height $straps \
         [expr {$width * $height / $bits}] [expr {$lef_width * $lef_height / $bits}]]
 }

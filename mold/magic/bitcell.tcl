@@ -186,22 +186,21 @@ proc bitcell_plan {size} {
     return [array get p]
 }
 
-# Diffusion, poly, contacts, wells, the first metal and the bit line and
-# ground lines, common to the bitcell and the edge leaf.
-proc draw_core {size} {
-    array set p [bitcell_plan $size]
+# The bit line side of the cell, which the bitcell, the edge leaf and the
+# edge row leaf share: the access legs with their bit line contacts up to
+# metal2, the pull-down strip, the substrate tie and the word line poly with
+# its pad.
+proc draw_lower {plan size} {
+    array set p $plan
     set l [dict get $size length]
     set half [expr {$l / 2}]
     set wpg [dict get $size pg]
     set wpd [dict get $size pd]
-    set wpu [dict get $size pu]
     set c [expr {$::contact / 2}]
     set d [expr {$::diff_contacted / 2}]
     set half_via [expr {$::via / 2}]
-    set stack_half [expr {$half_via + $::rule(Mn.c)}]
     set pad_half [expr {$c + $::rule(Cnt.d)}]
     set width $p(width)
-    set height $p(height)
 
     # access legs, bit line contact below, gate, storage node above
     foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
@@ -221,13 +220,6 @@ proc draw_core {size} {
         rect ndc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
     }
 
-    # pull-up strip, gates at its lower edge
-    strip pdiff $left $right $p(p_bottom) $wpu [list $p(x_pdl) $p(x_pdr)] $half
-    foreach x [list $p(x_q) $p(x_vss) $p(x_qb)] {
-        set y [expr {$p(p_bottom) + $d}]
-        rect pdc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-    }
-
     # substrate tie under the ground contact
     # The tie is wider than a contact needs, for the diffusion area. A mask
     # hint widens the implant to the lower edge, where it meets the implant
@@ -239,12 +231,6 @@ proc draw_core {size} {
     set hint [list [expr {$p(x_vss) - $implant}] 0 [expr {$p(x_vss) + $implant}] $p(implant_top)]
     property MASKHINTS_PSD {*}[lmap value $hint {format %.3f [snap $value]}]
 
-    # n-well and its tie along the top
-    rect nwell 0 $p(nwell_bottom) $width $height
-    rect nsd $left $p(tap_bottom) $right $p(tap_top)
-    set y [expr {$p(tap_bottom) + $d}]
-    rect nsc [expr {$p(x_vss) - $c}] [expr {$y - $c}] [expr {$p(x_vss) + $c}] [expr {$y + $c}]
-
     # word line poly with a contacted pad at its left end
     rect poly 0 $p(y_wl) $width [expr {$p(y_wl) + $l}]
     set pad $p(pad)
@@ -253,10 +239,49 @@ proc draw_core {size} {
 
     # The pad's metal1 encloses the contact only above and below, to keep
     # clear of the bit line pad, and is taller for the metal1 area.
-    set x $p(stack)
     set bottom [expr {$p(y_pc) - 0.145}]
     set top [expr {max($p(y_pc) + 0.245, $bottom + ceil($::rule(M1.d) / ($pad + $c) / 0.005) * 0.005)}]
     rect m1 0 $bottom [expr {$pad + $c}] $top
+
+    # bit line contacts up to metal2
+    foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
+        set far [expr {$x + $side * 0.245}]
+        rect m1 [expr {min($x - $side * 0.105, $far)}] 0 [expr {max($x - $side * 0.105, $far)}] [expr {$p(bl_via) + 0.15}]
+        rect v1 [expr {$x - $half_via}] [expr {$p(bl_via) - $half_via}] [expr {$x + $half_via}] [expr {$p(bl_via) + $half_via}]
+    }
+}
+
+# Diffusion, poly, contacts, wells, the first metal and the bit line and
+# ground lines, common to the bitcell and the edge leaf.
+proc draw_core {size} {
+    array set p [bitcell_plan $size]
+    set l [dict get $size length]
+    set half [expr {$l / 2}]
+    set wpu [dict get $size pu]
+    set c [expr {$::contact / 2}]
+    set d [expr {$::diff_contacted / 2}]
+    set half_via [expr {$::via / 2}]
+    set stack_half [expr {$half_via + $::rule(Mn.c)}]
+    set pad_half [expr {$c + $::rule(Cnt.d)}]
+    set width $p(width)
+    set height $p(height)
+
+    draw_lower [array get p] $size
+
+    # pull-up strip, gates at its lower edge
+    set left [expr {$p(x_q) - $d}]
+    set right [expr {$p(x_qb) + $d}]
+    strip pdiff $left $right $p(p_bottom) $wpu [list $p(x_pdl) $p(x_pdr)] $half
+    foreach x [list $p(x_q) $p(x_vss) $p(x_qb)] {
+        set y [expr {$p(p_bottom) + $d}]
+        rect pdc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    }
+
+    # n-well and its tie along the top
+    rect nwell 0 $p(nwell_bottom) $width $height
+    rect nsd $left $p(tap_bottom) $right $p(tap_top)
+    set y [expr {$p(tap_bottom) + $d}]
+    rect nsc [expr {$p(x_vss) - $c}] [expr {$y - $c}] [expr {$p(x_vss) + $c}] [expr {$y + $c}]
 
     # inverter gates, pull-down to pull-up
     set bottom [expr {$p(n_bottom) - $::rule(Gat.c)}]
@@ -283,6 +308,7 @@ proc draw_core {size} {
     rect m1 [expr {$x2 - $c - $::rule(M1.c1)}] $p(y2) [expr {$p(x_qb) + $c}] [expr {$p(y2) + $::contact}]
 
     # ground column from the substrate tie to the pull-down sources
+    set tie_contact $p(tie_contact)
     set x $p(x_vss)
     rect m1 [expr {$x - $stack_half}] [expr {$tie_contact - $c - $::rule(M1.c1)}] [expr {$x + $stack_half}] [expr {$n_contact + $c}]
     rect m1 [expr {$x - $c - $::rule(M1.c1)}] [expr {$n_contact - $c}] [expr {$x + $c + $::rule(M1.c1)}] [expr {$n_contact + $c}]
@@ -293,13 +319,6 @@ proc draw_core {size} {
     rect m1 0 [expr {$tap_contact - $c}] $width [expr {$tap_contact + $c}]
     rect m1 [expr {$x - $c - $::rule(M1.c1)}] [expr {$p_contact - $c}] [expr {$x + $c + $::rule(M1.c1)}] [expr {$p_contact + $c}]
     rect m1 [expr {$x - $c}] [expr {$p_contact - $c}] [expr {$x + $c}] [expr {$tap_contact + $c}]
-
-    # bit line contacts up to metal2
-    foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
-        set far [expr {$x + $side * 0.245}]
-        rect m1 [expr {min($x - $side * 0.105, $far)}] 0 [expr {max($x - $side * 0.105, $far)}] [expr {$p(bl_via) + 0.15}]
-        rect v1 [expr {$x - $half_via}] [expr {$p(bl_via) - $half_via}] [expr {$x + $half_via}] [expr {$p(bl_via) + $half_via}]
-    }
 
     # word line on metal3 across the cell
     rect m3 0 [expr {$p(y_pc) + 0.31}] $width [expr {$p(y_pc) + 0.60}]

@@ -9,8 +9,6 @@ proc draw_edge_row {size} {
     array set p [bitcell_plan $size]
     set l [dict get $size length]
     set half [expr {$l / 2}]
-    set wpg [dict get $size pg]
-    set wpd [dict get $size pd]
     set c [expr {$::contact / 2}]
     set d [expr {$::diff_contacted / 2}]
     set half_via [expr {$::via / 2}]
@@ -21,39 +19,7 @@ proc draw_edge_row {size} {
     set height $p(nwell_bottom)
     set n_contact [expr {$p(n_bottom) + $d}]
 
-    # access legs, bit line contact below, gate, storage node above
-    foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
-        set outer [expr {$x - $side * $p(leg_reach)}]
-        set inner [expr {$outer + $side * $wpg}]
-        rect ndiff [expr {$x - $d}] 0 [expr {$x + $d}] $p(bl_top)
-        rect ndiff $outer $p(bl_top) $inner $p(n_bottom)
-        rect ndc [expr {$x - $c}] [expr {$p(bl_contact) - $c}] [expr {$x + $c}] [expr {$p(bl_contact) + $c}]
-    }
-
-    # pull-down strip
-    set left [expr {$p(x_q) - $d}]
-    set right [expr {$p(x_qb) + $d}]
-    strip ndiff $left $right $p(n_bottom) $wpd [list $p(x_pdl) $p(x_pdr)] $half
-    foreach x [list $p(x_q) $p(x_vss) $p(x_qb)] {
-        rect ndc [expr {$x - $c}] [expr {$n_contact - $c}] [expr {$x + $c}] [expr {$n_contact + $c}]
-    }
-
-    # substrate tie under the ground contact, with the implant hint of the bitcell
-    set tie_contact $p(tie_contact)
-    rect psd [expr {$p(x_vss) - $p(tie_half)}] $p(tie_bottom) [expr {$p(x_vss) + $p(tie_half)}] $p(tie_top)
-    rect psc [expr {$p(x_vss) - $c}] [expr {$tie_contact - $c}] [expr {$p(x_vss) + $c}] [expr {$tie_contact + $c}]
-    set implant $p(implant_half)
-    set hint [list [expr {$p(x_vss) - $implant}] 0 [expr {$p(x_vss) + $implant}] $p(implant_top)]
-    property MASKHINTS_PSD {*}[lmap value $hint {format %.3f [snap $value]}]
-
-    # word line poly with a contacted pad at its left end
-    rect poly 0 $p(y_wl) $width [expr {$p(y_wl) + $l}]
-    set pad $p(pad)
-    rect poly 0 [expr {$p(y_pc) - $pad_half}] [expr {$pad + $pad_half}] [expr {$p(y_pc) + $pad_half}]
-    rect pc [expr {$pad - $c}] [expr {$p(y_pc) - $c}] [expr {$pad + $c}] [expr {$p(y_pc) + $c}]
-    set bottom [expr {$p(y_pc) - 0.145}]
-    set top [expr {max($p(y_pc) + 0.245, $bottom + ceil($::rule(M1.d) / ($pad + $c) / 0.005) * 0.005)}]
-    rect m1 0 $bottom [expr {$pad + $c}] $top
+    draw_lower [array get p] $size
 
     # inverter gates, ending Gat.c past the strip
     set bottom [expr {$p(n_bottom) - $::rule(Gat.c)}]
@@ -73,6 +39,7 @@ proc draw_edge_row {size} {
 
     # ground column from the substrate tie past the strip to the gate contact
     set x $p(x_vss)
+    set tie_contact $p(tie_contact)
     rect m1 [expr {$x - $stack_half}] [expr {$tie_contact - $c - $enclosure}] [expr {$x + $stack_half}] [expr {$p(y1) + $::contact + $enclosure}]
     rect v1 [expr {$x - $half_via}] [expr {$p(y_pc) - $half_via}] [expr {$x + $half_via}] [expr {$p(y_pc) + $half_via}]
 
@@ -82,13 +49,6 @@ proc draw_edge_row {size} {
     # The word line pad goes to ground on a bar a contact's height above the
     # pad's centre, which keeps the metal1 space to the bit line pads below.
     rect m1 0 $p(y_pc) $x [expr {$p(y_pc) + $::contact}]
-
-    # bit line contacts up to metal2
-    foreach x [list $p(x_q) $p(x_qb)] side {1 -1} {
-        set far [expr {$x + $side * 0.245}]
-        rect m1 [expr {min($x - $side * 0.105, $far)}] 0 [expr {max($x - $side * 0.105, $far)}] [expr {$p(bl_via) + 0.15}]
-        rect v1 [expr {$x - $half_via}] [expr {$p(bl_via) - $half_via}] [expr {$x + $half_via}] [expr {$p(bl_via) + $half_via}]
-    }
 
     # Vertical lines on metal2. The supply line along the left side touches
     # nothing here; it carries VDD from the strap to the edge columns.
