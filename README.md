@@ -237,7 +237,7 @@ The strap rows also join the lines of all columns. Under the even load of a whol
 | read current | 35.0 uA a cell | the column bench's read_current_ua at ss, 1.08 V, 125 C, 34.7 uA, rounded up |
 | write current | 2.75 uA a cell | the write bench's supply_current_ua at ss, 1.08 V, 125 C, 2.727 uA, rounded up |
 
-The read current is that of the column with both bit lines held at VDD, 1 ns after the wordline's 50 % point. `make supply-currents`, part of `make test` after signoff, compares the same two figures of the signoff run with the reckoning's currents and fails when either passes them. The write current is the average over the write bench's cycle of 1 ns. Its peak, 18.0 uA at the same corner, is left out, as is the array's own capacitance on its supply, which carries a peak that short. At the other process corners the write draws up to 3.25 uA, at sf, which would put a strap row every 2 rows into a 64x64 array.
+The two bench figures are those of the signoff run of `bin/mold signoff -config signoff/sram6t.toml -out doc/datasheet.md` at commit 70bdbff, and `make column-hand` at the same commit gives the same read current. The read current is that of the column with both bit lines held at VDD, 1 ns after the wordline's 50 % point. `make supply-currents`, part of `make test` after signoff, compares the same two figures of the signoff run with the reckoning's currents and fails when either passes them. The write current is the average over the write bench's cycle of 1 ns. Its peak, 18.0 uA at the same corner, is left out, as is the array's own capacitance on its supply, which carries a peak that short. At the other process corners the write draws up to 3.25 uA, at sf, which would put a strap row every 2 rows into a 64x64 array. rules/supply_currents.tcl reads both figures from the post.log of their bench in the run folder. Its tests in tests/supply_currents.test pass figures equal to the reckoning's, fail a read or a write current 0.001 uA past it with the other within, and exit 2 on a missing post.log, a figure that is no number and a post.log without the figure.
 
 | array | strap rows | VSS drop, read | VDD drop, write |
 | --- | --- | --- | --- |
@@ -252,9 +252,9 @@ The figures are those that `make tile` and `make array64` print, and doc/rules.m
 
 | array | drawn size | strap rows | um2 a bit | DRC | LVS | run time |
 | --- | --- | --- | --- | --- | --- | --- |
-| sram6t_array64 | 147.84 x 235.16 um | 5 | 8.49 | pass | pass, the strap row aside | 2 min 10 s |
+| sram6t_array64 | 147.84 x 235.16 um | 5 | 8.49 | pass | pass, the strap row aside | 2 min 39 s |
 
-DRC passes the four leaves and the array, and LVS matches the bitcell, both edge leaves and the array with their device sizes. LVS stops on the strap row as it does in signoff/sram6t.toml, a tool row of signoff/pending, so `make array64` ends with SIGNOFF FAIL on that item alone. The run time is the whole of `make array64` on one core of the 8-core machine, tiling included, and doc/performance.md gives the run. With strap rows at the ends alone the 64x64 array would measure 147.84 x 216.41 um, 7.81 um2 a bit, and drop 6.7 mV on VDD in a whole-row write.
+The figures are those of `make array64` at commit 70bdbff. DRC passes the four leaves and the array, and LVS matches the bitcell, both edge leaves and the array with their device sizes. LVS stops on the strap row as it does in signoff/sram6t.toml, so the run ends with SIGNOFF PARTIAL, its one open item a tool row of signoff/pending. `make array64` draws the leaves and tiles the array in build/array64, apart from the arrays of the specification. The run time is the whole of `make array64` on one core of the 8-core machine, the drawing of the leaves included, and doc/performance.md gives the run. With strap rows at the ends alone the 64x64 array would measure 147.84 x 216.41 um, 7.81 um2 a bit, and drop 6.7 mV on VDD in a whole-row write.
 
 ### LEF
 
@@ -348,24 +348,25 @@ The column bench runs on the extracted sram6t_col16 at ss, 1.08 V, 125 C, the co
 | load on each bit line | 5 fF for the column multiplexer and the sense amplifier |
 | run | 1.4 ns, once with 1 and once with 0 on Q of row 15 |
 
-The differential is the bit line on the side storing 1 less the one on the side storing 0, taken 1 ns after the wordline's 50 % point. bl_diff_mv is the smaller of the two stored values, and t_100mv_ps, the time from the 50 % point until the differential first reaches 100 mV, the longer. bl_diff_one_mv and bl_diff_zero_mv give each value's differential. The column's VSS returns to ground through a 0 V source. read_current_ua is the largest current that flows out of the column into VSS while the wordline stands at VDD, from 5 ps after it first reaches 99.9 % of VDD until 1 ns after its 50 % point, the larger of the two stored values. The current that charges the wordline's wiring flows into VSS while the wordline rises, about 42 uA, and stops within a picosecond of the rise's end, so the window leaves it out. The figure holds the accessed cell's read current and the current of the edge leaves' access devices on the dummy bit lines, and lacks the part of the bit line's discharge that returns to VSS inside the column, through its wiring capacitance. A current that does not flow out of the column, or a data file without it, fails the bench. Every cell must hold its value at every sample, with Q and QB at least VDD/2 apart at the first and last, or the bench prints no figure and fails. So does a differential that never reaches 100 mV within the run.
+The differential is the bit line on the side storing 1 less the one on the side storing 0, taken 1 ns after the wordline's 50 % point. bl_diff_mv is the smaller of the two stored values, and t_100mv_ps, the time from the 50 % point until the differential first reaches 100 mV, the longer. bl_diff_one_mv and bl_diff_zero_mv give each value's differential. The column's VSS returns to ground through a 0 V source. The bench runs each stored value a second time with the precharge left on, so that both bit lines stay at VDD through the read. read_current_ua is the current that flows out of the column into VSS in that run 1 ns after the wordline's 50 % point, the larger of the two stored values. By then the current that charges the wordline's wiring and the current of the edge leaves' access devices on the dummy bit lines have settled, and what remains is the accessed cell's read current at its largest, with the bit line at VDD, and the leakage of the column. A current that does not flow out of the column, or a data file without it, fails the bench. Every cell must hold its value at every sample, with Q and QB at least VDD/2 apart at the first and last, or the bench prints no figure and fails. So does a differential that never reaches 100 mV within the run.
 
-`make column-hand` sets the bench against a hand figure. The bit line's capacitance is the sum of every capacitor on a piece of BL0 in the netlist of `signoff extract`, the junctions of the 20 access devices on BL0 at their extracted areas and at VDD, from an operating point of the kit's models, and the bench's load. The read current is that of an operating point of the bitcell schematic with both bit lines and the wordline at VDD and 0 on Q. The junction capacitance leaves out the devices' gate overlap. The hand time to 100 mV is C x 0.1 V / I, and the hand differential at 1 ns is I x 1 ns / C, which holds while the current stays as at the start. A ratio of bench to hand figure from 0.67 to 1.5 agrees, which a factor of 2 either way falls outside.
+`make column-hand` sets the bench against hand figures. The bit line's capacitance is the sum of every capacitor on a piece of BL0 in the netlist of `signoff extract`, the junctions of the 20 access devices on BL0 at their extracted areas and at VDD, from an operating point of the kit's models, and the bench's load. The read current is that of an operating point of the bitcell schematic with both bit lines and the wordline at VDD and 0 on Q. The junction capacitance leaves out the devices' gate overlap. The hand time to 100 mV is C x 0.1 V / I, and the hand differential at 1 ns is I x 1 ns / C, which holds while the current stays as at the start. The bench's read current, taken with the bit lines held at VDD, is set against the same operating point. A ratio of bench to hand figure from 0.67 to 1.5 agrees, which a factor of 2 either way falls outside.
 
 | quantity | value |
 | --- | --- |
-| wiring on BL0 | 21.19 fF |
-| junctions of 20 access devices | 2.53 fF |
+| wiring on BL0 | 16.66 fF |
+| junctions of 18 access devices | 2.27 fF |
 | load | 5.00 fF |
-| total C | 28.72 fF |
+| total C | 23.94 fF |
 | read current I | 32.93 uA |
 
 | figure | bench | hand | ratio |
 | --- | --- | --- | --- |
-| t_100mv_ps | 114.8 ps | 87.2 ps | 1.32 |
-| bl_diff_mv | 895.2 mV | 1146.4 mV | 0.78 |
+| t_100mv_ps | 103.1 ps | 72.7 ps | 1.42 |
+| bl_diff_mv | 982.5 mV | 1375.5 mV | 0.71 |
+| read_current_ua | 34.7 uA | 32.9 uA | 1.05 |
 
-Both figures were made by `make column-hand` at commit da8fde5, on the compacted cell. At commit 43f120f, on the cell of 2.295 x 3.40 um, the bench gave 110.2 ps and 902.7 mV against hand figures of 88.5 ps and 1129.9 mV. The compacted column has less capacitance on BL0, and yet the bench's time to 100 mV grew by 4.6 ps. Each word line now also drives, through the poly, the access devices of the two edge leaves at its ends, which is the likely cause, though it was not simulated apart. The bench's longer time to 100 mV is close to the 25 ps that the wordline takes from its 50 % point to VDD, during which the access device does not yet conduct fully. Its differential at 1 ns is smaller than the hand figure, as the read current falls while the bit line drops.
+The figures were made by `make column-hand` at commit 70bdbff, on the column with edge row leaves and strap rows at its ends alone. Against the column of commit da8fde5, whose strap row in the middle and full edge leaves made BL0 11.69 um longer, the column lost 4.53 fF of wiring and two access devices on BL0, and its time to 100 mV fell from 114.8 to 103.1 ps. With the bit lines released, in a run of `make column-hand` on the working tree that became commit ab674db, before the held run was added, the column drew up to 101 uA into VSS at the end of the wordline's rise and 59 uA 5 ps after it, falling to 35 uA about 160 ps later. Meters in a copy of the extracted column of commit b2808c0 put about 42 uA of such a current on the wordline's wiring during its rise and about 18 uA on each of the two edge leaves' access devices on WL15, which move the dummy bit lines from their idle level of 0.21 V. Neither is the cell's read current, which is why the figure is taken with the bit lines held. At commit da8fde5, on the compacted cell with full edge rows and a strap every 8 rows, the bench gave 114.8 ps and 895.2 mV against hand figures of 87.2 ps and 1146.4 mV. At commit 43f120f, on the cell of 2.295 x 3.40 um, the bench gave 110.2 ps and 902.7 mV against hand figures of 88.5 ps and 1129.9 mV. The compacted column had less capacitance on BL0, and yet the bench's time to 100 mV grew by 4.6 ps. Each word line now also drives, through the poly, the access devices of the two edge leaves at its ends, which is the likely cause, though it was not simulated apart. The bench's longer time to 100 mV is close to the 25 ps that the wordline takes from its 50 % point to VDD, during which the access device does not yet conduct fully. Its differential at 1 ns is smaller than the hand figure, as the read current falls while the bit line drops.
 
 ### Pattern test
 

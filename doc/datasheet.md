@@ -7,7 +7,7 @@ This page is generated; do not edit it. It is written by `mold datasheet` from b
 | item | value |
 | --- | --- |
 | command | `signoff run signoff/sram6t.toml` |
-| commit | 02de916 |
+| commit | 70bdbff, with uncommitted changes |
 | verdict | OPEN |
 
 signoff ended its output with the line below.
@@ -31,14 +31,15 @@ The sizing is that of sizing/sram6t.tcl, with every width on the 5 nm grid. The 
 
 ## Areas
 
-| cell | area |
-| --- | --- |
-| sram6t_bitcell | 7.2688 um2 |
-| sram6t_edge | 7.2688 um2 |
-| sram6t_strap | 5.5552 um2 |
-| sram6t_col16 | 486.12 um2 |
-| sram6t_array8 | 837.98 um2 |
-| sram6t_array16 | 2916.7 um2 |
+| cell | area | area a bit |
+| --- | --- | --- |
+| sram6t_bitcell | 7.2688 um2 |  |
+| sram6t_edge | 7.2688 um2 |  |
+| sram6t_strap | 5.5552 um2 |  |
+| sram6t_edge_row | 4.2224 um2 |  |
+| sram6t_col16 | 407.57 um2 | 25.47 um2 |
+| sram6t_array8 | 777.06 um2 | 12.14 um2 |
+| sram6t_array16 | 2445.4 um2 | 9.55 um2 |
 
 ## Corners
 
@@ -64,7 +65,7 @@ Each figure is the worst that signoff judged at the corner, over the sweep or th
 | hold_snm | at least 250 mV |  | 409.83 | 433.15 | 386.02 | 418.33 | 392.91 |  |  |  | 136.02 | 54.4 | ff_1v08 temp=125 | met |
 | write_trip | at least 150 mV |  | 301.59 | 272.58 | 330.61 | 242.6 | 361.59 |  |  |  | 92.598 | 61.7 | sf_1v08 temp=-40 | met |
 | read_snm_mc | at least 30 mV |  | 187.14 |  |  |  |  |  |  |  | 157.14 | 523.8 | tt_1v08, 3sigma of 40 samples | met |
-| bitline_differential | at least 100 mV |  |  |  |  |  |  | 895.25 |  |  | 795.25 | 795.2 | ss_1v08_hot | met |
+| bitline_differential | at least 100 mV |  |  |  |  |  |  | 982.49 |  |  | 882.49 | 882.5 | ss_1v08_hot | met |
 | bitcell_area | at most 8 um2 |  |  |  |  |  |  |  |  | 7.2688 | 0.7312 | 9.14 | the bounding box of sram6t_bitcell | met |
 | pattern_errors | at most 0 | 0 |  |  |  |  |  | 0 | 0 |  | 0 | - | typical | met |
 | pattern_cycles | at least 16 | 32 |  |  |  |  |  | 32 | 32 |  | 16 | 100.0 | typical | met |
@@ -131,6 +132,7 @@ These rows of signoff/pending name what is not built or not met yet besides the 
 | row | reason |
 | --- | --- |
 | leaf_corners:lvs:sram6t_strap | tool: the same stop of signoff's lvs on the strap row as in sram6t:lvs:sram6t_strap, in the far-corner runs of make corners, which are not part of CI; the strap's own extraction test stands in |
+| array64:lvs:sram6t_strap | tool: the same stop of signoff's lvs on the strap row as in sram6t:lvs:sram6t_strap, in the run of make array64, which is not part of CI; the strap's own extraction test stands in, and the strap's wiring is matched in the LVS of sram6t_array64 |
 | mold:test:lef-openroad-tracks | OpenROAD's place_macro warns MPL-0002 on sram6t_array8, with 3 of its 16 bit line pins and 1 of its 8 word line pins on the routing tracks: the bit lines lie on the bitcell's pitch of 2.24 um and the word lines on 3.245 um, off the kit's 0.48 um and 0.42 um tracks; the arrays are placed with place_inst, and the periphery that abuts the bottom strap row is to carry the pins that a router reaches |
 | mold:study:corner_crossings | each block's shortest bench has not been run at the crossings that the ranges allow, slow and cold and fast and hot at low supply |
 | sram8t:spec:read_snm_typical | met on the schematic; the row holds the extracted sram8t_bitcell, whose leaf is not drawn yet |

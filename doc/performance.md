@@ -149,6 +149,18 @@ An earlier timing run at commit 04f997a stopped on one point (ss, beta 3, 1.08 V
 
 The first timing at commit 6b7d401, before Qcrit, write, leakage and retention were added to each point, took 316 s with one job and 67 s with eight.
 
+## The 64x64 array
+
+`make array64` was timed at commit 70bdbff under `taskset -c 6` on the 8-core machine, while `bash .ci/run` ran on two other cores and `mold signoff` on four more. It draws the four leaves into build/array64, tiles sram6t_array64 there and runs `signoff run signoff/array64.toml --only drc,lvs`. The array measures 147.84 x 235.16 um with 5 strap rows, 8.49 um2 a bit, and its layout holds 4096 bitcells and 5082 leaves in all, 66 columns of 64 bitcell rows, 8 edge rows and 5 strap rows.
+
+| step | wall time |
+| --- | --- |
+| whole run | 2 min 39 s, 2 min 35 s of CPU |
+| signoff's drc | 139 s, as signoff printed it |
+| signoff's lvs | 146 s, as signoff printed it |
+
+signoff runs its checks side by side, so the two figures overlap. The run ended with SIGNOFF PARTIAL, its one open item the strap row's LVS, a tool row of signoff/pending.
+
 ## CI on 2 cores
 
 `bash .ci/run` was timed on a clean clone at commit 2ade546 under `taskset -c 0,1`, with an empty HOME, on the 8-core machine with nothing else running on those two cores. It passed, with 734 unit tests, SIGNOFF OPEN for both configurations and every open item on the pending list. The 8T block was then timed alone in the same clone under the same taskset: its tests, tests/sram8t.test, and `signoff run signoff/sram8t.toml`. Writing its schematic with `bin/mold leaf -cell sram8t` takes less than a tenth of a second. The 6T block is the rest of the run.
