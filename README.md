@@ -246,9 +246,9 @@ The two bench figures are those of the signoff run of `bin/mold signoff -config 
 | sram6t_array16 | 2 | 0.72 mV | 0.65 mV |
 | sram6t_array64 | 5 | 0.72 mV | 4.76 mV |
 
-The figures are those that `make tile` and `make array64` print, and doc/rules.md gives the row and column of the farthest cell for the three arrays of the specification. A read of the whole row fed only from the left column of the lowest strap row, as the array's single VSS pin gave before every column had one, drops about 5.6 mV along the strap's Metal1 rail of a 16-column array, by a study's reckoning. tests/supply.test holds the reckoning against hand figures for the 16-row column, the read within 10 % of the current through the via and the two lengths of ground line in parallel and the write within 10 % of the two feeds of the rail in parallel. A read current whose drop is 5.01 mV at the ends' pitch takes a strap row in the middle, and 4.99 mV does not, and the same holds for the write on a 16x16 array. With groups of 2 and 6 rows in either order, the farthest cell is found in the group of 6.
+The figures are those that `make tile` and `make array64` print at commit 70bdbff, and doc/rules.md gives the row and column of the farthest cell for the three arrays of the specification. A read of the whole row fed only from the left column of the lowest strap row, as the array's single VSS pin gave before every column had one, drops about 5.6 mV along the strap's Metal1 rail of a 16-column array, by a study's reckoning. tests/supply.test holds the reckoning against hand figures for the 16-row column, the read within 10 % of the current through the via and the two lengths of ground line in parallel and the write within 10 % of the two feeds of the rail in parallel. A read current whose drop is 5.01 mV at the ends' pitch takes a strap row in the middle, and 4.99 mV does not, and the same holds for the write on a 16x16 array. With groups of 2 and 6 rows in either order, the farthest cell is found in the group of 6.
 
-`make array64` tiles a 64x64 array of the chosen sizing and runs DRC and LVS on it through signoff/array64.toml. It is not part of CI. The array takes a strap row every 16 rows, 5 in all, for the write's drop on VDD.
+`make array64` tiles a 64x64 array of the chosen sizing and runs DRC and LVS on it through signoff/array64.toml. It is not part of CI. The array takes a strap row every 16 rows, 5 in all, for the write's drop on VDD. Its three strap rows between groups carry their supply pins inside the block, where the LEF's obstruction covers Metal2 and Metal3 around them. The reckoning takes every strap row to hold the supply, which needs the chip's supply to reach those pins from above, and nothing in the block or its LEF draws or checks that connection, so the 64x64 array is a study of density, DRC and LVS and not yet a block to place.
 
 | array | drawn size | strap rows | um2 a bit | DRC | LVS | run time |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -258,7 +258,7 @@ The figures are those of `make array64` at commit 70bdbff. DRC passes the four l
 
 ### LEF
 
-Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each port has one pin on the metal that carries it at the array's edge, and an obstruction covers the rest of GatPoly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
+Magic writes the LEF with `lef write -hide` after the GDS. The block is CLASS BLOCK with its origin at the layout's lower left corner. Each signal port has one pin on the metal that carries it at the array's edge, and each supply a pin on each of its lines in every strap row, and an obstruction covers the rest of GatPoly, Metal1, Metal2 and Metal3 with the kit's spacing around the pins.
 
 | pins | metal | where |
 | --- | --- | --- |

@@ -191,3 +191,13 @@ The rule scripts of commit ad2ced5 add rules/latchup.py and rules/wide_metal.py 
 | 6T block | 16 min 14 s | 20 min |
 
 Run alone on views already built, in the working tree with the sources of that commit, `make rules` took 11 s, of which rules/latchup.py on sram6t_array16 took about 5 s.
+
+The tiling of commit 70bdbff puts the edge row leaf into every edge row and strap rows at the ends of each array alone, so the extracted column and arrays are shorter, and the column bench runs each stored value twice, with the bit lines released and held. `bash .ci/run` was timed on a clean clone of commit 0167e83, which differs from 70bdbff in documents alone, under `taskset -c 2,3`, with an empty HOME and CI=true, while a run of `bash .ci/run` at 70bdbff used two other cores for its first 3 minutes. It passed, with 960 unit tests and one listed miss. The 8T block was timed afterwards in the same clone under the same taskset, with nothing else running.
+
+| block | wall time | budget |
+| --- | --- | --- |
+| whole run | 20 min 18 s, 32 min 24 s of CPU | |
+| 8T block | 2 min 58 s: 37 s of tests and 2 min 21 s of signoff | 15 min |
+| 6T block | 17 min 20 s | 20 min |
+
+Its signoff run of signoff/sram6t.toml printed drc 16 s, lvs 10 s, pex 17 s, spec 349 s and faults 212 s. The run at 70bdbff on cores 0 and 1, which shared the machine with `mold signoff` on four cores and `make array64`, `make area`, `make rules-figures` and `make column-hand` on two more, took 22 min 37 s.
