@@ -87,29 +87,6 @@ proc plots::condition {corner} {
     return "[dict get $corner process], [number [dict get $corner vdd]] V, [number [dict get $corner temp]] C"
 }
 
-# The figures that a post script printed into post.log, which must hold
-# each of the given names.
-proc plots::logged {folder names} {
-    set path [file join $folder post.log]
-    if {![file isfile $path]} {
-        error "the post log $path does not exist"
-    }
-    set figures {}
-    foreach line [split [mold::files::read $path] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {[mold::table::fault $value] ne ""} {
-                error "$path: $name '$value' is not a number"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$path gives no $name"
-        }
-    }
-    return $figures
-}
 
 proc plots::agree {what taken folder figures name} {
     variable logged_tolerance
@@ -163,7 +140,7 @@ proc plots::squares {forward reverse} {
 
 # the snm bench's butterflies and their squares
 proc plots::butterfly {folder work} {
-    set figures [logged $folder {hold_snm_mv read_snm_mv}]
+    set figures [mold::measure::posted $folder {hold_snm_mv read_snm_mv}]
     set result {}
     foreach mode {hold read} {
         set forward [mold::snm::read_curve [file join $folder ${mode}_forward.dat]]
@@ -284,7 +261,7 @@ proc plots::mc_samples {path} {
 # The column bench's bit lines for both stored values, with the point where
 # the differential first reaches 100 mV as the bench measures it.
 proc plots::column {folder vdd work} {
-    set figures [logged $folder {t_100mv_ps bl_diff_one_mv bl_diff_zero_mv}]
+    set figures [mold::measure::posted $folder {t_100mv_ps bl_diff_one_mv bl_diff_zero_mv}]
     set columns $mold::measure::column_fields
     set result {}
     foreach data {1 0} name {one zero} {

@@ -201,6 +201,27 @@ proc mold::measure::peak {rows column from to} {
     return $largest
 }
 
+# The value of a column at a time, interpolated between the samples beside
+# it.
+proc mold::measure::value_at {rows column at} {
+    if {[lindex $rows 0 0] > $at || [lindex $rows end 0] < $at} {
+        error "the data run from [lindex $rows 0 0] to [lindex $rows end 0] s, short of $at s"
+    }
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$time >= $at} {
+            if {$previous eq ""} {
+                return $value
+            }
+            lassign $previous t0 v0
+            return [expr {$v0 + ($value - $v0) * ($at - $t0) / ($time - $t0)}]
+        }
+        set previous [list $time $value]
+    }
+}
+
 # Write time and power from rows {time q qb i(vdd) v(bl) i(vbl) v(blb)
 # i(vblb)} of a write of 1 into Q. The energy is that of every source that
 # feeds the cell over the cycle: the supply and both bit line drivers. The
@@ -391,21 +412,7 @@ proc mold::measure::column_read {rows vdd data} {
         error [format "the data end at %.1f ps, before %.1f ps, 1 ns after the wordline's 50 %% point" \
             [expr {1e12 * [lindex $rows end 0]}] [expr {1e12 * $at}]]
     }
-    set value {}
-    set previous {}
-    foreach sample $differential {
-        lassign $sample time level
-        if {$time >= $at} {
-            if {$previous eq ""} {
-                set value $level
-            } else {
-                lassign $previous t0 v0
-                set value [expr {$v0 + ($level - $v0) * ($at - $t0) / ($time - $t0)}]
-            }
-            break
-        }
-        set previous $sample
-    }
+    set value [value_at $differential 1 $at]
     if {[catch {crossing_time $differential 1 $column_swing rise $wordline} reached]} {
         error [format "the differential of the read of %s never reaches %.0f mV after the wordline's 50 %% point" \
             $data [expr {1000 * $column_swing}]]
@@ -422,7 +429,7 @@ proc mold::measure::column_current {rows vdd data} {
     variable column_fields
     variable column_delay
     set time [expr {[crossing_time $rows 1 [expr {$vdd / 2.0}] rise] + $column_delay}]
-    set current [peak $rows [expr {$column_fields - 1}] $time $time]
+    set current [value_at $rows [expr {$column_fields - 1}] $time]
     if {$current <= 0} {
         error [format "the current into VSS in the held read of %s, %.3f uA, does not flow out of the column" \
             $data [expr {1e6 * $current}]]
@@ -457,6 +464,33 @@ proc mold::measure::log {folder} {
         error "the ngspice log $path does not exist"
     }
     return [mold::files::read $path]
+}
+
+# The named figures that a post script printed into post.log, "name =
+# value" a line. A figure that is no number or is printed twice is refused.
+proc mold::measure::posted {folder names} {
+    set path [file join $folder post.log]
+    if {![file isfile $path]} {
+        error "the post log $path does not exist"
+    }
+    set figures {}
+    foreach line [split [mold::files::read $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {[mold::table::fault $value] ne ""} {
+                error "$path: $name '$value' is not a number"
+            }
+            if {[dict exists $figures $name]} {
+                error "$path gives $name twice"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$path gives no $name"
+        }
+    }
+    return $figures
 }
 
 # The figures of one bench from the files of its run folder, as its post

@@ -20,22 +20,12 @@ proc stop {message} {
     exit 2
 }
 
-# a figure from a bench's post.log
-proc figure {path name} {
-    if {![file isfile $path]} {
-        stop "$path is missing"
-    }
-    set text [mold::files::read $path]
-    set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        stop "$path gives no single figure $name"
-    }
-    return [lindex $values 1]
-}
-
 set failures 0
 foreach {current bench folder name} $sources {
-    set measured [figure [file join $run spec $bench $folder post.log] $name]
+    if {[catch {mold::measure::posted [file join $run spec $bench $folder] [list $name]} figures]} {
+        stop $figures
+    }
+    set measured [dict get $figures $name]
     set reckoned [dict get $mold::supply::currents $current]
     set verdict within
     if {$measured > $reckoned} {

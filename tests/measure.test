@@ -392,4 +392,13 @@ test bench-log-missing {a bench whose log is missing fails} -body {
     mold::measure::bench leakage [file join $scratch nothing] 1.08
 } -returnCodes error -match glob -result {the ngspice log * does not exist}
 
+test measure-value-at {a value between two samples is interpolated, one on a sample is taken as it is} -body {
+    set rows {{0 0.0} {1e-9 1.0} {2e-9 3.0}}
+    list [format %.6f [mold::measure::value_at $rows 1 1.5e-9]] [mold::measure::value_at $rows 1 1e-9]
+} -result {2.000000 1.0}
+
+test measure-value-at-beyond {a time past the last sample is refused} -body {
+    mold::measure::value_at {{0 0.0} {1e-9 1.0}} 1 1.1e-9
+} -returnCodes error -result {the data run from 0 to 1e-9 s, short of 1.1e-9 s}
+
 cleanupTests

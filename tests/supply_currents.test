@@ -59,17 +59,22 @@ test supply-currents-write-past {a write current 0.001 uA past the reckoning's f
 
 test supply-currents-missing {a missing post.log of the write bench cannot be judged} -body {
     lassign [check [run_folder missing [column_log $read] ""]] status output
-    list $status [string match "*\nsupply currents: */write/ss_1v08_temp_125/post.log is missing" $output]
+    list $status [string match "*\nsupply currents: the post log */write/ss_1v08_temp_125/post.log does not exist" $output]
 } -result {2 1}
 
 test supply-currents-garbled {a figure that is no number cannot be judged} -body {
     lassign [check [run_folder garbled [column_log abc] [write_log $write]]] status output
-    list $status [string match "supply currents: * gives no single figure read_current_ua" $output]
+    list $status [string match "supply currents: *: read_current_ua 'abc' is not a number" $output]
 } -result {2 1}
 
 test supply-currents-no-figure {a post.log without the figure cannot be judged} -body {
     lassign [check [run_folder no_figure "bl_diff_mv = 895.2\n" [write_log $write]]] status output
-    list $status [string match "supply currents: * gives no single figure read_current_ua" $output]
+    list $status [string match "supply currents: * gives no read_current_ua" $output]
+} -result {2 1}
+
+test supply-currents-twice {a figure printed twice cannot be judged} -body {
+    lassign [check [run_folder twice "[column_log $read]read_current_ua = $read\n" [write_log $write]]] status output
+    list $status [string match "supply currents: * gives read_current_ua twice" $output]
 } -result {2 1}
 
 test supply-currents-usage {no run folder is a usage error} -body {

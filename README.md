@@ -237,7 +237,7 @@ The strap rows also join the lines of all columns. Under the even load of a whol
 | read current | 35.0 uA a cell | the column bench's read_current_ua at ss, 1.08 V, 125 C, 34.7 uA, rounded up |
 | write current | 2.75 uA a cell | the write bench's supply_current_ua at ss, 1.08 V, 125 C, 2.727 uA, rounded up |
 
-The two bench figures are those of the signoff run of `bin/mold signoff -config signoff/sram6t.toml -out doc/datasheet.md` at commit 70bdbff, and `make column-hand` at the same commit gives the same read current. The read current is that of the column with both bit lines held at VDD, 1 ns after the wordline's 50 % point. `make supply-currents`, part of `make test` after signoff, compares the same two figures of the signoff run with the reckoning's currents and fails when either passes them. The write current is the average over the write bench's cycle of 1 ns. Its peak, 18.0 uA at the same corner, is left out, as is the array's own capacitance on its supply, which carries a peak that short. At the other process corners the write draws up to 3.25 uA, at sf, which would put a strap row every 2 rows into a 64x64 array. rules/supply_currents.tcl reads both figures from the post.log of their bench in the run folder. Its tests in tests/supply_currents.test pass figures equal to the reckoning's, fail a read or a write current 0.001 uA past it with the other within, and exit 2 on a missing post.log, a figure that is no number and a post.log without the figure.
+The two bench figures are those of the signoff run of `bin/mold signoff -config signoff/sram6t.toml -out doc/datasheet.md` at commit 70bdbff, and `make column-hand` at the same commit gives the same read current. The read current is that of the column with both bit lines held at VDD, 1 ns after the wordline's 50 % point. `make supply-currents`, part of `make test` after signoff, compares the same two figures of the signoff run with the reckoning's currents and fails when either passes them. The write current is the average over the write bench's cycle of 1 ns. Its peak, 18.0 uA at the same corner, is left out, as is the array's own capacitance on its supply, which carries a peak that short. At the other process corners the write draws up to 3.25 uA, at sf, which would put a strap row every 2 rows into a 64x64 array. rules/supply_currents.tcl reads both figures from the post.log of their bench in the run folder, with the reader that doc/plots.tcl uses. Its tests in tests/supply_currents.test pass figures equal to the reckoning's, fail a read or a write current 0.001 uA past it with the other within, and exit 2 on a missing post.log, a figure that is no number, a post.log without the figure and one that prints it twice.
 
 | array | strap rows | VSS drop, read | VDD drop, write |
 | --- | --- | --- | --- |
